@@ -5,7 +5,7 @@ import itertools
 import statistics
 from dataclasses import dataclass
 
-from macro_judge import COUNT_THRESHOLD, DUTY_THRESHOLD, JudgeError
+from measure import COUNT_THRESHOLD, DUTY_THRESHOLD, JudgeError
 
 SURVEY_FIELDS = ("corner", "seed", "oscillator", "count", "duty_pct")
 PLAN_FIELDS = ("corner", "seed", "trim_oscillator", "challenges", "freq_bits", "duty_bits", "margin")

@@ -15,9 +15,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from challenge_plan import SURVEY_FIELDS, plan_corner, read_survey, spread, write_plans  # noqa: E402
-from macro_judge import JudgeError  # noqa: E402
+from measure import JudgeError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {"typ": 3, "slow": 1, "slow_cold": 1, "fast": 1}     # challenges a run

@@ -2,7 +2,7 @@ import pytest
 
 from challenge_plan import (Oscillator, best_pair, expected_bits, margin, plan_corner, read_plan,
                             read_survey, spread, write_plans)
-from macro_judge import JudgeError
+from measure import JudgeError
 
 
 def seed_table(counts, duties):

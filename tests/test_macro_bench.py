@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-import macro_bench
-from macro_judge import JudgeError, Response
+import macro
+from measure import JudgeError, Response
 
 
 def wave(frequency, duty, stop_s, vdd=1.2, step=5e-12):
@@ -25,7 +25,7 @@ def test_reference_reads_duty_inside_the_window():
     time, high = wave(110e6, 52.0, 2.6e-6)
     _, late = wave(110e6, 30.0, 2.6e-6)
     value = np.where(time < 2.4e-6, high, late)
-    ref = macro_bench.reference(alone(5, 2500.0), {"time": time, "v(xdut.osc5)": value}, 5)
+    ref = macro.reference(alone(5, 2500.0), {"time": time, "v(xdut.osc5)": value}, 5)
     assert ref.duty_pct == pytest.approx(52.0, abs=0.05) and ref.count == 110
 
 
@@ -33,12 +33,12 @@ def test_reference_refuses_pairs_and_disagreeing_counts():
     time, value = wave(110e6, 50.0, 2.6e-6)
     waves = {"time": time, "v(xdut.osc5)": value}
     with pytest.raises(JudgeError):
-        macro_bench.reference(Response("challenge", 5, 6, 16, 2500.0, 0, 0, 110, 110), waves, 5)
+        macro.reference(Response("challenge", 5, 6, 16, 2500.0, 0, 0, 110, 110), waves, 5)
     with pytest.raises(JudgeError):
-        macro_bench.reference(alone(5, 2500.0, 110, 113), waves, 5)
+        macro.reference(alone(5, 2500.0, 110, 113), waves, 5)
     with pytest.raises(JudgeError):
-        macro_bench.reference(alone(6, 2500.0), waves, 6)
+        macro.reference(alone(6, 2500.0), waves, 6)
 
 
 def test_sequence_text():
-    assert macro_bench.sequence("trim 3", [(3, 10), (10, 5)]) == "trim 3\n3a\na5\n"
+    assert macro.sequence("trim 3", [(3, 10), (10, 5)]) == "trim 3\n3a\na5\n"

@@ -1,6 +1,6 @@
 import pytest
 
-from macro_judge import JudgeError, Reference, judge, parse_tester, trim_search
+from measure import JudgeError, Reference, judge, parse_tester, trim_search
 
 LOG = """\
 tester: response kind=trim ch=33 trim=16 done_ns=1400 freq_bit=0 duty_bit=1 count1=110 count2=110

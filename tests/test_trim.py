@@ -1,8 +1,8 @@
 import pytest
 
+import measure
 import trim
-import trim_bench
-from trim import TrimError
+from measure import TrimError
 
 
 def ramp(start, step, count):
@@ -14,13 +14,13 @@ def ramp(start, step, count):
 def test_rising_crossing_is_midway_between_the_levels_around_the_change():
     levels = ramp(-1.0e-3, 0.2e-3, 10)
     decisions = [int(level > 0.25e-3) for level in levels]
-    assert trim.crossing(levels, decisions, rising=True) == pytest.approx(0.3e-3)
+    assert measure.crossing(levels, decisions, rising=True) == pytest.approx(0.3e-3)
 
 
 def test_falling_crossing_is_midway_between_the_levels_around_the_change():
     levels = ramp(1.0e-3, -0.2e-3, 10)
     decisions = [int(level > -0.45e-3) for level in levels]
-    assert trim.crossing(levels, decisions, rising=False) == pytest.approx(-0.5e-3)
+    assert measure.crossing(levels, decisions, rising=False) == pytest.approx(-0.5e-3)
 
 
 def test_trip_averages_the_approaches_and_reports_the_lag():
@@ -30,7 +30,7 @@ def test_trip_averages_the_approaches_and_reports_the_lag():
     down = ramp(4.9e-3, -0.1e-3, 50)
     up_decisions = [int(level > true_trip + lag) for level in up]
     down_decisions = [int(level > true_trip - lag) for level in down]
-    found, found_lag = trim.trip(up, up_decisions, down, down_decisions)
+    found, found_lag = measure.trip(up, up_decisions, down, down_decisions)
     assert found == pytest.approx(true_trip, abs=0.06e-3)
     assert found_lag == pytest.approx(lag, abs=0.06e-3)
 
@@ -39,7 +39,7 @@ def test_swapped_approaches_are_refused():
     up = ramp(0.0, 0.1e-3, 20)
     down = list(reversed(up))
     with pytest.raises(TrimError):
-        trim.trip(down, [int(level > 1e-3) for level in down], up, [int(level > 1e-3) for level in up])
+        measure.trip(down, [int(level > 1e-3) for level in down], up, [int(level > 1e-3) for level in up])
 
 
 @pytest.mark.parametrize("decisions", [
@@ -51,34 +51,34 @@ def test_swapped_approaches_are_refused():
 ])
 def test_sweeps_without_one_clean_change_are_refused(decisions):
     with pytest.raises(TrimError):
-        trim.crossing(ramp(0.0, 1e-3, 5), decisions, rising=True)
+        measure.crossing(ramp(0.0, 1e-3, 5), decisions, rising=True)
 
 
 def test_garbled_levels_are_refused():
     with pytest.raises(TrimError):
-        trim.crossing([0.0, 1e-3, float("nan"), 3e-3], [0, 0, 1, 1], rising=True)
+        measure.crossing([0.0, 1e-3, float("nan"), 3e-3], [0, 0, 1, 1], rising=True)
     with pytest.raises(TrimError):
-        trim.crossing([0.0, 1e-3, 2e-3], [0, 1], rising=True)
+        measure.crossing([0.0, 1e-3, 2e-3], [0, 1], rising=True)
     with pytest.raises(TrimError):
-        trim.crossing([0.0, 2e-3, 1e-3, 3e-3], [0, 0, 1, 1], rising=True)
+        measure.crossing([0.0, 2e-3, 1e-3, 3e-3], [0, 0, 1, 1], rising=True)
 
 
 # OFFSET AND STEP
 
 def test_offset_is_pump_difference_less_trip_over_gain():
-    assert trim.offset_pct(5.0e-3, 2.0e-3, 10e-3) == pytest.approx(0.3)
-    assert trim.offset_pct(2.0e-3, 5.0e-3, 10e-3) == pytest.approx(-0.3)
+    assert measure.offset_pct(5.0e-3, 2.0e-3, 10e-3) == pytest.approx(0.3)
+    assert measure.offset_pct(2.0e-3, 5.0e-3, 10e-3) == pytest.approx(-0.3)
 
 
 def test_offset_needs_a_positive_gain():
     with pytest.raises(TrimError):
-        trim.offset_pct(1e-3, 0.0, 0.0)
+        measure.offset_pct(1e-3, 0.0, 0.0)
     with pytest.raises(TrimError):
-        trim.offset_pct(1e-3, 0.0, -10e-3)
+        measure.offset_pct(1e-3, 0.0, -10e-3)
 
 
 def test_step_spreads_the_range_over_31_codes():
-    assert trim.step_pct(-31e-3, 31e-3, 10e-3) == pytest.approx(0.2)
+    assert measure.step_pct(-31e-3, 31e-3, 10e-3) == pytest.approx(0.2)
 
 
 # TESTER CODE
@@ -95,14 +95,14 @@ def test_tester_keeps_the_largest_code_that_still_reads_one():
     step = 2e-3
     trips = uniform_trips(step, 0.0)
     # the pump difference lies 0.9 step above the trip of code 20, so code 20 is kept, not the nearer 21
-    assert trim.tester_code(decisions_at(trips(20) + 0.9 * step, trips)) == 20
-    assert trim.tester_code(decisions_at(trips(21) + 0.1 * step, trips)) == 21
+    assert measure.tester_code(decisions_at(trips(20) + 0.9 * step, trips)) == 20
+    assert measure.tester_code(decisions_at(trips(21) + 0.1 * step, trips)) == 21
 
 
 def test_tester_code_ends_at_the_limits():
     trips = uniform_trips(2e-3, 0.0)
-    assert trim.tester_code(decisions_at(1.0, trips)) == 31
-    assert trim.tester_code(decisions_at(-1.0, trips)) == 0
+    assert measure.tester_code(decisions_at(1.0, trips)) == 31
+    assert measure.tester_code(decisions_at(-1.0, trips)) == 0
 
 
 def test_tester_follows_decisions_when_a_weight_is_short():
@@ -110,7 +110,7 @@ def test_tester_follows_decisions_when_a_weight_is_short():
     weights = [2e-3, 4e-3, 8e-3, 16e-3, 28e-3]
     trips = lambda code: -30e-3 + sum(w for bit, w in enumerate(weights) if code >> bit & 1)  # noqa: E731
     difference = trips(16) + 3e-3
-    code = trim.tester_code(decisions_at(difference, trips))
+    code = measure.tester_code(decisions_at(difference, trips))
     assert code == 17
     assert trips(code) < difference < trips(18)
 
@@ -122,37 +122,37 @@ def test_tester_asks_five_codes_msb_first():
         asked.append(code)
         return int(code <= 21)
 
-    assert trim.tester_code(decide) == 21
+    assert measure.tester_code(decide) == 21
     assert asked == [16, 24, 20, 22, 21]
 
 
 def test_tester_refuses_a_garbled_decision():
     with pytest.raises(TrimError):
-        trim.tester_code(lambda code: 0.5)
+        measure.tester_code(lambda code: 0.5)
     with pytest.raises(KeyError):
-        trim.tester_code({16: 1, 24: 0}.__getitem__)
+        measure.tester_code({16: 1, 24: 0}.__getitem__)
 
 
 def test_search_order_holds_every_trial_code_level_by_level():
-    order = trim.search_order()
+    order = measure.search_order()
     assert order[:7] == [16, 8, 24, 4, 12, 20, 28]
     assert sorted(order) == list(range(1, 32))
 
 
 def test_interpolated_trip_lies_on_the_line_between_known_codes():
     trips = {0: -32e-3, 15: -1e-3, 16: 1e-3, 31: 30e-3}
-    assert trim.interpolate_trip(5, trips) == pytest.approx(-32e-3 + 5 / 15 * 31e-3)
-    assert trim.interpolate_trip(20, trips) == pytest.approx(1e-3 + 4 / 15 * 29e-3)
-    assert trim.interpolate_trip(16, trips) == pytest.approx(1e-3)
+    assert measure.interpolate_trip(5, trips) == pytest.approx(-32e-3 + 5 / 15 * 31e-3)
+    assert measure.interpolate_trip(20, trips) == pytest.approx(1e-3 + 4 / 15 * 29e-3)
+    assert measure.interpolate_trip(16, trips) == pytest.approx(1e-3)
     with pytest.raises(TrimError):
-        trim.interpolate_trip(20, {0: -32e-3, 15: -1e-3})
+        measure.interpolate_trip(20, {0: -32e-3, 15: -1e-3})
     with pytest.raises(TrimError):
-        trim.interpolate_trip(40, trips)
+        measure.interpolate_trip(40, trips)
 
 
 def test_bracket_gives_the_width_of_the_deciding_step():
     levels = [0.0, 0.2e-3, 0.5e-3, 0.6e-3]
-    found, width = trim.bracket(levels, [0, 0, 1, 1], rising=True)
+    found, width = measure.bracket(levels, [0, 0, 1, 1], rising=True)
     assert found == pytest.approx(0.35e-3)
     assert width == pytest.approx(0.3e-3)
 
@@ -160,28 +160,28 @@ def test_bracket_gives_the_width_of_the_deciding_step():
 @pytest.mark.parametrize("code", [-1, 32, 2.5])
 def test_codes_outside_five_bits_are_refused(code):
     with pytest.raises(TrimError):
-        trim.code_bits(code)
+        measure.code_bits(code)
 
 
 # RANGE
 
 def test_in_range_asks_whether_the_codes_can_cancel_the_untrimmed_offset():
     # untrimmed 0.1% with the ends at +/-3.5% about it: cancellable in either order of the ends
-    assert trim.in_range(0.1, 3.6, -3.4) == 1
-    assert trim.in_range(0.1, -3.4, 3.6) == 1
+    assert measure.in_range(0.1, 3.6, -3.4) == 1
+    assert measure.in_range(0.1, -3.4, 3.6) == 1
     # untrimmed 3.0% with codes 0 and 31 at 6.2% and -0.2%: only 0.2% of margin is left
-    assert trim.in_range(3.0, 6.2, -0.2) == 0
-    assert trim.in_range(-3.0, 0.2, -6.2) == 0
+    assert measure.in_range(3.0, 6.2, -0.2) == 0
+    assert measure.in_range(-3.0, 0.2, -6.2) == 0
     # the middle 90% ends 0.32% inside the 6.4% span
-    assert trim.in_range(2.8, 6.0, -0.4) == 1
-    assert trim.in_range(2.9, 6.1, -0.3) == 0
+    assert measure.in_range(2.8, 6.0, -0.4) == 1
+    assert measure.in_range(2.9, 6.1, -0.3) == 0
 
 
 def test_in_range_refuses_an_empty_span():
     with pytest.raises(TrimError):
-        trim.in_range(0.0, 1.0, 1.0)
+        measure.in_range(0.0, 1.0, 1.0)
     with pytest.raises(TrimError):
-        trim.in_range(float("nan"), -1.0, 1.0)
+        measure.in_range(float("nan"), -1.0, 1.0)
 
 
 # SWEEP PLANNING AND READ-BACK
@@ -192,7 +192,7 @@ NS = 1e-9
 def test_moves_interpolate_between_measured_pulse_lengths():
     measured = [(("one", True), 0.3 * NS, 0.12e-3), (("one", True), 0.6 * NS, 0.30e-3),
                 (("one", True), 2.4 * NS, 1.30e-3), (("one", True), 5.4 * NS, 2.80e-3)]
-    moves = trim_bench.Moves(measured)
+    moves = trim.Moves(measured)
     assert moves.change(("one", True), 0.45 * NS) == pytest.approx(0.21e-3)
     assert moves.length(("one", True), 0.21e-3) == pytest.approx(0.45 * NS, rel=1e-3)
     # beyond the longest pulse the slope of the long pulses (0.5 mV/ns) carries on
@@ -202,47 +202,47 @@ def test_moves_interpolate_between_measured_pulse_lengths():
 
 
 def test_moves_refuse_a_move_beyond_reach():
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.Moves().length(("one", False), 1.0)
+    with pytest.raises(trim.BenchError):
+        trim.Moves().length(("one", False), 1.0)
 
 
 class Readings:
     def __init__(self, readings):
         self.readings = readings
 
-    sweep = trim_bench.Run.sweep
+    sweep = trim.Run.sweep
 
 
 def test_two_way_trip_joins_the_up_sweep_end_to_the_down_sweep():
     up = [(("up", 7), level * 1e-3, int(level > 1.05)) for level in (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)]
     down = [(("down", 7), level * 1e-3, int(level > 0.85)) for level in (1.2, 1.0, 0.8, 0.6, 0.4, 0.2)]
-    found, lag, width = trim_bench.two_way_trip(Readings(up + down), 7)
+    found, lag, width = trim.two_way_trip(Readings(up + down), 7)
     assert found == pytest.approx(1.0e-3)
     assert lag == pytest.approx(0.1e-3)
     assert width == pytest.approx(0.2e-3)
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.two_way_trip(Readings(up), 7)
+    with pytest.raises(trim.BenchError):
+        trim.two_way_trip(Readings(up), 7)
 
 
 def test_worst_keeps_the_sign_of_the_largest_magnitude_in_either_order():
-    assert trim.worst([0.1, -0.3]) == -0.3
-    assert trim.worst([-0.3, 0.1]) == -0.3
-    assert trim.worst([0.3, -0.1]) == 0.3
-    assert trim.worst([-0.1, 0.3]) == 0.3
+    assert measure.worst([0.1, -0.3]) == -0.3
+    assert measure.worst([-0.3, 0.1]) == -0.3
+    assert measure.worst([0.3, -0.1]) == 0.3
+    assert measure.worst([-0.1, 0.3]) == 0.3
     with pytest.raises(TrimError):
-        trim.worst([])
+        measure.worst([])
     with pytest.raises(TrimError):
-        trim.worst([0.1, float("nan")])
+        measure.worst([0.1, float("nan")])
 
 
 def test_coarse_trip_outside_the_sweep_is_placed_past_the_right_end():
     rising = [-6e-3, -3e-3, 0.0, 3e-3, 6e-3]
     falling = list(reversed(rising))
-    assert trim_bench.coarse_trip(rising, [0, 0, 1, 1, 1], 3e-3) == (pytest.approx(-1.5e-3), False)
-    assert trim_bench.coarse_trip(falling, [1, 1, 0, 0, 0], 3e-3) == (pytest.approx(1.5e-3), False)
-    assert trim_bench.coarse_trip(rising, [0] * 5, 3e-3) == (pytest.approx(12e-3), True)
-    assert trim_bench.coarse_trip(rising, [1] * 5, 3e-3) == (pytest.approx(-12e-3), True)
-    assert trim_bench.coarse_trip(falling, [1] * 5, 3e-3) == (pytest.approx(-12e-3), True)
-    assert trim_bench.coarse_trip(falling, [0] * 5, 3e-3) == (pytest.approx(12e-3), True)
+    assert trim.coarse_trip(rising, [0, 0, 1, 1, 1], 3e-3) == (pytest.approx(-1.5e-3), False)
+    assert trim.coarse_trip(falling, [1, 1, 0, 0, 0], 3e-3) == (pytest.approx(1.5e-3), False)
+    assert trim.coarse_trip(rising, [0] * 5, 3e-3) == (pytest.approx(12e-3), True)
+    assert trim.coarse_trip(rising, [1] * 5, 3e-3) == (pytest.approx(-12e-3), True)
+    assert trim.coarse_trip(falling, [1] * 5, 3e-3) == (pytest.approx(-12e-3), True)
+    assert trim.coarse_trip(falling, [0] * 5, 3e-3) == (pytest.approx(12e-3), True)
     with pytest.raises(TrimError):
-        trim_bench.coarse_trip(rising, [0, 1, 0, 1, 1], 3e-3)
+        trim.coarse_trip(rising, [0, 1, 0, 1, 1], 3e-3)

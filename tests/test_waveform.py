@@ -3,7 +3,7 @@ import struct
 import numpy as np
 import pytest
 
-from waveform import WaveformError, crossings, read_raw, square_wave
+from measure import WaveformError, crossings, read_raw, square_wave
 
 
 def square(frequency, duty, span, step=1e-12, delay=0.0):

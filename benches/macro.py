@@ -7,11 +7,10 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from challenge_plan import read_plan  # noqa: E402
-from macro_judge import JudgeError, Reference, judge, parse_tester, trim_search  # noqa: E402
-from waveform import WaveformError, read_raw, square_wave  # noqa: E402
+from measure import JudgeError, Reference, WaveformError, judge, parse_tester, read_raw, square_wave, trim_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN = ROOT / "tests" / "cases" / "macro_challenges.csv"

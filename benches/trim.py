@@ -6,10 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import trim  # noqa: E402
-from waveform import read_raw  # noqa: E402
+import measure
+from measure import read_raw
 
 NS = 1e-9
 EDGE = 0.1 * NS
@@ -54,7 +52,7 @@ class Sequence:
         self.changes = {name: [(0.0, 0)] for name in SIGNALS}
         self.changes["RST"] = [(0.0, 1)]
         self.changes["CLR"] = [(0.0, 1)]
-        for bit, level in enumerate(trim.code_bits(code)):
+        for bit, level in enumerate(measure.code_bits(code)):
             self.changes[f"TRIM{bit}"] = [(0.0, level)]
         self.now = 10 * NS
         self.moves = moves or Moves()
@@ -79,7 +77,7 @@ class Sequence:
         return " ".join(f"{time:.5e} {level * vdd:.4g}" for time, level in points)
 
     def code(self, value, time=None):
-        for bit, level in enumerate(trim.code_bits(value)):
+        for bit, level in enumerate(measure.code_bits(value)):
             self.set(f"TRIM{bit}", self.now if time is None else time, level)
         if time is None:
             self.now += 5 * NS
@@ -325,8 +323,8 @@ def two_way_trip(run, tag):
     down_levels, down_decisions = run.sweep(("down", tag))
     down_levels = [up_levels[-1]] + down_levels
     down_decisions = [up_decisions[-1]] + down_decisions
-    up, up_width = trim.bracket(up_levels, up_decisions, rising=True)
-    down, down_width = trim.bracket(down_levels, down_decisions, rising=False)
+    up, up_width = measure.bracket(up_levels, up_decisions, rising=True)
+    down, down_width = measure.bracket(down_levels, down_decisions, rising=False)
     return 0.5 * (up + down), 0.5 * (up - down), max(up_width, down_width)
 
 
@@ -347,8 +345,8 @@ def medium_run(header, env, estimates, spans, moves, before=None):
         failed = {}
         for code in pending:
             try:
-                found[code] = trim.crossing(*run.sweep(("medium", code)), rising=True)
-            except trim.TrimError:
+                found[code] = measure.crossing(*run.sweep(("medium", code)), rising=True)
+            except measure.TrimError:
                 failed[code] = 2 * pending[code]
         if not failed:
             return found, runs
@@ -371,7 +369,7 @@ def fine_run(header, env, estimates, gain, moves):
         for code in pending:
             try:
                 trips[code], lags[code], widths[code] = two_way_trip(run, code)
-            except trim.TrimError:
+            except measure.TrimError:
                 failed[code] = 2 * pending[code]
         if not failed:
             return trips, lags, widths, points
@@ -383,7 +381,7 @@ def fine_run(header, env, estimates, gain, moves):
 
 def search(sequence):
     """The tester's search on the held equal difference: every trial code decided, level by level."""
-    order = trim.search_order()
+    order = measure.search_order()
     sequence.code(order[0])
     for index, code in enumerate(order):
         following = order[index + 1] if index + 1 < len(order) else None
@@ -391,8 +389,8 @@ def search(sequence):
 
 
 def search_code(run):
-    decisions = {code: run.single(("search", code)) for code in trim.search_order()}
-    return trim.tester_code(lambda code: decisions[code][1]), decisions[16][0]
+    decisions = {code: run.single(("search", code)) for code in measure.search_order()}
+    return measure.tester_code(lambda code: decisions[code][1]), decisions[16][0]
 
 
 def coarse_trip(levels, decisions, step):
@@ -403,8 +401,8 @@ def coarse_trip(levels, decisions, step):
     """
     rising = levels[-1] > levels[0]
     try:
-        return trim.crossing(levels, decisions, rising), False
-    except trim.TrimError:
+        return measure.crossing(levels, decisions, rising), False
+    except measure.TrimError:
         if len(set(decisions)) != 1 or len(levels) < 2:
             raise
     direction = math.copysign(2 * step, levels[-1] - levels[0])
@@ -469,7 +467,7 @@ def first_run(header, env, tester):
 def characterise(header, env, first, codes, confirm_code=None):
     """Medium and fine trips at the listed codes, after a confirming integration where a code is given."""
     coarse = first["trips"]
-    estimates = {code: trim.interpolate_trip(code, coarse) for code in codes}
+    estimates = {code: measure.interpolate_trip(code, coarse) for code in codes}
     spans = {}
     for code in codes:
         if code in first["beyond"]:
@@ -486,7 +484,7 @@ def characterise(header, env, first, codes, confirm_code=None):
         sequence.reset(sequence.moves.reset)
         sequence.code(confirm_code)
         sequence.window(0.5, 0.5, level=first["equal"])
-        following = confirm_code + 1 if confirm_code < trim.TOP_CODE else None
+        following = confirm_code + 1 if confirm_code < measure.TOP_CODE else None
         sequence.compare("confirm", following)
         if following is not None:
             sequence.compare("above")
@@ -495,7 +493,7 @@ def characterise(header, env, first, codes, confirm_code=None):
                               before=None if confirm_code is None else confirm)
     if confirm_code is not None:
         confirmed["equal"], confirmed["decision"] = runs[0].single("confirm")
-        confirmed["above"] = runs[0].single("above")[1] if confirm_code < trim.TOP_CODE else 0
+        confirmed["above"] = runs[0].single("above")[1] if confirm_code < measure.TOP_CODE else 0
     steps = first["steps"] + [step for run in runs for step in run.steps]
     moves = Moves(steps, reset=first["moves"].reset)
     trips, lags, widths, points = fine_run(header, env, medium, first["gain"], moves)
@@ -545,9 +543,9 @@ def main():
     trips, lags, widths, confirmed, points = characterise(header, env, first, codes, confirm_code=code)
     print(f"trim bench: {points + extra} time points", file=sys.stderr)
 
-    offset = trim.offset_pct(confirmed["equal"], trips[code], gain)
-    drift = trim.offset_pct(confirmed["equal"], trips[stored], gain)
-    untrimmed = trim.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)
+    offset = measure.offset_pct(confirmed["equal"], trips[code], gain)
+    drift = measure.offset_pct(confirmed["equal"], trips[stored], gain)
+    untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)
     figure("gain_mv_per_pct", 1000 * gain)
     print(f"code = {code}")
     print(f"code_27c = {stored}")
@@ -559,16 +557,16 @@ def main():
     figure("untrimmed_pct", abs(untrimmed))
     figure("drift_signed_pct", drift)
     figure("drift_pct", abs(drift))
-    figure("step_pct", trim.step_pct(trips[0], trips[31], gain))
-    figure("range_lo_pct", trim.offset_pct(equal, trips[0], gain))
-    figure("range_hi_pct", trim.offset_pct(equal, trips[31], gain))
-    figure("lag_pct", trim.worst(lags.values()) / gain)
+    figure("step_pct", measure.step_pct(trips[0], trips[31], gain))
+    figure("range_lo_pct", measure.offset_pct(equal, trips[0], gain))
+    figure("range_hi_pct", measure.offset_pct(equal, trips[31], gain))
+    figure("lag_pct", measure.worst(lags.values()) / gain)
     figure("resolution_pct", max(widths.values()) / gain)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, trim.TrimError, KeyError, ValueError) as error:
+    except (BenchError, measure.TrimError, KeyError, ValueError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,351 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+# WAVEFORMS
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_raw(path):
+    """Returns {vector name: numpy array} from a real (transient) ngspice binary raw file."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1].lower())
+                continue
+            in_variables = False
+        key, _, value = line.partition(":")
+        if key.strip() == "Variables":
+            in_variables = True
+        else:
+            fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise WaveformError(f"{path}: complex data, not a transient")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise WaveformError(f"{path}: header without variable or point count") from error
+    if len(names) != count:
+        raise WaveformError(f"{path}: {len(names)} variables listed, header says {count}")
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size < count * points:
+        raise WaveformError(f"{path}: {body.size} values, expected {count * points}")
+    table = body[:count * points].reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level upward (rising) or downward, linearly interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def square_wave(time, value, level, start, stop):
+    """Frequency (Hz) and duty (%) of a square wave between start and stop, over whole periods.
+
+    Periods run from one rising crossing to the next, so the result does not depend on where
+    the span cuts the wave. At least three whole periods must lie in the span.
+    """
+    if len(time) != len(value) or len(time) < 2:
+        raise WaveformError("time and value must be arrays of one length, two points or more")
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 4:
+        raise WaveformError(f"only {len(rises)} rising edges between {start:.4g} s and {stop:.4g} s")
+    first, last = rises[0], rises[-1]
+    falls = falls[(falls > first) & (falls < last)]
+    if len(falls) != len(rises) - 1:
+        raise WaveformError(f"{len(rises)} rising and {len(falls)} falling edges do not alternate")
+    periods = len(rises) - 1
+    high = np.sum(falls - rises[:-1])
+    return periods / (last - first), 100.0 * high / (last - first)
+
+
+# TRIM
+
+BITS = 5
+TOP_CODE = 2 ** BITS - 1
+
+
+class TrimError(ValueError):
+    pass
+
+
+def _check_sweep(levels, decisions):
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise TrimError("a sweep needs levels and decisions of one length, two or more")
+    for value in levels:
+        if not math.isfinite(value):
+            raise TrimError(f"level {value} is not a number")
+    for value in decisions:
+        if value not in (0, 1):
+            raise TrimError(f"decision {value} is not 0 or 1")
+
+
+def crossing(levels, decisions, rising):
+    """Trip of one approach: midway between the last level before DOUT changes and the first after.
+
+    A rising approach moves V1 - V2 upward and must read 0s and then 1s, a falling one the reverse.
+    Any other pattern (no change, a change back, levels that do not move the stated way) is refused.
+    """
+    return bracket(levels, decisions, rising)[0]
+
+
+def bracket(levels, decisions, rising):
+    """Trip of one approach and the width of the step it was found in."""
+    _check_sweep(levels, decisions)
+    before, after = (0, 1) if rising else (1, 0)
+    for index in range(1, len(levels)):
+        step = levels[index] - levels[index - 1]
+        if (step <= 0) if rising else (step >= 0):
+            raise TrimError(f"levels do not {'rise' if rising else 'fall'} at decision {index}")
+    if decisions[0] != before:
+        raise TrimError("the approach starts on the wrong side of the trip")
+    changes = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
+    if len(changes) != 1 or decisions[-1] != after:
+        raise TrimError(f"{len(changes)} changes of decision where one is expected")
+    index = changes[0]
+    return 0.5 * (levels[index - 1] + levels[index]), abs(levels[index] - levels[index - 1])
+
+
+def trip(rising_levels, rising_decisions, falling_levels, falling_decisions):
+    """Comparator trip from two approaches, and the lag, which is half their difference.
+
+    The lag is positive when each approach overshoots in its own direction.
+    """
+    up = crossing(rising_levels, rising_decisions, rising=True)
+    down = crossing(falling_levels, falling_decisions, rising=False)
+    return 0.5 * (up + down), 0.5 * (up - down)
+
+
+def offset_pct(pump_difference, trip_volts, gain_v_per_pct):
+    """Duty-path offset in % duty: pump difference less the trip, over the gain.
+
+    Positive means DOUT = 1 at equal duty.
+    """
+    if not gain_v_per_pct > 0:
+        raise TrimError(f"gain {gain_v_per_pct} must be positive")
+    return (pump_difference - trip_volts) / gain_v_per_pct
+
+
+def code_bits(code):
+    if not 0 <= code <= TOP_CODE or int(code) != code:
+        raise TrimError(f"code {code} outside 0 to {TOP_CODE}")
+    return [(int(code) >> bit) & 1 for bit in range(BITS)]
+
+
+def search_order():
+    """Every trial code of the MSB-first search, level by level (16, then 8 and 24, ...)."""
+    order = []
+    for bit in reversed(range(BITS)):
+        order += [high | (1 << bit) for high in range(0, TOP_CODE + 1, 2 << bit)]
+    return order
+
+
+def tester_code(decide):
+    """The code the production tester keeps: five decisions MSB first, each bit kept while DOUT = 1.
+
+    decide(code) gives DUTY_BIT (0 or 1) with the trim set to code.
+    """
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        decision = decide(trial)
+        if decision not in (0, 1):
+            raise TrimError(f"decision {decision} at code {trial} is not 0 or 1")
+        if decision:
+            code = trial
+    return code
+
+
+def interpolate_trip(code, trips_by_code):
+    """Trip at any code, straight between the nearest codes with a known trip on either side."""
+    known = sorted(trips_by_code)
+    if not known:
+        raise TrimError("no trips to interpolate")
+    code_bits(code)
+    if code in trips_by_code:
+        return trips_by_code[code]
+    lower = [item for item in known if item < code]
+    upper = [item for item in known if item > code]
+    if not lower or not upper:
+        raise TrimError(f"code {code} lies outside the codes {known}")
+    low, high = lower[-1], upper[0]
+    share = (code - low) / (high - low)
+    return trips_by_code[low] + share * (trips_by_code[high] - trips_by_code[low])
+
+
+def step_pct(trip_at_zero, trip_at_top, gain_v_per_pct):
+    """Mean trim step in % duty over the whole code range."""
+    if not gain_v_per_pct > 0:
+        raise TrimError(f"gain {gain_v_per_pct} must be positive")
+    return (trip_at_top - trip_at_zero) / TOP_CODE / gain_v_per_pct
+
+
+def in_range(untrimmed, offset_at_zero, offset_at_top, share=0.9):
+    """1 when the untrimmed offset lies in the middle share of the offsets the codes can cancel, else 0.
+
+    Code c adds offset(c) - untrimmed to the path, so it cancels an untrimmed offset of
+    untrimmed - offset(c). The test therefore comes down to zero lying in the middle share of
+    the offsets at codes 0 and 31.
+    """
+    if not all(math.isfinite(value) for value in (untrimmed, offset_at_zero, offset_at_top)):
+        raise TrimError("an offset is not a number")
+    low, high = sorted((untrimmed - offset_at_zero, untrimmed - offset_at_top))
+    if high - low <= 0:
+        raise TrimError("the trim range is empty")
+    centre = 0.5 * (low + high)
+    return int(abs(untrimmed - centre) <= 0.5 * share * (high - low))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise TrimError("no values, or a value that is not a number")
+    return max(values, key=abs)
+
+
+# MACRO RESPONSES
+
+COUNT_THRESHOLD = 2      # counts; a frequency bit is judged above this
+DUTY_THRESHOLD = 0.5     # % duty; a duty bit is judged above this
+
+RESPONSE_KEYS = ("kind", "ch", "trim", "done_ns", "freq_bit", "duty_bit", "count1", "count2")
+_PAIR = re.compile(r"(\w+)=(\S+)")
+
+
+class JudgeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Response:
+    kind: str
+    path1: int
+    path2: int
+    trim: int
+    done_ns: float
+    freq_bit: int
+    duty_bit: int
+    count1: int
+    count2: int
+
+
+@dataclass(frozen=True)
+class Reference:
+    oscillator: int
+    count: int
+    duty_pct: float
+
+
+@dataclass(frozen=True)
+class Verdict:
+    bit: str
+    difference: float
+    expected: int
+    got: int
+    checked: bool
+
+    @property
+    def wrong(self):
+        return self.checked and self.got != self.expected
+
+
+def _bit(text, name):
+    if text not in ("0", "1"):
+        raise JudgeError(f"{name}={text} is not a bit")
+    return int(text)
+
+
+def parse_tester(log):
+    """Responses, in order, and the trim code from the tester's lines of an ngspice log."""
+    responses = []
+    code = None
+    finished = False
+    for line in log.splitlines():
+        # ngspice's progress report has no line end, so a tester line can follow it on one line
+        index = line.find("tester:")
+        if index < 0:
+            continue
+        line = line[index:].strip()
+        body = line[len("tester:"):].strip()
+        if body == "finished":
+            finished = True
+        elif body.startswith("trim "):
+            match = re.fullmatch(r"trim code=(\d+)", body)
+            if not match or int(match[1]) > 31:
+                raise JudgeError(f"garbled trim line: {line}")
+            code = int(match[1])
+        elif body.startswith("response "):
+            fields = dict(_PAIR.findall(body))
+            missing = [key for key in RESPONSE_KEYS if key not in fields]
+            if missing:
+                raise JudgeError(f"response line without {', '.join(missing)}: {line}")
+            try:
+                challenge = int(fields["ch"], 16)
+                response = Response(fields["kind"], challenge >> 4, challenge & 15, int(fields["trim"]),
+                                    float(fields["done_ns"]), _bit(fields["freq_bit"], "freq_bit"),
+                                    _bit(fields["duty_bit"], "duty_bit"), int(fields["count1"]), int(fields["count2"]))
+            except ValueError as error:
+                raise JudgeError(f"garbled response line: {line}") from error
+            if challenge > 255 or not 0 <= response.trim <= 31:
+                raise JudgeError(f"out-of-range field: {line}")
+            responses.append(response)
+        else:
+            raise JudgeError(f"unknown tester line: {line}")
+    if not finished:
+        raise JudgeError("the tester did not finish")
+    if code is None:
+        raise JudgeError("the tester printed no trim code")
+    return responses, code
+
+
+def judge(response, first, second):
+    """Verdicts on the two bits of a challenge, from the standalone references of its oscillators."""
+    if (first.oscillator, second.oscillator) != (response.path1, response.path2):
+        raise JudgeError(f"references {first.oscillator}, {second.oscillator} do not belong to challenge "
+                         f"{response.path1}, {response.path2}")
+    count_difference = first.count - second.count
+    duty_difference = first.duty_pct - second.duty_pct
+    return [
+        Verdict("freq", count_difference, int(count_difference > 0), response.freq_bit,
+                abs(count_difference) > COUNT_THRESHOLD),
+        Verdict("duty", duty_difference, int(duty_difference > 0), response.duty_bit,
+                abs(duty_difference) > DUTY_THRESHOLD),
+    ]
+
+
+def trim_search(decisions):
+    """The code that the tester's rule keeps, from the DUTY_BIT seen at each trial code, MSB first."""
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | (1 << bit)
+        if trial not in decisions:
+            raise JudgeError(f"no decision at trial code {trial}")
+        if decisions[trial]:
+            code = trial
+    return code

@@ -74,10 +74,10 @@ packages of `requirements.txt` and checks that the others are present.
 |---|---|
 | `spice/` | One hand-written subcircuit a block, the generated top `viora.spice` and the logic wrapper |
 | `rtl/` | The sequencer and counters in SystemVerilog |
-| `benches/` | ngspice decks and the SystemVerilog production tester |
-| `scripts/` | Command benches, the top generator, the survey and the measurement code |
+| `benches/` | ngspice decks, the command benches, their shared measurement module and the SystemVerilog production tester |
+| `scripts/` | Generators: the top netlist, the oscillator survey and its challenge plan, and the response runner |
 | `synth/` | Yosys script for the sg13g2 netlist that the power bench runs |
-| `tests/` | Unit tests (pytest) of the measurement code, with their cases |
+| `tests/` | Unit tests (pytest) of the measurement code in `benches/measure.py`, with their cases |
 | `doc/` | Design review and design notes |
 
 ## Simulation time
