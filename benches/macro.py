@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-macro bench: production trim, standalone references and challenges under the SystemVerilog tester."""
 
 import os
 import subprocess
@@ -10,17 +9,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from challenge_plan import read_plan  # noqa: E402
-from measure import JudgeError, Reference, WaveformError, judge, parse_tester, read_raw, square_wave, trim_search  # noqa: E402
+from measure import (JudgeError, Reference, WaveformError, judge, parse_tester, read_raw,  # noqa: E402
+                     response_faults, square_wave, trim_search)
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN = ROOT / "tests" / "cases" / "macro_challenges.csv"
 CLOCK_NS = 20.0
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-# The window closes five CLK cycles before DONE rises (DRAIN and COMPARE) and opens 50 cycles
-# earlier. The duty reference takes the middle of it, clear of the gates' few oscillator cycles.
-REFERENCE_START_NS = -1080.0
-REFERENCE_STOP_NS = -140.0
 
 # At slow_cold the first time point fails at IBIAS unless every node has a path to ground.
 # 1e12 ohm draws 1 pA at the supply, far below any current of the macro.
@@ -67,7 +62,18 @@ def deck_head(title):
 SUPPLY = ["* SUPPLY AND BIAS", "vsupply VDD 0 {vdd}", "vground VSS 0 0", "ibias VDD IBIAS 10u"]
 
 
-def write_deck(directory, oscillators, responses):
+# CLK comes from a periodic source in the deck, never from a co-simulator, which cannot
+# abandon a time step and so loses edges of a clock that it makes.
+CLOCK = ["* CLOCK", f"vclk clk_source 0 PULSE(0 {{vdd}} {CLOCK_NS / 2:g}n 100p 100p {CLOCK_NS / 2 - 0.1:g}n {CLOCK_NS:g}n)",
+         "rsource_clk clk_source CLK 1k"]
+
+# ngspice drops trtol from 7 to 1 in any deck with XSPICE devices, which halves every step while
+# the rings run, and xtrtol restores it. The macro runs at reltol 1e-3, which moves V1 - V2 by
+# about 1 mV (0.09% duty) over a window and every ring alike by about 0.6%.
+OPTIONS = os.environ.get("VIORA_MACRO_OPTIONS", "xtrtol=7 reltol=1e-3")
+
+
+def write_deck(directory, responses):
     stop_ns = CLOCK_NS * (16 + 70 * responses)
     includes = [local_copy(ROOT / "spice" / "viora_logic.spice", directory),
                 local_copy(ROOT / "benches" / "viora_tester.spice", directory)]
@@ -75,19 +81,18 @@ def write_deck(directory, oscillators, responses):
         *deck_head("* VIORA whole macro under the production tester"),
         *[f".include {path}" for path in includes],
         "",
-        "* ngspice drops trtol from 7 to 1 in any deck with XSPICE devices, which halves every step",
-        "* while the rings run. xtrtol restores it. The macro runs at reltol 1e-3, which moves V1 - V2",
-        "* by about 1 mV (0.09% duty) over a window and every ring alike by about 0.6%.",
-        ".option xtrtol=7 reltol=1e-3",
+        f".option {OPTIONS}",
         *RSHUNT,
         "",
         *SUPPLY,
+        "",
+        *CLOCK,
         "",
         "* MACRO AND TESTER",
         f"xdut VDD VSS IBIAS {PINS} viora",
         f"xtester {PINS} viora_tester",
         "",
-        ".save " + " ".join(f"v(xdut.osc{k})" for k in sorted(oscillators)) if oscillators else ".save v(DONE)",
+        ".save v(DONE)",
         f".tran 1n {stop_ns:.0f}n",
         ".end",
     ]
@@ -119,25 +124,12 @@ def ring(waves, oscillator):
     return node
 
 
-def reference(response, waves, oscillator):
-    """Count and duty of one oscillator in a response that ran it alone on both paths."""
-    if (response.path1, response.path2) != (oscillator, oscillator):
-        raise JudgeError(f"response {response.path1:x}{response.path2:x} is not oscillator {oscillator} alone")
-    if abs(response.count1 - response.count2) > 1:
-        raise JudgeError(f"oscillator {oscillator} alone counts {response.count1} and {response.count2}")
-    time_s, node = waves["time"], ring(waves, oscillator)
-    level = float(setting("SIGNOFF_VDD")) / 2
-    start = (response.done_ns + REFERENCE_START_NS) * 1e-9
-    stop = (response.done_ns + REFERENCE_STOP_NS) * 1e-9
-    _, duty = square_wave(time_s, node, level, start, stop)
-    return Reference(oscillator, response.count1, duty)
-
-
-# The survey runs each oscillator alone for one slot, with the sequencer replaced by sources
-# behind the same kit buffers. The rings come first in the top level, so the seed draws the
-# same mismatch for them as in a macro run.
+# REFERENCES
+# Each ring of a run is measured alone for one slot, with the sequencer replaced by sources behind
+# the same kit buffers. The rings come first in the top level, so the seed draws the same mismatch
+# for them as in the macro deck.
 SLOT_NS = 320.0
-SURVEY_FROM_NS, SURVEY_TO_NS = 100.0, 300.0      # measured part of each slot
+SLOT_FROM_NS, SLOT_TO_NS = 100.0, 300.0          # measured part of each slot
 WINDOW_US = 1.0
 
 
@@ -154,12 +146,16 @@ def logic_ports():
     return words[2:]
 
 
-def survey_sequencer():
-    """A stand-in for viora_logic that enables oscillator k alone on both paths in slot k."""
+def slot_sequencer(oscillators):
+    """A stand-in for viora_logic that enables each listed ring alone on both paths, one slot each."""
     lines = [f".subckt viora_logic {' '.join(logic_ports())}"]
     for k in range(16):
-        on, off = 20.0 + SLOT_NS * k, 20.0 + SLOT_NS * k + SLOT_NS - 10.0
-        level = f"pwl(0 0 {on}n 0 {on + 0.1:.1f}n {{vdd}} {off}n {{vdd}} {off + 0.1:.1f}n 0)"
+        if k in oscillators:
+            slot = oscillators.index(k)
+            on, off = 20.0 + SLOT_NS * slot, 20.0 + SLOT_NS * slot + SLOT_NS - 10.0
+            level = f"pwl(0 0 {on}n 0 {on + 0.1:.1f}n {{vdd}} {off}n {{vdd}} {off + 0.1:.1f}n 0)"
+        else:
+            level = "0"
         for net in (f"EN{k}", f"SEL1_{k}", f"SEL2_{k}"):
             lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",
                       f"xbuf_{net.lower()} {net} drive_{net.lower()} VDD VSS sg13g2_buf_1"]
@@ -172,71 +168,120 @@ def survey_sequencer():
     return lines
 
 
-def survey(directory, corner, seed):
+def measure_alone(directory, oscillators, name, options=None):
+    """Count in the window and duty of each listed ring, each running alone for one slot."""
     quiet = ["CLK", "RST_N", "START"] + [f"CH{i}" for i in range(8)] + [f"TRIM{i}" for i in range(5)] + ["TEST"]
     pins = " ".join("0" if pin in quiet else pin for pin in PINS.split())
-    stop_ns = 20.0 + SLOT_NS * 16
-    lines = [*deck_head("* VIORA oscillator survey, each ring alone"), "", *SUPPLY,
-             f"xdut VDD VSS IBIAS {pins} viora", *RSHUNT, "",
-             *survey_sequencer(), "",
-             ".save " + " ".join(f"v(xdut.osc{k})" for k in range(16)),
+    stop_ns = 20.0 + SLOT_NS * len(oscillators)
+    lines = [*deck_head(f"* VIORA rings alone: {' '.join(map(str, oscillators))}"), "", *SUPPLY,
+             f"xdut VDD VSS IBIAS {pins} viora", *RSHUNT, *([f".option {options}"] if options else []), "",
+             *slot_sequencer(oscillators), "",
+             ".save " + " ".join(f"v(xdut.osc{k})" for k in oscillators),
              f".tran 1n {stop_ns:.0f}n", ".end"]
-    deck = directory / "survey.sp"
+    deck = directory / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     _, seconds = simulate(directory, deck, tester=False)
-    waves = read_raw(directory / "survey.raw")
+    waves = read_raw(directory / f"{name}.raw")
     level = float(setting("SIGNOFF_VDD")) / 2
-    for k in range(16):
-        begin = (20.0 + SLOT_NS * k) * 1e-9
+    table = {}
+    for slot, k in enumerate(oscillators):
+        begin = (20.0 + SLOT_NS * slot) * 1e-9
         frequency, duty = square_wave(waves["time"], ring(waves, k), level,
-                                      begin + SURVEY_FROM_NS * 1e-9, begin + SURVEY_TO_NS * 1e-9)
-        print(f"survey: corner={corner} seed={seed} oscillator={k} count={frequency * WINDOW_US * 1e-6:.2f} "
-              f"duty_pct={duty:.4f} freq_mhz={frequency / 1e6:.3f}")
+                                      begin + SLOT_FROM_NS * 1e-9, begin + SLOT_TO_NS * 1e-9)
+        table[k] = Reference(k, frequency * WINDOW_US * 1e-6, duty)
+    return table, seconds
+
+
+def ring(waves, oscillator):
+    node = waves.get(f"v(xdut.osc{oscillator})", waves.get(f"xdut.osc{oscillator}"))
+    if node is None:
+        raise JudgeError(f"oscillator {oscillator} was not saved")
+    return node
+
+
+def survey(directory, corner, seed):
+    table, seconds = measure_alone(directory, list(range(16)), "survey")
+    for k, ref in table.items():
+        print(f"survey: corner={corner} seed={seed} oscillator={k} count={ref.count:.2f} "
+              f"duty_pct={ref.duty_pct:.4f} freq_mhz={ref.count / WINDOW_US:.3f}")
     print(f"macro: survey took {seconds:.0f} s")
+
+
+def search(directory, corner, seed):
+    """The tester's own search at this corner, on the planned trim oscillator, for make survey."""
+    plan = read_plan(PLAN, corner, seed, 0)
+    (directory / "sequence.txt").write_text(sequence(f"trim {plan.trim_oscillator}", []))
+    log, seconds = simulate(directory, write_deck(directory, 5))
+    responses, code = parse_tester(log)
+    faults = response_faults(responses)
+    if faults:
+        raise JudgeError("; ".join(faults))
+    if trim_search({r.trim: r.duty_bit for r in responses}) != code:
+        raise JudgeError(f"the tester kept code {code}, its decisions give another")
+    print(f"survey: corner={corner} seed={seed} trim_oscillator={plan.trim_oscillator} trim_code={code}")
+    print(f"macro: search took {seconds:.0f} s")
 
 
 def replay(directory, text):
     """Runs a sequence given in full, for make response, and prints what the tester printed."""
     (directory / "sequence.txt").write_text(text.replace("\\n", "\n").strip() + "\n")
     lines = (directory / "sequence.txt").read_text().splitlines()
-    responses_run = len(lines) - 1 + (5 if lines[0].startswith("trim") else 0)
-    log, seconds = simulate(directory, write_deck(directory, [], responses_run))
-    parse_tester(log)
+    first = lines[0].split()
+    trims = {"trim": 5, "fixed": 0}.get(first[0], 2 if first[-1] != "31" else 1)
+    responses_run = len(lines) - 1 + trims
+    log, seconds = simulate(directory, write_deck(directory, responses_run))
+    responses, _ = parse_tester(log)
     for line in log.splitlines():
-        if line.startswith("tester:"):
-            print(line)
+        index = line.find("tester:")
+        if index >= 0:
+            print(line[index:])
+    for fault in response_faults(responses):
+        print(f"macro: fault: {fault}")
     print(f"macro: ngspice took {seconds:.0f} s for {responses_run * 1.28:.2f} us simulated")
 
 
 def run(directory, corner, seed, challenges):
     plan = read_plan(PLAN, corner, seed, challenges)
-    references = sorted({o for pair in plan.challenges for o in pair} - {plan.trim_oscillator})
-    alone_pairs = [(k, k) for k in references]
-    text = sequence(f"trim {plan.trim_oscillator}", alone_pairs + list(plan.challenges))
-    (directory / "sequence.txt").write_text(text)
-    responses_run = 5 + len(alone_pairs) + len(plan.challenges)
-    log, seconds = simulate(directory, write_deck(directory, {plan.trim_oscillator, *references}, responses_run))
+    rings = sorted({plan.trim_oscillator, *(o for pair in plan.challenges for o in pair)})
+
+    # STANDALONE REFERENCES
+    table, reference_seconds = measure_alone(directory, rings, "alone", OPTIONS)
+    for oscillator, ref in sorted(table.items()):
+        print(f"macro: oscillator {oscillator} alone: count {ref.count:.2f}, duty {ref.duty_pct:.3f}%")
+
+    # RESPONSES
+    # Typical trims as the tester does at 27 C, the other corners confirm the surveyed code.
+    if plan.code is None:
+        first, trims = f"trim {plan.trim_oscillator}", 5
+    else:
+        first, trims = f"confirm {plan.trim_oscillator} {plan.code}", 2 if plan.code < 31 else 1
+    (directory / "sequence.txt").write_text(sequence(first, list(plan.challenges)))
+    responses_run = trims + len(plan.challenges)
+    log, seconds = simulate(directory, write_deck(directory, responses_run))
     responses, code = parse_tester(log)
     if len(responses) != responses_run:
         raise JudgeError(f"{len(responses)} responses, {responses_run} expected")
+    for response in responses:
+        print(f"macro: {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
+              f"{response.cycles} cycles, counts {response.count1} {response.count2}, "
+              f"bits {response.freq_bit}{response.duty_bit}")
+    faults = response_faults(responses)
+    if faults:
+        raise JudgeError("; ".join(faults))
 
     # TRIM
-    trims, alone, asked = responses[:5], responses[5:5 + len(references)], responses[5 + len(references):]
-    if any(r.kind != "trim" for r in trims) or any(r.kind != "challenge" for r in alone + asked):
-        raise JudgeError("responses are not five trims followed by the challenges")
-    if trim_search({r.trim: r.duty_bit for r in trims}) != code:
-        raise JudgeError(f"the tester kept code {code}, its decisions give another")
-    if any(r.trim != code for r in alone + asked):
+    trimming, asked = responses[:trims], responses[trims:]
+    if plan.code is None:
+        if any(r.kind != "trim" for r in trimming) or trim_search({r.trim: r.duty_bit for r in trimming}) != code:
+            raise JudgeError(f"the tester kept code {code}, its decisions give another")
+    else:
+        decisions = [r.duty_bit for r in trimming]
+        if code != plan.code or decisions != [1, 0][:trims]:
+            raise JudgeError(f"code {plan.code} from the survey gave DUTY_BIT {decisions} at it and the next "
+                             "code, not 1 and 0, so the code is stale; run make survey")
+    if any(r.kind != "challenge" or r.trim != code for r in asked):
         raise JudgeError("a challenge ran at another code than the trimmed one")
     print(f"macro: corner {corner} seed {seed} trim code {code} on oscillator {plan.trim_oscillator}")
-
-    # STANDALONE REFERENCES
-    waves = read_raw(directory / "macro.raw")
-    table = {plan.trim_oscillator: reference(trims[-1], waves, plan.trim_oscillator)}
-    for response, oscillator in zip(alone, references):
-        table[oscillator] = reference(response, waves, oscillator)
-    for oscillator, ref in sorted(table.items()):
-        print(f"macro: oscillator {oscillator} alone: count {ref.count}, duty {ref.duty_pct:.3f}%")
 
     # BITS
     wrong = checked = 0
@@ -251,10 +296,9 @@ def run(directory, corner, seed, challenges):
                   f"{verdict.difference:+.3f}, expected {verdict.expected}: {status}")
             if not verdict.checked or verdict.expected != planned:
                 off_plan.append(f"{first:x}{second:x} {verdict.bit}")
-        print(f"macro: challenge {first:x}{second:x} counts {response.count1} {response.count2}")
     simulated_us = responses_run * 1.28
-    print(f"macro: ngspice took {seconds:.0f} s for {simulated_us:.1f} us simulated "
-          f"({seconds / simulated_us:.0f} s per us)")
+    print(f"macro: references took {reference_seconds:.0f} s, responses {seconds:.0f} s for "
+          f"{simulated_us:.2f} us ({seconds / simulated_us:.0f} s per us)")
     # Counts can agree between seeds, so the trimmed ring's own figures show that mismatch acts.
     trimmed = table[plan.trim_oscillator]
     print(f"trim_code = {code}")
@@ -272,6 +316,8 @@ def main():
     try:
         if os.environ.get("VIORA_SEQUENCE"):
             replay(directory, os.environ["VIORA_SEQUENCE"])
+        elif os.environ.get("VIORA_SURVEY") == "search":
+            search(directory, corner, seed)
         elif os.environ.get("VIORA_SURVEY"):
             survey(directory, corner, seed)
         else:

@@ -234,7 +234,10 @@ def worst(values):
 COUNT_THRESHOLD = 2      # counts; a frequency bit is judged above this
 DUTY_THRESHOLD = 0.5     # % duty; a duty bit is judged above this
 
-RESPONSE_KEYS = ("kind", "ch", "trim", "done_ns", "freq_bit", "duty_bit", "count1", "count2")
+RESPONSE_CYCLES = 64     # CLK cycles from the edge that samples START to DONE
+SAME_RING_COUNTS = 1     # counts that one ring may differ by between the two paths
+
+RESPONSE_KEYS = ("kind", "ch", "trim", "done_ns", "cycles", "freq_bit", "duty_bit", "count1", "count2")
 _PAIR = re.compile(r"(\w+)=(\S+)")
 
 
@@ -249,6 +252,7 @@ class Response:
     path2: int
     trim: int
     done_ns: float
+    cycles: int
     freq_bit: int
     duty_bit: int
     count1: int
@@ -258,7 +262,7 @@ class Response:
 @dataclass(frozen=True)
 class Reference:
     oscillator: int
-    count: int
+    count: float         # cycles in the window, from the ring's own frequency
     duty_pct: float
 
 
@@ -308,7 +312,7 @@ def parse_tester(log):
             try:
                 challenge = int(fields["ch"], 16)
                 response = Response(fields["kind"], challenge >> 4, challenge & 15, int(fields["trim"]),
-                                    float(fields["done_ns"]), _bit(fields["freq_bit"], "freq_bit"),
+                                    float(fields["done_ns"]), int(fields["cycles"]), _bit(fields["freq_bit"], "freq_bit"),
                                     _bit(fields["duty_bit"], "duty_bit"), int(fields["count1"]), int(fields["count2"]))
             except ValueError as error:
                 raise JudgeError(f"garbled response line: {line}") from error
@@ -322,6 +326,18 @@ def parse_tester(log):
     if code is None:
         raise JudgeError("the tester printed no trim code")
     return responses, code
+
+
+def response_faults(responses):
+    """What is wrong with the length of each response and with the counts of a ring on both paths."""
+    faults = []
+    for index, response in enumerate(responses):
+        name = f"response {index + 1} ({response.kind} {response.path1:x}{response.path2:x})"
+        if response.cycles != RESPONSE_CYCLES:
+            faults.append(f"{name} lasted {response.cycles} CLK cycles, not {RESPONSE_CYCLES}")
+        if response.path1 == response.path2 and abs(response.count1 - response.count2) > SAME_RING_COUNTS:
+            faults.append(f"{name} counted {response.count1} and {response.count2} on one ring")
+    return faults
 
 
 def judge(response, first, second):

@@ -3,12 +3,12 @@
 `timescale 1ns / 1ps
 
 module viora_tester (
+    input  logic       clk,
     input  logic       done,
     input  logic       freq_bit,
     input  logic       duty_bit,
     input  logic [9:0] count1,
     input  logic [9:0] count2,
-    output logic       clk,
     output logic       rst_n,
     output logic       start,
     output logic       test,
@@ -16,20 +16,22 @@ module viora_tester (
     output logic [4:0] trim
 );
 
-  localparam real HalfPeriod    = 10.0;    // 50 MHz CLK
-  localparam int  ResetCycles   = 4;
-  localparam int  ResponseLimit = 100;     // cycles from START to DONE before giving up
+  localparam int ResetCycles   = 4;
+  localparam int ResponseLimit = 100;      // cycles from START to DONE before giving up
 
-  // CLOCK
-  initial begin
-    clk = 1'b0;
-    forever #(HalfPeriod) clk = ~clk;
-  end
-
-  // DONE RISE TIME
+  // DONE RISE
+  // A response of 64 cycles shows 64 CLK rising edges from the one that samples
+  // START to the one that raises DONE.
   real done_ns;
+  int  clk_edges;                          // since START rose
+  int  done_edges;                         // when DONE rose
 
-  always @(posedge done) done_ns = $realtime;
+  always @(posedge clk) clk_edges++;
+
+  always @(posedge done) begin
+    done_ns    = $realtime;
+    done_edges = clk_edges;
+  end
 
   // ONE RESPONSE
   // Inputs change only at falling CLK edges, because the macro samples START
@@ -45,8 +47,9 @@ module viora_tester (
     ch    = challenge;
     trim  = code;
     @(negedge clk);
-    start    = 1'b1;
-    start_ns = $realtime;
+    start     = 1'b1;
+    start_ns  = $realtime;
+    clk_edges = 0;
 
     cycles = 0;
     do begin
@@ -72,8 +75,8 @@ module viora_tester (
     end
 
     // Read at the first CLK edge after DONE rose
-    $display("tester: response kind=%s ch=%02h trim=%0d start_ns=%0.3f done_ns=%0.3f freq_bit=%0b duty_bit=%0b count1=%0d count2=%0d",
-             kind, challenge, code, start_ns, done_ns, freq_bit, duty_bit, count1, count2);
+    $display("tester: response kind=%s ch=%02h trim=%0d start_ns=%0.3f done_ns=%0.3f cycles=%0d freq_bit=%0b duty_bit=%0b count1=%0d count2=%0d",
+             kind, challenge, code, start_ns, done_ns, done_edges, freq_bit, duty_bit, count1, count2);
     @(negedge clk);
     start = 1'b0;
     response_ok = 1'b1;
@@ -84,6 +87,7 @@ module viora_tester (
   int          fields;
   string       word;
   int          value;
+  int          stored;
   logic [4:0]  code;
   logic [7:0]  challenge;
   int          line_number;
@@ -109,18 +113,32 @@ module viora_tester (
 
     // Trim line
     fields = $fscanf(file, " %s %d", word, value);
-    if (fields != 2 || !(word == "trim" || word == "fixed") || value < 0 || value > 31) begin
-      $display("tester: error the first line of sequence.txt must be 'trim <oscillator>' or 'fixed <code>'");
+    if (fields != 2 || !(word == "trim" || word == "fixed" || word == "confirm") || value < 0 || value > 31) begin
+      $display("tester: error the first line of sequence.txt must be 'trim <oscillator>', 'fixed <code>' or 'confirm <oscillator> <code>'");
+      $finish;
+    end
+    if (word != "fixed" && value > 15) begin
+      $display("tester: error trim oscillator %0d is not 0 to 15", value);
       $finish;
     end
 
     if (word == "fixed") begin
       code = 5'(value);
-    end else begin
-      if (value > 15) begin
-        $display("tester: error trim oscillator %0d is not 0 to 15", value);
+    end else if (word == "confirm") begin
+      // A stored code is confirmed by DUTY_BIT 1 at the code and 0 at the next one
+      if ($fscanf(file, " %d", stored) != 1 || stored < 0 || stored > 31) begin
+        $display("tester: error 'confirm' needs a code of 0 to 31 after the oscillator");
         $finish;
       end
+      kind = "confirm";
+      code = 5'(stored);
+      respond({4'(value), 4'(value)}, code);
+      if (!response_ok) $finish;
+      if (stored < 31) begin
+        respond({4'(value), 4'(value)}, code + 5'd1);
+        if (!response_ok) $finish;
+      end
+    end else begin
       kind = "trim";
       code = 5'd0;
       for (int bit_index = 4; bit_index >= 0; bit_index--) begin
@@ -156,17 +174,17 @@ endmodule
 
 // Pin vectors for d_cosim under Verilator, which orders named ports its own way.
 module viora_tester_pins (
-    input  logic [22:0] from_macro,        // DONE FREQ_BIT DUTY_BIT COUNT1[9:0] COUNT2[9:0]
-    output logic [16:0] to_macro           // CLK RST_N START TEST CH[7:0] TRIM[4:0]
+    input  logic [23:0] from_macro,        // CLK DONE FREQ_BIT DUTY_BIT COUNT1[9:0] COUNT2[9:0]
+    output logic [15:0] to_macro           // RST_N START TEST CH[7:0] TRIM[4:0]
 );
 
   viora_tester tester (
+      .clk     (from_macro[23]),
       .done    (from_macro[22]),
       .freq_bit(from_macro[21]),
       .duty_bit(from_macro[20]),
       .count1  (from_macro[19:10]),
       .count2  (from_macro[9:0]),
-      .clk     (to_macro[16]),
       .rst_n   (to_macro[15]),
       .start   (to_macro[14]),
       .test    (to_macro[13]),

@@ -12,8 +12,8 @@
 
 // PORTS
 // d_cosim numbers the bits of each vector from its MSB.
-constexpr unsigned InputBits = 23;         // from_macro
-constexpr unsigned OutputBits = 17;        // to_macro
+constexpr unsigned InputBits = 24;         // from_macro
+constexpr unsigned OutputBits = 16;        // to_macro
 
 struct Tester {
     VerilatedContext *context;

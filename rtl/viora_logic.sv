@@ -129,15 +129,22 @@ module viora_logic (
     end
 
   // RESULT BITS
+  // The counts are held in the CLK domain with the bits, so the count pins stay
+  // still while the rings run and their edges couple nothing into the window.
   logic [9:0] total1, total2;
+  logic [9:0] held1, held2;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       freq_bit <= 1'b0;
       duty_bit <= 1'b0;
+      held1    <= '0;
+      held2    <= '0;
     end else if (state == COMPARE) begin
       freq_bit <= total1 > total2;
       duty_bit <= cmp_out;
+      held1    <= total1;
+      held2    <= total2;
     end
 
   // SELECTION
@@ -171,8 +178,8 @@ module viora_logic (
       .total (total2)
   );
 
-  assign count1 = test ? total1 : '0;
-  assign count2 = test ? total2 : '0;
+  assign count1 = test ? held1 : '0;
+  assign count2 = test ? held2 : '0;
 
 endmodule
 

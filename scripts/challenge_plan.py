@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from measure import COUNT_THRESHOLD, DUTY_THRESHOLD, JudgeError
 
 SURVEY_FIELDS = ("corner", "seed", "oscillator", "count", "duty_pct")
-PLAN_FIELDS = ("corner", "seed", "trim_oscillator", "challenges", "freq_bits", "duty_bits", "margin")
+PLAN_FIELDS = ("corner", "seed", "trim_oscillator", "challenges", "freq_bits", "duty_bits", "margin", "code")
 
 
 @dataclass(frozen=True)
@@ -27,6 +27,7 @@ class Plan:
     freq_bits: tuple
     duty_bits: tuple
     margin: float
+    code: int | None = None    # the tester's search at this corner, where the run confirms it
 
 
 def margin(first, second):
@@ -143,7 +144,8 @@ def write_plans(path, plans, generator):
         for plan in plans:
             writer.writerow([plan.corner, plan.seed, plan.trim_oscillator,
                              " ".join(f"{a:x}{b:x}" for a, b in plan.challenges),
-                             "".join(map(str, plan.freq_bits)), "".join(map(str, plan.duty_bits)), plan.margin])
+                             "".join(map(str, plan.freq_bits)), "".join(map(str, plan.duty_bits)), plan.margin,
+                             "" if plan.code is None else plan.code])
 
 
 def read_plan(path, corner, seed, challenges):
@@ -161,14 +163,17 @@ def read_plan(path, corner, seed, challenges):
                     raise ValueError("challenge is not two hex digits")
                 freq = tuple(_bits(row["freq_bits"]))
                 duty = tuple(_bits(row["duty_bits"]))
-                plan = Plan(corner, seed, int(row["trim_oscillator"]), pairs, freq, duty, float(row["margin"]))
+                code = int(row["code"]) if row["code"] else None
+                if code is not None and not 0 <= code <= 31:
+                    raise ValueError(f"code {code} is not 0 to 31")
+                plan = Plan(corner, seed, int(row["trim_oscillator"]), pairs, freq, duty, float(row["margin"]), code)
             except (TypeError, ValueError) as error:
                 raise JudgeError(f"{path}: garbled row {row}") from error
             if not len(pairs) == len(freq) == len(duty) or len(pairs) < challenges:
                 raise JudgeError(f"{path}: {corner} seed {seed} plans {len(pairs)} challenges, "
                                  f"the run needs {challenges}")
             return Plan(corner, seed, plan.trim_oscillator, pairs[:challenges], freq[:challenges],
-                        duty[:challenges], plan.margin)
+                        duty[:challenges], plan.margin, plan.code)
     raise JudgeError(f"{path}: no plan for corner {corner} seed {seed}; run make survey")
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs one response of the whole macro on transistors at typical and prints its bits and counts."""
+"""Runs responses of the whole macro on transistors and prints the bits and counts that the tester read."""
 
 import argparse
 import os
@@ -15,27 +15,34 @@ def main():
     parser.add_argument("--challenge", default="3a", help="two hex digits, path 1 then path 2")
     parser.add_argument("--code", type=int, default=16, help="trim code")
     parser.add_argument("--corner", default="typ")
+    parser.add_argument("--repeat", type=int, default=1, help="identical responses in one run")
+    parser.add_argument("--options", help="ngspice options of the macro deck, such as 'xtrtol=7 reltol=1e-4'")
+    parser.add_argument("--out", default="build/response")
     args = parser.parse_args()
     if len(args.challenge) != 2 or not 0 <= args.code <= 31:
         parser.error("the challenge is two hex digits and the code 0 to 31")
     int(args.challenge, 16)
 
-    environment = dict(os.environ, VIORA_SEQUENCE=f"fixed {args.code}\\n{args.challenge}")
-    out = ROOT / "build" / "response"
+    challenges = "\\n".join([args.challenge] * args.repeat)
+    environment = dict(os.environ, VIORA_SEQUENCE=f"fixed {args.code}\\n{challenges}")
+    if args.options:
+        environment["VIORA_MACRO_OPTIONS"] = args.options
+    out = ROOT / args.out
     command = ["signoff", "sim", "signoff/viora.toml", "macro", "--corner", args.corner,
                "--samples", "2", "--at", "challenges=0", "--out", str(out), "-j", "2"]
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
     # signoff finds no row figure in this run, so the tester's lines are read from each sample's log.
     logs = sorted(out.rglob("command.log"))
-    answered = 0
+    answered = faults = 0
     for log in logs:
         lines = [line for line in log.read_text(errors="replace").splitlines()
-                 if line.startswith(("tester: response", "macro:"))]
+                 if line.startswith(("tester: response", "macro:", "tester: error"))]
         answered += any(line.startswith("tester: response") for line in lines)
+        faults += sum(line.startswith("macro: fault:") for line in lines)
         print(f"{log.parent.name}:")
         print("\n".join(f"  {line}" for line in lines))
-    if not logs or answered < len(logs):
+    if not logs or answered < len(logs) or faults:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-2000:])
         return 1
     return 0

@@ -1,11 +1,11 @@
 import pytest
 
-from measure import JudgeError, Reference, judge, parse_tester, trim_search
+from measure import JudgeError, Reference, Response, judge, parse_tester, response_faults, trim_search
 
 LOG = """\
-tester: response kind=trim ch=33 trim=16 done_ns=1400 freq_bit=0 duty_bit=1 count1=110 count2=110
+tester: response kind=trim ch=33 trim=16 done_ns=1400 cycles=64 freq_bit=0 duty_bit=1 count1=110 count2=110
 tester: trim code=16
-tester: response kind=challenge ch=35 trim=16 done_ns=2700 freq_bit=1 duty_bit=0 count1=112 count2=108
+tester: response kind=challenge ch=35 trim=16 done_ns=2700 cycles=64 freq_bit=1 duty_bit=0 count1=112 count2=108
 tester: finished
 """
 
@@ -31,6 +31,8 @@ def test_tester_line_after_progress_report():
     LOG.replace("tester: trim code=16\n", ""),
     LOG.replace("duty_bit=0", "duty_bit=x"),
     LOG.replace(" count2=108", ""),
+    LOG.replace(" cycles=64", "", 1),
+    LOG.replace("cycles=64", "cycles=6x", 1),
     LOG.replace("trim code=16", "trim code=40"),
     LOG + "tester: something else\n",
 ])
@@ -76,3 +78,24 @@ def test_trim_search_keeps_largest_code_with_bit_one():
 def test_trim_search_needs_every_trial():
     with pytest.raises(JudgeError):
         trim_search({16: 1})
+
+
+def response(path1, path2, cycles, count1, count2):
+    return Response("challenge", path1, path2, 16, 1400.0, cycles, 0, 0, count1, count2)
+
+
+def test_response_of_64_cycles_and_one_count_apart_passes():
+    assert response_faults([response(3, 3, 64, 110, 111), response(3, 3, 64, 111, 110),
+                            response(3, 5, 64, 120, 100)]) == []
+
+
+@pytest.mark.parametrize("cycles", [63, 65, 128, 32])
+def test_response_of_other_length_fails(cycles):
+    faults = response_faults([response(3, 5, 64, 110, 108), response(3, 5, cycles, 110, 108)])
+    assert len(faults) == 1 and "response 2" in faults[0] and f"{cycles} CLK cycles" in faults[0]
+
+
+@pytest.mark.parametrize("counts", [(110, 112), (112, 110), (197, 205), (204, 186)])
+def test_one_ring_two_counts_apart_fails_in_both_orders(counts):
+    faults = response_faults([response(7, 7, 64, *counts)])
+    assert len(faults) == 1 and f"counted {counts[0]} and {counts[1]}" in faults[0]
