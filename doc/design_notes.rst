@@ -69,6 +69,25 @@ Duty path
 Whole macro
 -----------
 
+- In the first landing, 7 of 84 responses run at typical, slow_cold and fast lasted 65 CLK cycles, and at fast with
+  reltol 1e-4 a ring selected on both paths counted 197 and 205. Two faults of the co-simulation
+  met here. The tester made CLK inside its own co-simulation, and d_cosim cannot take back a time
+  step that the co-simulator has already run, so each rejected step stretched a clock period. CLK
+  now comes from a pulse source in the deck through the same 1 kohm, and the tester follows it.
+- The lost ring edges had a different cause. The logic drove its count pins straight from the
+  ripple counters, so every count changed an output of its d_cosim instance while the rings ran.
+  d_cosim then cuts the time step back to that output and drops the input changes it had queued
+  later in the step as belonging to another future. Its record of the inputs already holds their
+  new values, so the repeated step sees no change and the edge is never delivered. ngspice printed
+  no warning for it. The counts are now held in the CLK domain at COMPARE, beside FREQ_BIT and
+  DUTY_BIT, so no output of the logic moves while the rings run. The pins also stay still during
+  the window, which a real part wants as well.
+- Replay of identical responses at fast with reltol 1e-4 (``make replay``, challenge 11 at code
+  16, seeds 1 and 2): before the change, ring 1 on both paths counted 67 and 195 in seed 1 and the
+  tester printed about 100 "XSPICE time is behind vtime" messages a response. After it, every
+  response lasts 64 CLK cycles (1,270.0 ns from START to DONE) and counts 195 and 195 (seed 1)
+  and 207 and 207 (seed 2), with one such message a run.
+
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%

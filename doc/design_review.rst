@@ -80,7 +80,23 @@ built yet, the case stands in ``signoff/pending``.
      - Near-minimum short-channel devices, stacked where power needs it, 50 uW a running ring.
      - ``osc`` bench with mismatch samples, and ``make survey``, which prints the frequency and
        duty sigma; ``power`` row
-   * - 9
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan worked four more cases through the trim search, the START handshake and
+the macro bench's references. They are numbered apart from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
      - The tester keeps the largest code that still gives DUTY_BIT = 1, so the residual lies
        anywhere within one step. With a 0.30% step a part can be left at 0.28%. A trim bench that
        picks the nearest code instead never shows this.
@@ -89,7 +105,7 @@ built yet, the case stands in ``signoff/pending``.
        code by the tester's rule.
      - ``trim`` bench (``offset_pct``, ``step_pct``); unit test of the tester's rule in
        ``tests/``
-   * - 10
+   * - R2
      - A tester that holds START until DONE rises makes level-sampling logic start the same pair
        again, so every later answer is stored one pair late.
      - high
@@ -97,14 +113,14 @@ built yet, the case stands in ``signoff/pending``.
        DONE.
      - RTL of ``viora_logic``; the held-START case of the logic bench is not built yet and is
        listed in ``signoff/pending``
-   * - 11
+   * - R3
      - The macro bench took its reference frequencies with both rings of a pair running side by
        side, so coupling between rings would move the reference together with the bit and hide.
      - medium
      - Each chosen ring is measured in the same run with all other rings stopped, by a response
        that selects it on both paths, and those counts and duties set both thresholds and signs.
      - ``macro`` bench
-   * - 12
+   * - R4
      - At a corner with one challenge a seed, a dead duty path passes when both seeds expect
        DUTY_BIT = 0, because a cleared latch reads 0 and the trim ends at code 0.
      - high
@@ -112,3 +128,85 @@ built yet, the case stands in ``signoff/pending``.
        two seeds expect opposite values of each bit. The bench fails a run whose challenge does
        not meet this.
      - ``make survey`` table with its unit test; ``macro`` bench
+
+Review of the first landing
+---------------------------
+
+The first whole-macro schematic was simulated at every corner and then read by one reviewer with no
+part in the plan. Findings 9 to 12, 15 and 16 come from runs of what landed, 13 and 14 from the
+reviewer's arithmetic. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - The tester keeps the largest code that leaves DUTY_BIT at 1, so its residual reaches the
+       largest single step. At typical the worst of ten samples was 0.218% and at fast 0.202%
+       against 0.25%, and the code-15-to-16 step was about 0.1% against an average of 0.23%,
+       because bit 4's sixteen small units did not match bits 0 to 3.
+     - high
+     - Largest single step at most 0.20% at every corner with mismatch, trim units near 0.5 by
+       0.5 um in one common-centroid array, and the ``trim`` bench prints the largest step it
+       measured.
+     - ``duty_offset_trimmed`` at all four corners, ``trim.max_step_pct``; ``trim_step`` in
+       ``signoff/pending`` while a corner misses
+   * - 10
+     - A row with samples runs at typical unless it names its corners, so the 0.25% limit was
+       never judged at slow, slow_cold or fast.
+     - high
+     - The three trim rows name all four corners in the locked limits.
+     - ``duty_offset_trimmed``, ``duty_offset_untrimmed`` and ``duty_offset_drift`` in CI
+   * - 11
+     - CI took 79 to 86 minutes, because the eight macro runs started after 40 minutes of block
+       benches, and at 3 CPU minutes a trim sample the plan came to 68 minutes on eight cores.
+     - high
+     - The macro bench comes first in ``signoff/viora.toml``. Trim and range samples take one
+       integration and a code sweep. Away from typical the macro confirms the surveyed code in two
+       responses, and every run takes its references from a short run of the same netlist.
+     - CI wall time printed by ``.ci/run``; the CPU table in the README from the final CI run
+   * - 12
+     - Transients stopped with "timestep too small" at node ibias: 12 of 40 range samples at
+       slow_cold, and 3 of 9 transients of the duty bench at fast with IBIAS at 11 uA.
+     - high
+     - Cause found and fixed in the bias (``doc/design_notes.rst``). Every sample must run to its
+       end, and a stop fails the check.
+     - ``duty_trim_range`` with all 40 samples; the duty bench at 9 and 11 uA at every corner,
+       outside CI, in the notes
+   * - 13
+     - With a 1.5% frequency sigma floor, the best of 120 pairs at 58 counts differs by about 3.1
+       counts, so in 11% of seeds no pair passes both thresholds at the slow corner.
+     - medium
+     - Ring sigma stated in counts, at least 1.1 counts at every corner.
+     - ``make survey`` table of frequency sigma at every corner; ``osc_sigma`` in
+       ``signoff/pending`` while typical reads low
+   * - 14
+     - Each kit device takes its mismatch draw in netlist order, so a ring expanded after an
+       extracted duty path would be redrawn and the surveyed pairs would turn random.
+     - medium
+     - Oscillators and selectors come first in the top netlist. The survey's codes are rerun after
+       a change of the duty path, and an off-plan bit fails the bench.
+     - ``scripts/gen_top.py`` order; the macro bench's plan check; the survey rerun recorded in
+       the notes
+   * - 15
+     - Crossings had been run for the oscillator only, not for the duty path, the selector or a
+       macro response.
+     - medium
+     - Each block's shortest bench runs once at the crossings outside CI, and is mended or listed.
+     - ``make crossings`` and its table in ``doc/design_notes.rst``
+   * - 16
+     - The co-simulated tester and logic lost edges. 7 of 84 responses lasted 65 CLK cycles and
+       counted 2 to 3 more on both paths, and at fast with reltol 1e-4 one ring on both paths
+       counted 197 and 205, then 204 and 186.
+     - high
+     - CLK comes from a periodic source in the deck. The counts are held in the CLK domain until
+       COMPARE, so the logic changes no output while the rings run (cause in
+       ``doc/design_notes.rst``). The bench fails a run in which a response lasts other than 64
+       CLK cycles or one ring on both paths counts more than one apart.
+     - the macro bench's response-length and same-ring checks at every corner in CI; the replay
+       of identical responses at reltol 1e-4 in the notes
