@@ -311,17 +311,17 @@ def run(directory, corner, seed, challenges):
 
 
 def main():
-    directory = Path(setting("SIGNOFF_DIR"))
-    corner, seed = setting("SIGNOFF_CORNER"), int(setting("SIGNOFF_SEED"))
     try:
+        directory = Path(setting("SIGNOFF_DIR"))
+        corner = setting("SIGNOFF_CORNER")
         if os.environ.get("VIORA_SEQUENCE"):
             replay(directory, os.environ["VIORA_SEQUENCE"])
         elif os.environ.get("VIORA_SURVEY") == "search":
-            search(directory, corner, seed)
+            search(directory, corner, int(setting("SIGNOFF_SEED")))
         elif os.environ.get("VIORA_SURVEY"):
-            survey(directory, corner, seed)
+            survey(directory, corner, int(setting("SIGNOFF_SEED")))
         else:
-            run(directory, corner, seed, int(float(setting("SIGNOFF_CHALLENGES"))))
+            run(directory, corner, int(setting("SIGNOFF_SEED")), int(float(setting("SIGNOFF_CHALLENGES"))))
     except (JudgeError, WaveformError) as error:
         print(f"macro: error: {error}")
         return 1
