@@ -69,9 +69,9 @@ Duty path
 Whole macro
 -----------
 
-- In the first landing, 7 of 84 responses run at typical, slow_cold and fast lasted 65 CLK cycles, and at fast with
-  reltol 1e-4 a ring selected on both paths counted 197 and 205. Two faults of the co-simulation
-  met here. The tester made CLK inside its own co-simulation, and d_cosim cannot take back a time
+- In the first landing, 7 of 84 responses run at typical, slow_cold and fast lasted 65 CLK
+  cycles, and at fast with reltol 1e-4 a ring selected on both paths counted 197 and 205. Two
+  faults of the co-simulation met here. The tester made CLK inside its own co-simulation, and d_cosim cannot take back a time
   step that the co-simulator has already run, so each rejected step stretched a clock period. CLK
   now comes from a pulse source in the deck through the same 1 kohm, and the tester follows it.
 - The lost ring edges had a different cause. The logic drove its count pins straight from the
@@ -82,12 +82,22 @@ Whole macro
   no warning for it. The counts are now held in the CLK domain at COMPARE, beside FREQ_BIT and
   DUTY_BIT, so no output of the logic moves while the rings run. The pins also stay still during
   the window, which a real part wants as well.
-- Replay of identical responses at fast with reltol 1e-4 (``make replay``, challenge 11 at code
-  16, seeds 1 and 2): before the change, ring 1 on both paths counted 67 and 195 in seed 1 and the
-  tester printed about 100 "XSPICE time is behind vtime" messages a response. After it, every
-  response lasts 64 CLK cycles (1,270.0 ns from START to DONE) and counts 195 and 195 (seed 1)
-  and 207 and 207 (seed 2), with one such message a run.
+- Replay of identical responses at reltol 1e-4 (``make replay``: challenge 11, ring 1 on both
+  paths, at code 16, twice in one run, seeds 1 and 2, schematic). Before the change, at fast, ring
+  1 counted 67 on path 1 and 195 on path 2 in seed 1, and the tester printed about 100 "XSPICE
+  time is behind vtime" messages a response. After it, all sixteen responses lasted 64 CLK cycles
+  (1,270.0 ns from START to DONE) and counted alike on both paths and in both responses:
 
+  ========== ================ ================
+  Corner     Seed 1 counts    Seed 2 counts
+  ========== ================ ================
+  typ        113, 113         123, 123
+  slow       56, 56           62, 62
+  slow_cold  60, 60           67, 67
+  fast       195, 195         207, 207
+  ========== ================ ================
+
+  At reltol 1e-3 the same checks run on every response of the macro bench in CI.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%
