@@ -2,11 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all check test signoff survey response clean
+.PHONY: all check test rules signoff survey codes response replay crossings clean
 
-all: spice/viora.spice logic synth
+all: spice/viora.spice logic synth build/gds/viora_duty.gds
 
 include synth/rules.mk
+include layout/rules.mk
 
 spice/viora.spice: scripts/gen_top.py
 	$(PYTHON) scripts/gen_top.py $@
@@ -21,18 +22,45 @@ build/.requirements: requirements.txt
 test: all build/.requirements
 	$(PYTHON) -m pytest -q tests
 
-check: test
+# Our own measure of LU.b and the wide-metal spacing, beside the kit's deck
+rules: build/gds/viora_duty.gds
+	$(PYTHON) layout/check_rules.py $<
+
+# The drawn duty path's own run goes beside the whole macro's, on two of the cores.
+check: test rules
 	git diff --exit-code spice/viora.spice
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	$(SIGNOFF) run signoff/viora.toml
+	@mkdir -p build
+	$(SIGNOFF) run -j 2 signoff/viora_duty.toml > build/signoff_viora_duty.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run -j $$(( $$(nproc) > 3 ? $$(nproc) - 2 : 1 )) signoff/viora.toml; whole=$$?; \
+	wait $$drawn; own=$$?; \
+	echo "--- signoff run signoff/viora_duty.toml"; cat build/signoff_viora_duty.log; \
+	test $$whole -eq 0 && test $$own -eq 0
 
 # LONGER RUNS
 survey: all build/.requirements
 	$(PYTHON) scripts/survey.py
 
+# After a change of the duty path: the tester's search at each corner, with the same challenges
+codes: all build/.requirements
+	$(PYTHON) scripts/survey.py --codes
+
 response: all build/.requirements
 	$(PYTHON) scripts/response.py
+
+# Identical responses of one ring on both paths at every corner, at the tighter tolerance
+replay: all build/.requirements
+	for corner in typ slow slow_cold fast; do \
+	  $(PYTHON) scripts/response.py --corner $$corner --challenge 11 --repeat 2 \
+	    --options "xtrtol=7 reltol=1e-4" --out build/replay/$$corner || exit 1; \
+	done
+
+# Shortest bench of each block at the crossings of the supply, temperature and passive ranges
+crossings: all
+	for corner in ss_cold_passives_bcs ff_hot_low ss_passives_bcs ff_passives_wcs; do \
+	  $(SIGNOFF) sim benches/crossings.toml osc sel duty --corner $$corner --out build/crossings/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -9,6 +9,8 @@ vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
 xw_ibias IBIAS 0 cap_cmim w=8u l=8u
 xbias IBIAS VBP VBPC VBN VBNC VREF VDD 0 viora_bias
+* signoff drops this include where the configuration lists the bias
+.include spice/viora_bias.spice
 
 * OSCILLATOR INPUTS
 * Rising edges sit at 0.2 of a period, so the gate edges at whole multiples of 20 ns fall while

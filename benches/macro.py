@@ -227,7 +227,7 @@ def replay(directory, text):
     (directory / "sequence.txt").write_text(text.replace("\\n", "\n").strip() + "\n")
     lines = (directory / "sequence.txt").read_text().splitlines()
     first = lines[0].split()
-    trims = {"trim": 5, "fixed": 0}.get(first[0], 2 if first[-1] != "31" else 1)
+    trims = {"trim": 5, "fixed": 0}.get(first[0]) if first[0] != "confirm" else len(confirmations(int(first[-1])))
     responses_run = len(lines) - 1 + trims
     log, seconds = simulate(directory, write_deck(directory, responses_run))
     responses, _ = parse_tester(log)
@@ -238,6 +238,16 @@ def replay(directory, text):
     for fault in response_faults(responses):
         print(f"macro: fault: {fault}")
     print(f"macro: ngspice took {seconds:.0f} s for {responses_run * 1.28:.2f} us simulated")
+
+
+def confirmations(code):
+    """DUTY_BIT that confirms a stored code: 1 one code below it and 0 two codes above it."""
+    expected = {}
+    if code >= 1:
+        expected[code - 1] = 1
+    if code <= 29:
+        expected[code + 2] = 0
+    return expected
 
 
 def run(directory, corner, seed, challenges):
@@ -252,9 +262,10 @@ def run(directory, corner, seed, challenges):
     # RESPONSES
     # Typical trims as the tester does at 27 C, the other corners confirm the surveyed code.
     if plan.code is None:
-        first, trims = f"trim {plan.trim_oscillator}", 5
+        first, expected = f"trim {plan.trim_oscillator}", {}
     else:
-        first, trims = f"confirm {plan.trim_oscillator} {plan.code}", 2 if plan.code < 31 else 1
+        first, expected = f"confirm {plan.trim_oscillator} {plan.code}", confirmations(plan.code)
+    trims = 5 if plan.code is None else len(expected)
     (directory / "sequence.txt").write_text(sequence(first, list(plan.challenges)))
     responses_run = trims + len(plan.challenges)
     log, seconds = simulate(directory, write_deck(directory, responses_run))
@@ -275,10 +286,10 @@ def run(directory, corner, seed, challenges):
         if any(r.kind != "trim" for r in trimming) or trim_search({r.trim: r.duty_bit for r in trimming}) != code:
             raise JudgeError(f"the tester kept code {code}, its decisions give another")
     else:
-        decisions = [r.duty_bit for r in trimming]
-        if code != plan.code or decisions != [1, 0][:trims]:
-            raise JudgeError(f"code {plan.code} from the survey gave DUTY_BIT {decisions} at it and the next "
-                             "code, not 1 and 0, so the code is stale; run make survey")
+        decisions = {r.trim: r.duty_bit for r in trimming}
+        if code != plan.code or decisions != expected:
+            raise JudgeError(f"code {plan.code} from the survey gave DUTY_BIT {decisions}, not {expected}, "
+                             "so the code is stale; run make survey")
     if any(r.kind != "challenge" or r.trim != code for r in asked):
         raise JudgeError("a challenge ran at another code than the trimmed one")
     print(f"macro: corner {corner} seed {seed} trim code {code} on oscillator {plan.trim_oscillator}")

@@ -131,6 +131,29 @@ def bracket(levels, decisions, rising):
     return 0.5 * (levels[index - 1] + levels[index]), abs(levels[index] - levels[index - 1])
 
 
+def split(levels, decisions, rising):
+    """Trip of one approach through a band of late decisions, and the width of its step.
+
+    A decision that comes too late near the trip reads 0, so an approach can change more than
+    once. The trip is put between the two levels where the fewest decisions disagree with a
+    single change, and where several places tie, at the middle of them.
+    """
+    _check_sweep(levels, decisions)
+    for index in range(1, len(levels)):
+        step = levels[index] - levels[index - 1]
+        if (step <= 0) if rising else (step >= 0):
+            raise TrimError(f"levels do not {'rise' if rising else 'fall'} at decision {index}")
+    before, after = (0, 1) if rising else (1, 0)
+    if decisions[0] != before or decisions[-1] != after:
+        raise TrimError("the approach does not start and end on the two sides of the trip")
+    errors = [sum(decision != before for decision in decisions[:index]) +
+              sum(decision != after for decision in decisions[index:]) for index in range(1, len(levels))]
+    best = [index + 1 for index, count in enumerate(errors) if count == min(errors)]
+    first, last = best[0], best[-1]
+    middle = 0.25 * (levels[first - 1] + levels[first] + levels[last - 1] + levels[last])
+    return middle, abs(levels[last] - levels[first - 1])
+
+
 def trip(rising_levels, rising_decisions, falling_levels, falling_decisions):
     """Comparator trip from two approaches, and the lag, which is half their difference.
 
@@ -219,6 +242,14 @@ def in_range(untrimmed, offset_at_zero, offset_at_top, share=0.9):
         raise TrimError("the trim range is empty")
     centre = 0.5 * (low + high)
     return int(abs(untrimmed - centre) <= 0.5 * share * (high - low))
+
+
+def largest(values):
+    """The largest value, sign kept, so that a negative step is never taken for a large one."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise TrimError("no values, or a value that is not a number")
+    return max(values)
 
 
 def worst(values):

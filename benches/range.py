@@ -1,6 +1,5 @@
 import os
 import sys
-from pathlib import Path
 
 import measure
 import trim
@@ -9,10 +8,16 @@ import trim
 def main():
     env = os.environ
     header = env["SIGNOFF_HEADER"]
-    first = trim.first_run(header, env, tester=False)
-    gain, equal = first["gain"], first["equal"]
-    trips, lags, widths, _, points = trim.characterise(header, env, first, [0, 15, 16, 31])
-    print(f"range bench: {points} time points", file=sys.stderr)
+    start = trim.cpu_seconds()
+    window = trim.window_run(header, env, "window")
+    work = trim.Characterisation(header, env, window, search=False)
+    for code in (0, 15, 16, 31):
+        work.add(code, fine=True)
+    work.until_done()
+    trips = {code: trip.value for code, trip in work.trips.items()}
+    gain, equal = work.gain, work.equal
+    print(f"range bench: {work.points + window.points} time points, {work.runs} runs, "
+          f"{trim.cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
 
     # The untrimmed path sits between codes 15 and 16, the middle of the offset-binary range.
     untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)
@@ -24,8 +29,9 @@ def main():
     trim.figure("untrimmed_pct", abs(untrimmed))
     trim.figure("range_lo_pct", low)
     trim.figure("range_hi_pct", high)
-    trim.figure("lag_pct", measure.worst(lags.values()) / gain)
-    trim.figure("resolution_pct", max(widths.values()) / gain)
+    trim.figure("step_pct", measure.step_pct(trips[0], trips[31], gain))
+    trim.figure("lag_pct", measure.worst([trip.lag for trip in work.trips.values()]) / gain)
+    trim.figure("resolution_pct", max(trip.width for trip in work.trips.values()) / gain)
     print(f"in_range = {measure.in_range(untrimmed, low, high)}")
 
 

@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,22 +20,22 @@ SHORTEST = 0.3 * NS
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SIGNALS = ("IN1", "IN2", "EN1", "EN2", "RST", "CMP", "CLR", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4")
 
-# Trip at code c is about (c - 15.5) steps plus the comparator offset. The coarse sweeps cover
-# steps of 1.3 to 3.3 mV and offsets up to 5 mV, wider than the corners and mismatch give.
-STEP_RANGE = (1.3e-3, 3.3e-3)
-COMPARATOR_OFFSET = 5e-3
-NOMINAL_STEP = 2.2e-3
-COARSE_STEP = 3e-3
-MIDDLE_STEP = 1.5e-3
-MEDIUM_STEP = 0.6e-3
-FINE_STEP_PCT = 0.018
-INTERPOLATED_SPAN = 2.5e-3
-MEDIUM_MARGIN = 0.3e-3
-FINE_MARGIN = 0.15e-3
-ATTEMPTS = 3
+# Trip at code c is about (c - 15.5) steps from the middle trip, which lies within the
+# untrimmed offset of the held level. The first probes allow steps 60% off the nominal one.
+NOMINAL_STEP_PCT = 0.15
+STEP_SPREAD = 0.6
+MIDDLE_SPAN_PCT = 0.3
+FINE_STEP_PCT = 0.016
+MEDIUM_WIDTH_PCT = 0.02
+FINE_COUNT = 3
+RUNS = 24
 
-# Slew of one pump at 2 uA into 3.6 pF, used until the first run calibrates the moves.
+# Slew of one pump at 2 uA into 3.6 pF, used until the calibration pulses are read back.
 SLEW = 2e-6 / 3.6e-12
+CALIBRATION = ((("one", True), 4 * NS), (("one", False), 4 * NS), (("one", True), 16 * NS),
+               (("one", False), 16 * NS), (("both", True), 2 * NS), (("both", False), 2 * NS),
+               (("both", True), 6 * NS), (("both", False), 6 * NS), (("one", True), 1 * NS),
+               (("one", False), 1 * NS), (("one", True), 0.5 * NS), (("one", False), 0.5 * NS))
 
 
 class BenchError(RuntimeError):
@@ -48,15 +50,15 @@ class Sequence:
     on the rising one, while the pumps are still disabled.
     """
 
-    def __init__(self, code=16, moves=None):
-        self.changes = {name: [(0.0, 0)] for name in SIGNALS}
-        self.changes["RST"] = [(0.0, 1)]
-        self.changes["CLR"] = [(0.0, 1)]
-        for bit, level in enumerate(measure.code_bits(code)):
-            self.changes[f"TRIM{bit}"] = [(0.0, level)]
+    def __init__(self, code=16, moves=None, levels=None):
+        if levels is None:
+            levels = {name: 0 for name in SIGNALS}
+            levels.update(RST=1, CLR=1)
+            for bit, level in enumerate(measure.code_bits(code)):
+                levels[f"TRIM{bit}"] = level
+        self.changes = {name: [(0.0, levels[name])] for name in SIGNALS}
         self.now = 10 * NS
         self.moves = moves or Moves()
-        self.level = 0.0
         self.clock = None
         self.decisions = []
         self.steps = []
@@ -68,6 +70,9 @@ class Sequence:
         if time < last_time + 2 * EDGE:
             raise BenchError(f"{name} changes twice within {2 * EDGE:.1e} s at {time:.4e} s")
         self.changes[name].append((time, level))
+
+    def levels(self):
+        return {name: changes[-1][1] for name, changes in self.changes.items()}
 
     def pwl(self, name, vdd):
         points = [(0.0, self.changes[name][0][1])]
@@ -82,14 +87,13 @@ class Sequence:
         if time is None:
             self.now += 5 * NS
 
-    def reset(self, level=0.0, length=100 * NS):
+    def reset(self, length=100 * NS):
         self.set("RST", self.now, 1)
         self.set("RST", self.now + length, 0)
         self.now += length + 20 * NS
-        self.level = level
         self.clock = None
 
-    def window(self, duty1, duty2, level=0.0):
+    def window(self, duty1, duty2):
         start = self.now
         self.set("EN1", start, 1)
         self.set("EN2", start, 1)
@@ -101,20 +105,24 @@ class Sequence:
         self.set("EN1", start + WINDOW, 0)
         self.set("EN2", start + WINDOW, 0)
         self.now = start + WINDOW + 80 * NS
-        self.level = level
         self.clock = None
 
-    def compare(self, tag, next_code=None):
+    def compare(self, tag, code):
+        """One decision at code. A new code is set on the falling clock before, or just now."""
+        current = [self.changes[f"TRIM{bit}"][-1][1] for bit in range(measure.BITS)]
+        if measure.code_bits(code) != current:
+            if self.clock is not None and self.clock[1] >= self.now - 10 * NS:
+                self.code(code, self.clock[1])
+            else:
+                self.code(code)
         rise = self.now
         self.set("CMP", rise, 1)
         self.set("CLR", rise, 0)
         self.set("CMP", rise + 20 * NS, 0)
         self.set("CLR", rise + 20 * NS, 1)
-        if next_code is not None:
-            self.code(next_code, rise + 20 * NS)
-        self.decisions.append((tag, rise - 0.5 * NS, rise + 15 * NS))
+        self.decisions.append((tag, code, rise - 0.5 * NS, rise + 15 * NS))
         self.clock = (rise, rise + 20 * NS)
-        self.now = rise + 25 * NS
+        self.now = rise + 30 * NS
 
     def move(self, volts, both, length=None):
         """Moves V1 - V2 by about volts, pump 1 alone or both pumps in opposite directions."""
@@ -122,7 +130,7 @@ class Sequence:
         kind = ("both" if both else "one", rising)
         if length is None:
             length = self.moves.length(kind, volts)
-        if self.clock is not None and self.clock[1] >= self.now - 5 * NS:
+        if self.clock is not None and self.clock[1] >= self.now - 10 * NS:
             levels_time, start = self.clock
             before = levels_time - 0.5 * NS
         else:
@@ -133,15 +141,24 @@ class Sequence:
         for name in ("EN1", "EN2") if both else ("EN1",):
             self.set(name, start, 1)
             self.set(name, start + length, 0)
-        self.now = start + length + SETTLE
+        self.now = max(self.now, start + length + SETTLE)
         self.steps.append((kind, length, before, self.now - 0.5 * NS))
-        self.level += math.copysign(self.moves.change(kind, length), volts)
         self.clock = None
+        return math.copysign(self.moves.change(kind, length), volts)
 
-    def move_to(self, target):
-        volts = target - self.level
-        if abs(volts) > 1e-6:
-            self.move(volts, both=abs(volts) > 2 * MIDDLE_STEP)
+    def move_by(self, volts):
+        """Pump 1 alone for short moves, both pumps for long ones. Returns the planned change.
+
+        A move shorter than the shortest pulse gives is made as two, away and back.
+        """
+        if abs(volts) < 1e-6:
+            return 0.0
+        shortest = self.moves.change(("one", volts > 0), SHORTEST)
+        if abs(volts) < shortest:
+            away = -math.copysign(2 * shortest, volts)
+            done = self.move(away, both=False)
+            return done + self.move(volts - done, both=False)
+        return self.move(volts, both=abs(volts) > 3e-3)
 
     def finish(self):
         self.now += 20 * NS
@@ -155,9 +172,9 @@ class Moves:
     between measured lengths and not taken as proportional.
     """
 
-    def __init__(self, measured=(), reset=0.0):
-        self.reset = reset
+    def __init__(self, measured=()):
         self.table = {}
+        self.slopes = {}
         for kind in (("both", True), ("both", False), ("one", True), ("one", False)):
             bins = {}
             for item, length, change in measured:
@@ -171,6 +188,7 @@ class Moves:
             lengths = [0.0] + sorted(bins)
             changes = np.maximum.accumulate([0.0] + [float(np.mean(bins[length])) for length in sorted(bins)])
             self.table[kind] = (lengths, list(changes), slope)
+            self.slopes[kind] = slope
 
     def change(self, kind, length):
         lengths, changes, slope = self.table[kind]
@@ -191,12 +209,20 @@ class Moves:
                 high = middle
         return max(high, SHORTEST)
 
+    def gain(self):
+        """Pump 1 gain per 1% duty over a window, from its source and sink slews in long pulses.
 
-def deck(sequence, header, netlist, stdcells, vdd, raw):
-    # A 1 Tohm shunt on every node (1 pA) ends the timestep-too-small stops at the bias pin that
-    # some slow_cold samples met near a decision.
-    lines = [f"* duty path trim run\n.include {header}\n.option rshunt=1e12\n.include {netlist}\n.include {stdcells}\n"]
-    # The bias pin carries its pad and wire, which also keeps the node off a bare current source.
+        A duty change of 1% moves a hundredth of every period from the sink to the source, so
+        the window's gain is the sum of the two slews over a hundredth of the window.
+        """
+        return 0.01 * WINDOW * (self.slopes[("one", True)] + self.slopes[("one", False)])
+
+
+# DECKS
+
+def deck(sequence, header, netlist, stdcells, vdd, raw, state=None, keep_all=False):
+    lines = [f"* duty path trim run\n.include {header}\n.include {netlist}\n.include {stdcells}\n"]
+    # The bias pin carries its pad and wire.
     lines.append("vdd VDD 0 {vdd}\nibias VDD IBIAS 10u\nxw_ibias IBIAS 0 cap_cmim w=8u l=8u")
     lines.append("xbias IBIAS VBP VBPC VBN VBNC VREF VDD 0 viora_bias")
     for name in SIGNALS:
@@ -207,17 +233,22 @@ def deck(sequence, header, netlist, stdcells, vdd, raw):
         else:
             lines.append(f"xbuf_{name.lower()} {name} {name}_DRIVE VDD 0 sg13g2_buf_1")
             lines.append(f"xw_{name.lower()} {name} 0 cap_cmim w=2.5u l=2.5u")
-    lines.append("xcount1 Q1 QN1 IN1 QN1 VDD VDD 0 sg13g2_dfrbp_1")
-    lines.append("xcount2 Q2 QN2 IN2 QN2 VDD VDD 0 sg13g2_dfrbp_1")
+    # Counter loads: the clock input stage of the counter's first flop (sg13g2_dfrbp_1), which is
+    # all of the flop that the pump input sees. The whole flop adds a third to the cost of a step.
+    for path in (1, 2):
+        lines.append(f"xcount{path}_n CLK{path}_N IN{path} 0 0 sg13_lv_nmos w=0.74u l=0.13u")
+        lines.append(f"xcount{path}_p CLK{path}_N IN{path} VDD VDD sg13_lv_pmos w=1.12u l=0.13u")
     lines.append("xduty IN1 IN2 EN1 EN2 RST CMP CLR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VBPC VBN VBNC VREF DOUT VDD 0 viora_duty")
     lines.append("xlogic_in DOUT_LOGIC DOUT VDD 0 sg13g2_buf_1")
+    if state is not None:
+        lines += [f".ic v({node})={value:.12g}" for node, value in state.items()]
+    probes = "v(xduty.v1) v(xduty.v2) v(dout)"
     # Every change sits on a source corner, so a 5 ns largest step only thins the flat stretches.
-    lines.append(".control\nset num_threads=1\nsave v(xduty.v1) v(xduty.v2) v(dout)")
-    lines.append(f"tran 1n {sequence.finish():.5e} 0 5n\nwrite {raw} v(xduty.v1) v(xduty.v2) v(dout)\n.endc\n.end\n")
-    text = "\n".join(lines)
-    # long PWL lines are split into continuation lines
+    lines.append(".control\nset num_threads=1" + ("" if keep_all else f"\nsave {probes}"))
+    lines.append(f"tran 1n {sequence.finish():.5e} 0 5n")
+    lines.append(f"write {raw}{'' if keep_all else ' ' + probes}\n.endc\n.end\n")
     wrapped = []
-    for line in text.splitlines():
+    for line in "\n".join(lines).splitlines():
         while len(line) > 900:
             cut = line.rfind(" ", 0, 900)
             wrapped.append(line[:cut])
@@ -232,36 +263,57 @@ def spice_init(folder, kit):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-class Run:
-    """Levels and decisions read back from one simulated sequence."""
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    def __init__(self, sequence, name, header, env):
+
+class Run:
+    """Levels and decisions read back from one simulated sequence.
+
+    A run given a state starts from it (every node voltage at the end of a window run), so the
+    pumps hold what the window left on them. The state enters as initial conditions that hold
+    the nodes while the operating point is found, and not with uic, because the kit's models
+    have internal nodes that take no initial condition, and those start at zero under uic and
+    pull charge from the bias and the pump capacitors.
+    """
+
+    def __init__(self, sequence, name, header, env, state=None, keep_state=False):
         folder = Path(env["SIGNOFF_DIR"])
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         stdcells = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         spice_init(folder, kit)
         raw = folder / f"{name}.raw"
         path = folder / f"{name}.sp"
-        path.write_text(deck(sequence, header, env["SIGNOFF_NETLIST"], stdcells, float(env["SIGNOFF_VDD"]), raw))
+        vdd = float(env["SIGNOFF_VDD"])
+        path.write_text(deck(sequence, header, env["SIGNOFF_NETLIST"], stdcells, vdd, raw, state, keep_state))
         if raw.exists():
             raw.unlink()
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        log = result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(log)
         if result.returncode != 0 or not raw.exists():
             raise BenchError(f"ngspice failed on {path} (exit {result.returncode})")
-        if "rror" in result.stdout or "timestep too small" in result.stdout + result.stderr:
+        if re.search(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted", log):
             raise BenchError(f"ngspice reported an error on {path}")
         waves = read_raw(raw)
         self.time = waves["time"]
+        if self.time[-1] < sequence.now - 1 * NS:
+            raise BenchError(f"{name} stopped at {self.time[-1]:.4e} s")
         self.difference = waves["v(xduty.v1)"] - waves["v(xduty.v2)"]
         self.points = len(self.time)
-        half = 0.5 * float(env["SIGNOFF_VDD"])
+        self.state = None
+        if keep_state:
+            # internal nodes of the kit's device models take no initial condition
+            self.state = {key[2:-1]: float(values[-1]) for key, values in waves.items()
+                          if key.startswith("v(") and "#" not in key}
+            self.levels = sequence.levels()
+            raw.unlink()
+        half = 0.5 * vdd
         self.readings = []
-        for tag, level_time, dout_time in sequence.decisions:
-            if dout_time > self.time[-1]:
-                raise BenchError(f"{name} stopped before its decision at {dout_time:.4e} s")
+        for tag, code, level_time, dout_time in sequence.decisions:
             decision = int(np.interp(dout_time, self.time, waves["v(dout)"]) > half)
-            self.readings.append((tag, self.level(level_time), decision))
+            self.readings.append((tag, code, self.level(level_time), decision))
         self.steps = [(kind, length, self.level(after) - self.level(before))
                       for kind, length, before, after in sequence.steps]
 
@@ -270,245 +322,256 @@ class Run:
             raise BenchError(f"no level at {time:.4e} s")
         return float(np.interp(time, self.time, self.difference))
 
-    def sweep(self, tag):
-        chosen = [(level, decision) for item, level, decision in self.readings if item == tag]
-        if not chosen:
-            raise BenchError(f"no decisions tagged {tag}")
-        return [level for level, _ in chosen], [decision for _, decision in chosen]
-
-    def single(self, tag):
-        levels, decisions = self.sweep(tag)
-        if len(levels) != 1:
-            raise BenchError(f"{len(levels)} decisions tagged {tag}, one expected")
-        return levels[0], decisions[0]
+    def tagged(self, tag):
+        return [(code, level, decision) for item, code, level, decision in self.readings if item == tag]
 
 
-# SWEEPS
-# Every sweep starts from a reset, so an error in the planned moves does not carry from code to code.
+# TRIPS
 
-def start_sweep(sequence, code, level):
-    sequence.reset(sequence.moves.reset)
-    sequence.code(code)
-    sequence.move_to(level)
+class Trip:
+    """Trip of one code, bracketed by successive approximation between the highest level read
+    as 0 and the lowest read as 1. A trip that a figure reads then gets a fine staircase
+    through it, up and back down, so that the comparator's lag cancels."""
+
+    def __init__(self, code, centre, span, fine):
+        self.code = code
+        self.centre = centre
+        self.span = span
+        self.fine = fine
+        self.low = -math.inf
+        self.high = math.inf
+        self.attempts = 0
+        self.value = None
+        self.lag = None
+        self.width = None
+
+    def observe(self, level, decision):
+        if decision:
+            self.high = min(self.high, level)
+        else:
+            self.low = max(self.low, level)
+
+    def bracketed(self):
+        return math.isfinite(self.low) and math.isfinite(self.high)
+
+    def target(self):
+        """Next probe: the middle of the bracket, or a doubling reach past its only side."""
+        if self.bracketed():
+            return 0.5 * (self.low + self.high)
+        if math.isfinite(self.high):
+            target = min(self.high - self.span, self.centre)
+        elif math.isfinite(self.low):
+            target = max(self.low + self.span, self.centre)
+        else:
+            return self.centre
+        self.span *= 2
+        return target
+
+    def narrow(self, limit):
+        return self.bracketed() and 0 <= self.high - self.low <= limit
 
 
-def one_way(sequence, code, start, stop, step, tag):
-    """Levels from start to stop in steps, with a decision at each."""
-    count = max(math.ceil(abs(stop - start) / step), 1)
-    start_sweep(sequence, code, start)
-    sequence.compare(tag)
-    for index in range(1, count + 1):
-        sequence.move_to(start + (stop - start) * index / count)
-        sequence.compare(tag)
+def staircase(middle, step, count):
+    """Levels of a fine approach from below, centred on middle."""
+    return [middle + (index - 0.5 * (count - 1)) * step for index in range(count)]
 
 
-def two_way(sequence, code, centre, span, step, tag):
-    """Pump 1 alone steps up through the trip and back down, a decision after each pulse."""
-    rises = sequence.moves.length(("one", True), step)
-    falls = sequence.moves.length(("one", False), step)
-    up_count = math.ceil(2 * span / sequence.moves.change(("one", True), rises))
-    down_count = math.ceil(2 * span / sequence.moves.change(("one", False), falls))
-    start_sweep(sequence, code, centre - span)
-    sequence.compare(("up", tag))
-    for _ in range(up_count):
-        sequence.move(1, both=False, length=rises)
-        sequence.compare(("up", tag))
-    for _ in range(down_count):
-        sequence.move(-1, both=False, length=falls)
-        sequence.compare(("down", tag))
+def fine_trip(ups, downs):
+    """Trip, lag and resolution from a staircase up through a trip and back down.
 
-
-def two_way_trip(run, tag):
-    up_levels, up_decisions = run.sweep(("up", tag))
-    down_levels, down_decisions = run.sweep(("down", tag))
-    down_levels = [up_levels[-1]] + down_levels
-    down_decisions = [up_decisions[-1]] + down_decisions
-    up, up_width = measure.bracket(up_levels, up_decisions, rising=True)
-    down, down_width = measure.bracket(down_levels, down_decisions, rising=False)
+    The way down starts from the top of the way up, so its first decision is the last one up.
+    """
+    up_levels = [level for level, _ in ups]
+    down_levels = [ups[-1][0]] + [level for level, _ in downs]
+    up, up_width = measure.split(up_levels, [decision for _, decision in ups], rising=True)
+    down, down_width = measure.split(down_levels, [ups[-1][1]] + [decision for _, decision in downs],
+                                     rising=False)
     return 0.5 * (up + down), 0.5 * (up - down), max(up_width, down_width)
 
 
-def medium_run(header, env, estimates, spans, moves, before=None):
-    """One-way sweeps at each code, repeated with twice the span where no crossing was found."""
-    found = {}
-    runs = []
-    pending = dict(spans)
-    for attempt in range(ATTEMPTS):
-        sequence = Sequence(moves=moves)
-        if before is not None and attempt == 0:
-            before(sequence)
-        for code in pending:
-            centre, span = estimates[code], pending[code]
-            one_way(sequence, code, centre - span, centre + span, MEDIUM_STEP, ("medium", code))
-        run = Run(sequence, f"medium{attempt or ''}", header, env)
-        runs.append(run)
-        failed = {}
-        for code in pending:
-            try:
-                found[code] = measure.crossing(*run.sweep(("medium", code)), rising=True)
-            except measure.TrimError:
-                failed[code] = 2 * pending[code]
-        if not failed:
-            return found, runs
-        pending = failed
-    raise BenchError(f"medium sweeps: no trip found at codes {sorted(pending)}")
+class Characterisation:
+    """Runs that all start from the levels one window left on the pumps.
 
-
-def fine_run(header, env, estimates, gain, moves):
-    """Two-way fine sweeps: trip, lag and resolution at each code."""
-    trips, lags, widths = {}, {}, {}
-    points = 0
-    pending = {code: 0.5 * MEDIUM_STEP + FINE_MARGIN for code in estimates}
-    for attempt in range(ATTEMPTS):
-        sequence = Sequence(moves=moves)
-        for code in pending:
-            two_way(sequence, code, estimates[code], pending[code], FINE_STEP_PCT * gain, code)
-        run = Run(sequence, f"fine{attempt or ''}", header, env)
-        points += run.points
-        failed = {}
-        for code in pending:
-            try:
-                trips[code], lags[code], widths[code] = two_way_trip(run, code)
-            except measure.TrimError:
-                failed[code] = 2 * pending[code]
-        if not failed:
-            return trips, lags, widths, points
-        pending = failed
-    raise BenchError(f"fine sweeps: no trip found at codes {sorted(pending)}")
-
-
-# CHARACTERISATION
-
-def search(sequence):
-    """The tester's search on the held equal difference: every trial code decided, level by level."""
-    order = measure.search_order()
-    sequence.code(order[0])
-    for index, code in enumerate(order):
-        following = order[index + 1] if index + 1 < len(order) else None
-        sequence.compare(("search", code), following)
-
-
-def search_code(run):
-    decisions = {code: run.single(("search", code)) for code in measure.search_order()}
-    return measure.tester_code(lambda code: decisions[code][1]), decisions[16][0]
-
-
-def coarse_trip(levels, decisions, step):
-    """Trip of a one-way coarse sweep, and whether it lay outside the sweep.
-
-    A trip outside is placed two steps past the end where it must lie, to be looked for there
-    with a wide span.
+    Each run first clocks the comparator on the held level (the tester's next trial code,
+    then any code to confirm), then moves the level to one probe for every open trip. The
+    first run also calibrates the moves. Runs repeat until every trip is found.
     """
-    rising = levels[-1] > levels[0]
-    try:
-        return measure.crossing(levels, decisions, rising), False
-    except measure.TrimError:
-        if len(set(decisions)) != 1 or len(levels) < 2:
-            raise
-    direction = math.copysign(2 * step, levels[-1] - levels[0])
-    if (decisions[0] == 0) == rising:
-        return levels[-1] + direction, True
-    return levels[0] - direction, True
+
+    def __init__(self, header, env, window, search):
+        self.header, self.env, self.window = header, env, window
+        self.search = search
+        self.moves = Moves()
+        self.measured_steps = []
+        self.trips = {}
+        self.tester = []
+        self.held = {}
+        self.confirm = []
+        self.points = 0
+        self.runs = 0
+        self.equal = None
+        self.start = float(window.difference[-1])
+        self.gain = None
+
+    def add(self, code, fine):
+        if code in self.trips:
+            self.trips[code].fine |= fine
+            return
+        gain = self.gain or SLEW * 0.02 * WINDOW
+        middle = self.equal if self.equal is not None else self.start
+        centre, span = self.estimate(code, middle, gain)
+        self.trips[code] = Trip(code, centre, span, fine)
+
+    def estimate(self, code, middle, gain):
+        known = {trip.code: 0.5 * (trip.low + trip.high) for trip in self.trips.values() if trip.bracketed()}
+        step = NOMINAL_STEP_PCT * gain
+        if len(known) >= 2 and max(known) - min(known) >= 4:
+            codes = sorted(known)
+            slope, offset = np.polyfit(codes, [known[item] for item in codes], 1)
+            if slope > 0:
+                return offset + slope * code, STEP_SPREAD * slope * max(2, abs(code - codes[0]))
+        if known:
+            base = min(known, key=lambda item: abs(item - code))
+            return known[base] + (code - base) * step, STEP_SPREAD * step * max(1, abs(code - base))
+        return middle + (code - 15.5) * step, MIDDLE_SPAN_PCT * gain + STEP_SPREAD * step * abs(code - 15.5)
+
+    def trial(self):
+        code = 0
+        for bit, decision in zip(reversed(range(measure.BITS)), self.tester):
+            if decision:
+                code |= 1 << bit
+        return code | (1 << (measure.BITS - 1 - len(self.tester)))
+
+    def searching(self):
+        return self.search and len(self.tester) < measure.BITS
+
+    def done(self):
+        return not self.searching() and not self.confirm and all(trip.value is not None for trip in self.trips.values())
+
+    def step(self):
+        sequence = Sequence(moves=self.moves, levels=self.window.levels)
+        held = [self.trial()] if self.searching() else [16] if self.runs == 0 else []
+        held += [code for code in self.confirm if code not in held]
+        for code in held:
+            sequence.compare(("held", code), code)
+        level = self.equal if self.equal is not None else self.start
+        if self.runs == 0 and self.trips:
+            for kind, length in CALIBRATION:
+                level += sequence.move(1 if kind[1] else -1, both=kind[0] == "both", length=length)
+        medium = MEDIUM_WIDTH_PCT * (self.gain or SLEW * 0.02 * WINDOW)
+        fine = FINE_STEP_PCT * (self.gain or SLEW * 0.02 * WINDOW)
+        plan = []
+        for trip in self.trips.values():
+            if trip.value is not None:
+                continue
+            if trip.fine and (trip.narrow(1.5 * fine) or trip.high < trip.low):
+                # a bracket turned inside out by the comparator's lag still centres the staircase
+                count = FINE_COUNT + 2 * (trip.attempts + (trip.high < trip.low))
+                plan.append((staircase(0.5 * (trip.low + trip.high), fine, count), trip))
+            elif not trip.fine and (trip.narrow(medium) or trip.high < trip.low):
+                trip.value = 0.5 * (trip.low + trip.high)
+                trip.width = abs(trip.high - trip.low)
+            else:
+                plan.append(([trip.target()], trip))
+        # probes are taken in order of level, so the moves between them stay short
+        plan.sort(key=lambda item: item[0][0])
+        for levels, trip in plan:
+            if len(levels) == 1:
+                level += sequence.move_by(levels[0] - level)
+                sequence.compare(("probe", trip.code), trip.code)
+                continue
+            for value in levels:
+                level += sequence.move_by(value - level)
+                sequence.compare(("up", trip.code), trip.code)
+            for value in reversed(levels[:-1]):
+                level += sequence.move_by(value - level)
+                sequence.compare(("down", trip.code), trip.code)
+        if self.done():
+            return
+        result = Run(sequence, f"probe{self.runs}", self.header, self.env, state=self.window.state)
+        self.runs += 1
+        self.points += result.points
+        self.read(result)
+
+    def read(self, result):
+        for tag, code, level, decision in result.readings:
+            if tag == ("held", code):
+                if self.equal is None:
+                    self.equal = level
+                self.held[code] = (level, decision)
+                if code in self.trips:
+                    self.trips[code].observe(level, decision)
+                if self.searching() and code == self.trial():
+                    self.tester.append(decision)
+                if code in self.confirm:
+                    self.confirm.remove(code)
+        if self.runs == 1:
+            self.measured_steps += result.steps
+            self.moves = Moves(self.measured_steps)
+            self.gain = self.moves.gain()
+            for trip in self.trips.values():
+                trip.centre, trip.span = self.estimate(trip.code, self.equal, self.gain)
+        for trip in self.trips.values():
+            for code, level, decision in result.tagged(("probe", trip.code)):
+                trip.observe(level, decision)
+            ups = [(level, decision) for _, level, decision in result.tagged(("up", trip.code))]
+            downs = [(level, decision) for _, level, decision in result.tagged(("down", trip.code))]
+            for level, decision in ups + downs:
+                trip.observe(level, decision)
+            if ups:
+                try:
+                    trip.value, trip.lag, trip.width = fine_trip(ups, downs)
+                except measure.TrimError:
+                    trip.attempts += 1
+                    if trip.attempts > 3:
+                        raise BenchError(f"no clean fine crossing at code {trip.code}")
+        for trip in self.trips.values():
+            if not trip.bracketed() and trip.value is None:
+                trip.centre, _ = self.estimate(trip.code, self.equal, self.gain)
+
+    def until_done(self, between=None):
+        while not self.done():
+            if self.runs >= RUNS:
+                open_codes = sorted(trip.code for trip in self.trips.values() if trip.value is None)
+                raise BenchError(f"no result after {RUNS} runs; open trips {open_codes}")
+            self.step()
+            if between is not None:
+                between(self)
 
 
-def first_run(header, env, tester):
-    """Equal and unequal integrations, then coarse trips at codes 0, 15, 16 and 31."""
-    sequence = Sequence()
+def window_run(header, env, name, code=16):
+    """One 1 us integration of a 50 MHz 50% clock on both pumps, ending with every node held."""
+    sequence = Sequence(code=code)
     sequence.reset()
     sequence.window(0.5, 0.5)
-    if tester:
-        search(sequence)
-    else:
-        sequence.compare("equal")
-
-    sequence.reset()
-    sequence.window(0.55, 0.5)
-    sequence.compare("gain")
-    sequence.reset()
-    sequence.compare("reset")
-
-    # SHORT PULSES
-    for rising in (True, False):
-        sequence.move(1 if rising else -1, both=False, length=SHORTEST)
-        sequence.compare("pulse")
-        sequence.move(1 if rising else -1, both=False, length=2 * SHORTEST)
-        sequence.compare("pulse")
-
-    # COARSE SWEEPS
-    # The middle codes are swept by pump 1 alone and the end codes by both pumps, so that
-    # every kind of move is calibrated for the later runs.
-    edge = STEP_RANGE[1] * 15.5 + COMPARATOR_OFFSET
-    inner = STEP_RANGE[0] * 15.5 - COMPARATOR_OFFSET
-    middle = NOMINAL_STEP / 2 + COMPARATOR_OFFSET
-    plan = {15: (-middle, middle, MIDDLE_STEP), 16: (middle, -middle, MIDDLE_STEP),
-            0: (-edge, -inner, COARSE_STEP), 31: (edge, inner, COARSE_STEP)}
-    for code, (start, stop, step) in plan.items():
-        one_way(sequence, code, start, stop, step, ("coarse", code))
-    run = Run(sequence, "coarse", header, env)
-
-    if tester:
-        code, equal = search_code(run)
-    else:
-        code, (equal, _) = None, run.single("equal")
-    unequal, _ = run.single("gain")
-    gain = (unequal - equal) / 5.0
-    if not gain > 0:
-        raise BenchError(f"gain {gain} is not positive")
-    trips, beyond = {}, set()
-    for item, (start, stop, step) in plan.items():
-        trips[item], outside = coarse_trip(*run.sweep(("coarse", item)), step)
-        if outside:
-            beyond.add(item)
-    moves = Moves(run.steps, reset=run.single("reset")[0])
-    return {"equal": equal, "gain": gain, "trips": trips, "beyond": beyond, "moves": moves, "code": code,
-            "steps": run.steps, "points": run.points}
+    return Run(sequence, name, header, env, keep_state=True)
 
 
-def characterise(header, env, first, codes, confirm_code=None):
-    """Medium and fine trips at the listed codes, after a confirming integration where a code is given."""
-    coarse = first["trips"]
-    estimates = {code: measure.interpolate_trip(code, coarse) for code in codes}
-    spans = {}
-    for code in codes:
-        if code in first["beyond"]:
-            spans[code] = 3 * COARSE_STEP
-        elif code in (0, 31):
-            spans[code] = 0.5 * COARSE_STEP + MEDIUM_MARGIN
-        elif code in coarse:
-            spans[code] = 0.5 * MIDDLE_STEP + MEDIUM_MARGIN
-        else:
-            spans[code] = INTERPOLATED_SPAN + MEDIUM_MARGIN
-    confirmed = {}
+# TRIM BIT MODEL
+# Trips measured at codes 15 to 24 give the weights: bit k < 4 adds t(16 + 2^k) - t(16), and
+# the MSB adds t(16) - t(15) plus the four lower weights.
 
-    def confirm(sequence):
-        sequence.reset(sequence.moves.reset)
-        sequence.code(confirm_code)
-        sequence.window(0.5, 0.5, level=first["equal"])
-        following = confirm_code + 1 if confirm_code < measure.TOP_CODE else None
-        sequence.compare("confirm", following)
-        if following is not None:
-            sequence.compare("above")
-
-    medium, runs = medium_run(header, env, estimates, spans, first["moves"],
-                              before=None if confirm_code is None else confirm)
-    if confirm_code is not None:
-        confirmed["equal"], confirmed["decision"] = runs[0].single("confirm")
-        confirmed["above"] = runs[0].single("above")[1] if confirm_code < measure.TOP_CODE else 0
-    steps = first["steps"] + [step for run in runs for step in run.steps]
-    moves = Moves(steps, reset=first["moves"].reset)
-    trips, lags, widths, points = fine_run(header, env, medium, first["gain"], moves)
-    points += first["points"] + sum(run.points for run in runs)
-    return trips, lags, widths, confirmed, points
+WEIGHT_CODES = (15, 16, 17, 18, 20, 24)
 
 
-def search_at(header, env):
-    """The tester's search at 27 C on one equal-duty integration."""
-    sequence = Sequence()
-    sequence.reset()
-    sequence.window(0.5, 0.5)
-    search(sequence)
-    run = Run(sequence, "search_27c", header, env)
-    return search_code(run)[0], run.points
+def weights(trips):
+    lower = [trips[16 + (1 << bit)] - trips[16] for bit in range(measure.BITS - 1)]
+    return lower + [trips[16] - trips[15] + sum(lower)]
+
+
+def model_trip(code, trips):
+    """Trip at any code from the trip at code 16 and the bit weights."""
+    weight = weights(trips)
+    bits = measure.code_bits(code)
+    return trips[16] - (1 - bits[-1]) * weight[-1] + sum(w for w, bit in zip(weight[:-1], bits[:-1]) if bit)
+
+
+def steps(trips):
+    """Every single-code step, from code 0 to 1 up to 30 to 31."""
+    return [model_trip(code + 1, trips) - model_trip(code, trips) for code in range(measure.TOP_CODE)]
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
 
 
 def header_at(env, temp):
@@ -521,47 +584,98 @@ def header_at(env, temp):
     return str(path)
 
 
-
-def figure(name, value, digits=4):
-    print(f"{name} = {value:.{digits}f}")
+def tester_at(header, env):
+    """The tester's five decisions at 27 C on the level of one equal-duty window there."""
+    window = window_run(header, env, "window_27c")
+    search = Characterisation(header, env, window, search=True)
+    search.until_done()
+    code = 0
+    for bit, decision in zip(reversed(range(measure.BITS)), search.tester):
+        code |= decision << bit
+    return code, search.points + window.points
 
 
 def main():
     env = os.environ
     header = env["SIGNOFF_HEADER"]
-    first = first_run(header, env, tester=True)
-    gain, code, equal = first["gain"], first["code"], first["equal"]
+    start = cpu_seconds()
 
     # TESTER CODE AT 27 C
-    if float(env["SIGNOFF_TEMP"]) == 27:
-        stored, extra = code, 0
-    else:
-        stored, extra = search_at(header_at(env, 27), env)
+    extra = 0
+    stored = None
+    if float(env["SIGNOFF_TEMP"]) != 27:
+        stored, extra = tester_at(header_at(env, 27), env)
 
-    # TRIPS AND CONFIRMATION
-    codes = sorted({0, 15, 16, 31, code, stored})
-    trips, lags, widths, confirmed, points = characterise(header, env, first, codes, confirm_code=code)
-    print(f"trim bench: {points + extra} time points", file=sys.stderr)
+    # CHARACTERISATION AT THIS CORNER
+    window = window_run(header, env, "window")
+    work = Characterisation(header, env, window, search=True)
+    for code in WEIGHT_CODES:
+        work.add(code, fine=code in (15, 16))
+    if stored is not None:
+        work.add(stored, fine=True)
+    computed = {}
 
-    offset = measure.offset_pct(confirmed["equal"], trips[code], gain)
-    drift = measure.offset_pct(confirmed["equal"], trips[stored], gain)
+    def follow(work):
+        if not work.searching() and "tester" not in computed:
+            computed["tester"] = sum(decision << bit for bit, decision in zip(reversed(range(measure.BITS)), work.tester))
+            work.add(computed["tester"], fine=True)
+        if "code" not in computed and all(work.trips[code].value is not None for code in WEIGHT_CODES):
+            trips = {code: work.trips[code].value for code in WEIGHT_CODES}
+            code = measure.tester_code(lambda trial: int(work.equal > model_trip(trial, trips)))
+            computed["code"] = code
+            work.add(code, fine=True)
+            work.confirm += [item for item in (code, code + 1) if item <= measure.TOP_CODE and item not in work.held]
+
+    work.until_done(follow)
+    follow(work)
+    work.until_done(follow)
+    code = computed["code"]
+    if stored is None:
+        stored = code
+    gain, equal = work.gain, work.equal
+    trips = {item: trip.value for item, trip in work.trips.items()}
+    single = steps({item: trips[item] for item in WEIGHT_CODES})
+    print(f"trim bench: {work.points + window.points + extra} time points, {work.runs} runs, "
+          f"{cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+
+    confirm = work.held[code][1]
+    above = work.held[code + 1][1] if code < measure.TOP_CODE else 0
+    tester = computed["tester"]
+    if (confirm, above) != (1, 0) and abs(code - tester) == 1:
+        # A level within the resolution of a trip decides late and reads 0 there, as it would
+        # for the tester, so the tester's own code stands.
+        nearest = max(code, tester)
+        if abs(equal - trips[nearest]) <= work.trips[nearest].width:
+            code = tester
+            confirm = work.held[code][1]
+            above = work.held[code + 1][1] if code < measure.TOP_CODE else 0
+            if float(env["SIGNOFF_TEMP"]) == 27:
+                stored = code
+    offset = measure.offset_pct(equal, trips[code], gain)
+    drift = measure.offset_pct(equal, trips[stored], gain)
     untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)
+    fine = [trip for trip in work.trips.values() if trip.fine]
     figure("gain_mv_per_pct", 1000 * gain)
     print(f"code = {code}")
+    print(f"tester_code = {tester}")
     print(f"code_27c = {stored}")
-    print(f"confirm_decision = {confirmed['decision']}")
-    print(f"confirm_above_decision = {confirmed['above']}")
+    print(f"confirm_decision = {confirm}")
+    print(f"confirm_above_decision = {above}")
     figure("offset_signed_pct", offset)
     figure("offset_pct", abs(offset))
     figure("untrimmed_signed_pct", untrimmed)
     figure("untrimmed_pct", abs(untrimmed))
     figure("drift_signed_pct", drift)
     figure("drift_pct", abs(drift))
-    figure("step_pct", measure.step_pct(trips[0], trips[31], gain))
-    figure("range_lo_pct", measure.offset_pct(equal, trips[0], gain))
-    figure("range_hi_pct", measure.offset_pct(equal, trips[31], gain))
-    figure("lag_pct", measure.worst(lags.values()) / gain)
-    figure("resolution_pct", max(widths.values()) / gain)
+    figure("step_pct", measure.step_pct(model_trip(0, trips), model_trip(31, trips), gain))
+    figure("max_step_pct", measure.largest(single) / gain)
+    figure("min_step_pct", min(single) / gain)
+    figure("range_lo_pct", measure.offset_pct(equal, model_trip(0, trips), gain))
+    figure("range_hi_pct", measure.offset_pct(equal, model_trip(31, trips), gain))
+    figure("lag_pct", measure.worst([trip.lag for trip in fine]) / gain)
+    figure("resolution_pct", max(trip.width for trip in fine) / gain)
+    if confirm != 1 or above != 0:
+        raise BenchError(f"the window at code {code} decided {confirm} there and {above} one code above")
 
 
 if __name__ == "__main__":

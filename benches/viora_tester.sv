@@ -125,17 +125,21 @@ module viora_tester (
     if (word == "fixed") begin
       code = 5'(value);
     end else if (word == "confirm") begin
-      // A stored code is confirmed by DUTY_BIT 1 at the code and 0 at the next one
+      // A stored code is confirmed by DUTY_BIT 1 one code below it and 0 two codes
+      // above it. Decisions within a fraction of a step of a trip differ from one
+      // response to the next, so the confirming codes keep a step clear of both trips.
       if ($fscanf(file, " %d", stored) != 1 || stored < 0 || stored > 31) begin
         $display("tester: error 'confirm' needs a code of 0 to 31 after the oscillator");
         $finish;
       end
       kind = "confirm";
       code = 5'(stored);
-      respond({4'(value), 4'(value)}, code);
-      if (!response_ok) $finish;
-      if (stored < 31) begin
-        respond({4'(value), 4'(value)}, code + 5'd1);
+      if (stored >= 1) begin
+        respond({4'(value), 4'(value)}, 5'(stored - 1));
+        if (!response_ok) $finish;
+      end
+      if (stored <= 29) begin
+        respond({4'(value), 4'(value)}, 5'(stored + 2));
         if (!response_ok) $finish;
       end
     end else begin

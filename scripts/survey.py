@@ -36,9 +36,10 @@ def macro_runs(corner, out, cores, mode):
     subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
-def search_codes(corner, out, cores, plans):
+def search_codes(corner, out, cores, plans, simulate=True):
     """The code of the tester's search for each seed's plan at one corner."""
-    macro_runs(corner, out, cores, "search")
+    if simulate:
+        macro_runs(corner, out, cores, "search")
     codes = {}
     for log in sorted(out.rglob("command.log")):
         for match in SEARCH_LINE.finditer(log.read_text(errors="replace")):
@@ -124,7 +125,8 @@ def main():
         if corner == "typ" or corner not in corners:
             continue
         chosen = [plan for plan in plans if plan.corner == corner]
-        codes = search_codes(corner, ROOT / "build" / "survey" / f"{corner}_search", args.cores, chosen)
+        codes = search_codes(corner, ROOT / "build" / "survey" / f"{corner}_search", args.cores, chosen,
+                             not args.from_logs)
         plans = [replace(plan, code=codes[plan.seed]) if plan.corner == corner else plan for plan in plans]
         write_plans(plan_path, plans, "scripts/survey.py (make survey)")
     for plan in plans:

@@ -43,100 +43,130 @@ xcint OUT VSS cap_cmim w=49u l=49u                          $ 3.6 pF, 11 mV per 
 .subckt viora_cmp INP INN CLK CLR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DOUT VDD VSS
 
 * STRONGARM
-xmn_tail tail CLK VSS VSS sg13_lv_nmos w=1u l=0.5u         $ limits the pair current so the trim weight varies less
-xmn_inp intp INP tail VSS sg13_lv_nmos w=16u l=1u          $ long channel for a low threshold, 1.4 mV offset sigma
-xmn_inn intn INN tail VSS sg13_lv_nmos w=16u l=1u
+xmn_tail tail CLK VSS VSS sg13_lv_nmos w=3u l=0.5u         $ limits the pair current so the trim weight varies less
+xmn_inp intp INP tail VSS sg13_lv_nmos w=48u l=1u          $ long channel for a low threshold, 0.6 mV offset sigma
+xmn_inn intn INN tail VSS sg13_lv_nmos w=48u l=1u
 xmn_latp outn outp intp VSS sg13_lv_nmos w=1u l=0.13u
 xmn_latn outp outn intn VSS sg13_lv_nmos w=1u l=0.13u
 xmp_latp outn outp VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmp_latn outp outn VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmp_prep outn CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xmp_pren outp CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmp_preip intp CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmp_prein intn CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmp_preip intp CLK VDD VDD sg13_lv_pmos w=2u l=0.13u          $ restores the 250 fF node between decisions
+xmp_prein intn CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* INTEGRATING NODE LOAD
+* With the trim units the integrating nodes carry about 250 fF each, so that one 0.5 by 0.5 um
+* unit moves the trip by about 0.07% duty. The wide pair keeps the 0.32 V decision within 10 ns.
+xcf_p intp VSS cap_cmim w=10u l=10u                         $ 150 fF
+xcf_n intn VSS cap_cmim w=10u l=10u
 
 * TRIM DRIVERS
+* Every unit takes its channel charge through its driver while the node falls, so a weak
+* driver lets the source and drain follow and shortens the bit. Each side has its own final
+* inverter, 0.5 um wide for every unit it drives, so that every bit loses the same share.
 xmp_t0 trim0_n TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmn_t0 trim0_n TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmp_t1 trim1_n TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmn_t1 trim1_n TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmp_t2 trim2_n TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmn_t2 trim2_n TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmp_t3 trim3_n TRIM3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmn_t3 trim3_n TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xmp_t4 trim4_n TRIM4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmn_t4 trim4_n TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmn_t0 trim0_n TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmp_ti0 trim0_i TRIM0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmn_ti0 trim0_i TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmp_tb0 trim0_b trim0_i VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmn_tb0 trim0_b trim0_i VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xmp_t1 trim1_n TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmn_t1 trim1_n TRIM1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmp_ti1 trim1_i TRIM1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmn_ti1 trim1_i TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmp_tb1 trim1_b trim1_i VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmn_tb1 trim1_b trim1_i VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmp_t2 trim2_n TRIM2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmn_t2 trim2_n TRIM2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmp_ti2 trim2_i TRIM2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmn_ti2 trim2_i TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmp_tb2 trim2_b trim2_i VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmn_tb2 trim2_b trim2_i VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmp_t3 trim3_n TRIM3 VDD VDD sg13_lv_pmos w=4u l=0.13u
+xmn_t3 trim3_n TRIM3 VSS VSS sg13_lv_nmos w=4u l=0.13u
+xmp_ti3 trim3_i TRIM3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmn_ti3 trim3_i TRIM3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmp_tb3 trim3_b trim3_i VDD VDD sg13_lv_pmos w=4u l=0.13u
+xmn_tb3 trim3_b trim3_i VSS VSS sg13_lv_nmos w=4u l=0.13u
+xmp_t4 trim4_n TRIM4 VDD VDD sg13_lv_pmos w=8u l=0.13u
+xmn_t4 trim4_n TRIM4 VSS VSS sg13_lv_nmos w=8u l=0.13u
+xmp_ti4 trim4_i TRIM4 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xmn_ti4 trim4_i TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmp_tb4 trim4_b trim4_i VDD VDD sg13_lv_pmos w=8u l=0.13u
+xmn_tb4 trim4_b trim4_i VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * TRIM UNITS
 * A unit is an NMOS capacitor whose source and drain are driven. At VSS it inverts under the
 * precharged node and loads it, at VDD it stays off. A set bit loads the INP side, so a higher
-* code makes DOUT = 1 less likely. The unit is 0.15 by 0.35 um for a step near 0.2% duty.
-xmc_0p0 trim0_n intp trim0_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_0n0 TRIM0 intn TRIM0 VSS sg13_lv_nmos w=0.15u l=0.35u
+* code makes DOUT = 1 less likely. The 0.5 by 0.5 um unit has about 1% capacitance sigma.
 
-xmc_1p0 trim1_n intp trim1_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_1p1 trim1_n intp trim1_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_1n0 TRIM1 intn TRIM1 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_1n1 TRIM1 intn TRIM1 VSS sg13_lv_nmos w=0.15u l=0.35u
+xmc_0p0 trim0_n intp trim0_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_0n0 trim0_b intn trim0_b VSS sg13_lv_nmos w=0.5u l=0.5u
 
-xmc_2p0 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_2p1 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_2p2 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_2p3 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_2n0 TRIM2 intn TRIM2 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_2n1 TRIM2 intn TRIM2 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_2n2 TRIM2 intn TRIM2 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_2n3 TRIM2 intn TRIM2 VSS sg13_lv_nmos w=0.15u l=0.35u
+xmc_1p0 trim1_n intp trim1_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_1p1 trim1_n intp trim1_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_1n0 trim1_b intn trim1_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_1n1 trim1_b intn trim1_b VSS sg13_lv_nmos w=0.5u l=0.5u
 
-xmc_3p0 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3p1 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3p2 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3p3 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3p4 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3p5 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3p6 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3p7 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n0 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n1 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n2 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n3 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n4 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n5 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n6 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_3n7 TRIM3 intn TRIM3 VSS sg13_lv_nmos w=0.15u l=0.35u
+xmc_2p0 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_2p1 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_2p2 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_2p3 trim2_n intp trim2_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_2n0 trim2_b intn trim2_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_2n1 trim2_b intn trim2_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_2n2 trim2_b intn trim2_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_2n3 trim2_b intn trim2_b VSS sg13_lv_nmos w=0.5u l=0.5u
 
-xmc_4p0 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p1 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p2 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p3 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p4 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p5 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p6 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p7 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p8 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p9 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p10 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p11 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p12 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p13 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p14 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4p15 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n0 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n1 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n2 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n3 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n4 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n5 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n6 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n7 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n8 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n9 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n10 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n11 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n12 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n13 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n14 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
-xmc_4n15 TRIM4 intn TRIM4 VSS sg13_lv_nmos w=0.15u l=0.35u
+xmc_3p0 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3p1 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3p2 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3p3 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3p4 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3p5 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3p6 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3p7 trim3_n intp trim3_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n0 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n1 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n2 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n3 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n4 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n5 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n6 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_3n7 trim3_b intn trim3_b VSS sg13_lv_nmos w=0.5u l=0.5u
+
+xmc_4p0 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p1 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p2 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p3 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p4 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p5 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p6 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p7 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p8 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p9 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p10 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p11 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p12 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p13 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p14 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4p15 trim4_n intp trim4_n VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n0 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n1 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n2 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n3 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n4 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n5 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n6 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n7 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n8 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n9 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n10 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n11 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n12 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n13 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n14 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
+xmc_4n15 trim4_b intn trim4_b VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * SR LATCH
 * q = nand3(outn, qb, VDD) and qb = nand3(outp, q, clr_n), so both StrongARM outputs see the same load

@@ -18,3 +18,9 @@ def test_slot_sequencer_runs_each_listed_ring_in_its_own_slot():
         assert "pwl(0 0 340.0n 0 340.1n {vdd} 650.0n" in sources[net]
     assert sources["ven5"].split()[-1] == "0"
     assert sources["vpump_rst"].split()[-1] == "{vdd}"
+
+
+@pytest.mark.parametrize("code, expected", [(14, {13: 1, 16: 0}), (0, {2: 0}), (1, {0: 1, 3: 0}),
+                                            (29, {28: 1, 31: 0}), (30, {29: 1}), (31, {30: 1})])
+def test_confirmations_keep_a_step_clear_of_both_trips(code, expected):
+    assert macro.confirmations(code) == expected

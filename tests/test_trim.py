@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 import measure
@@ -63,7 +65,178 @@ def test_garbled_levels_are_refused():
         measure.crossing([0.0, 2e-3, 1e-3, 3e-3], [0, 0, 1, 1], rising=True)
 
 
-# OFFSET AND STEP
+def test_bracket_gives_the_width_of_the_deciding_step():
+    levels = [0.0, 0.2e-3, 0.5e-3, 0.6e-3]
+    found, width = measure.bracket(levels, [0, 0, 1, 1], rising=True)
+    assert found == pytest.approx(0.35e-3)
+    assert width == pytest.approx(0.3e-3)
+
+
+# LATE DECISIONS
+
+def test_split_equals_the_single_change_of_a_clean_approach():
+    levels = ramp(0.0, 0.2e-3, 6)
+    decisions = [0, 0, 0, 1, 1, 1]
+    assert measure.split(levels, decisions, rising=True) == pytest.approx((0.5e-3, 0.2e-3))
+    assert measure.split(list(reversed(levels)), list(reversed(decisions)), rising=False) == \
+        pytest.approx((0.5e-3, 0.2e-3))
+
+
+def test_split_sees_through_one_stray_decision_on_either_side():
+    levels = ramp(0.0, 0.2e-3, 8)
+    assert measure.split(levels, [0, 1, 0, 0, 0, 1, 1, 1], rising=True) == pytest.approx((0.9e-3, 0.2e-3))
+    down = list(reversed(levels))
+    assert measure.split(down, [1, 1, 1, 0, 0, 0, 1, 0], rising=False) == pytest.approx((0.9e-3, 0.2e-3))
+
+
+def test_split_puts_a_tie_in_the_middle_and_widens_the_resolution():
+    levels = ramp(0.0, 0.2e-3, 6)
+    found, width = measure.split(levels, [0, 0, 1, 0, 1, 1], rising=True)
+    assert found == pytest.approx(0.5e-3)
+    assert width == pytest.approx(0.6e-3)
+
+
+def test_split_refuses_an_approach_that_never_reaches_the_other_side():
+    levels = ramp(0.0, 0.2e-3, 5)
+    with pytest.raises(TrimError):
+        measure.split(levels, [0, 0, 1, 0, 0], rising=True)
+    with pytest.raises(TrimError):
+        measure.split(levels, [1, 0, 0, 1, 1], rising=True)
+    with pytest.raises(TrimError):
+        measure.split(list(reversed(levels)), [0, 0, 1, 1, 1], rising=True)
+
+
+# FINE STAIRCASE
+
+def comparator(trip, lag):
+    """Decisions of a comparator that remembers its last answer, as a function of the levels."""
+    def decide(levels):
+        answers, last = [], 0
+        for level in levels:
+            last = int(level > trip + (lag if last == 0 else -lag))
+            answers.append(last)
+        return answers
+    return decide
+
+
+def test_staircase_is_centred_and_spaced_by_the_fine_step():
+    assert trim.staircase(1.0e-3, 0.2e-3, 3) == pytest.approx([0.8e-3, 1.0e-3, 1.2e-3])
+    assert trim.staircase(1.0e-3, 0.2e-3, 4) == pytest.approx([0.7e-3, 0.9e-3, 1.1e-3, 1.3e-3])
+
+
+def test_fine_trip_cancels_the_lag_of_a_comparator_that_remembers():
+    true_trip, lag, step = 1.03e-3, 0.05e-3, 0.2e-3
+    up = trim.staircase(1.0e-3, step, 5)
+    down = list(reversed(up[:-1]))
+    decisions = comparator(true_trip, lag)(up + down)
+    ups = list(zip(up, decisions[:len(up)]))
+    downs = list(zip(down, decisions[len(up):]))
+    found, found_lag, width = trim.fine_trip(ups, downs)
+    assert found == pytest.approx(true_trip, abs=0.5 * step)
+    assert found_lag >= 0
+    assert width == pytest.approx(step)
+
+
+def test_fine_trip_refuses_a_staircase_that_never_crosses():
+    ups = [(level, 0) for level in (0.0, 0.2e-3, 0.4e-3)]
+    downs = [(0.2e-3, 0), (0.0, 0)]
+    with pytest.raises(TrimError):
+        trim.fine_trip(ups, downs)
+
+
+def test_fine_trip_refuses_swapped_directions():
+    ups = [(0.4e-3, 0), (0.2e-3, 1), (0.0, 1)]
+    downs = [(0.2e-3, 1), (0.4e-3, 0)]
+    with pytest.raises(TrimError):
+        trim.fine_trip(ups, downs)
+
+
+# SUCCESSIVE APPROXIMATION
+
+def test_trip_bracket_closes_on_the_trip_from_a_one_sided_start():
+    true_trip = 3.7e-3
+    found = trim.Trip(16, centre=0.0, span=1e-3, fine=True)
+    for _ in range(20):
+        level = found.target()
+        found.observe(level, int(level > true_trip))
+        if found.narrow(0.05e-3):
+            break
+    assert found.low < true_trip < found.high
+    assert found.high - found.low <= 0.05e-3
+
+
+def test_trip_bracket_keeps_the_highest_zero_and_the_lowest_one():
+    found = trim.Trip(3, centre=0.0, span=1e-3, fine=False)
+    for level, decision in ((2e-3, 1), (-1e-3, 0), (1e-3, 1), (0.5e-3, 0), (3e-3, 1), (-2e-3, 0)):
+        found.observe(level, decision)
+    assert (found.low, found.high) == (0.5e-3, 1e-3)
+    assert found.target() == pytest.approx(0.75e-3)
+
+
+def test_a_bracket_turned_inside_out_is_not_narrow():
+    found = trim.Trip(3, centre=0.0, span=1e-3, fine=True)
+    found.observe(1.0e-3, 0)
+    found.observe(0.9e-3, 1)
+    assert not found.narrow(1.0)
+
+
+# TRIM BIT MODEL
+
+WEIGHTS = [1.1e-3, 2.3e-3, 4.3e-3, 8.8e-3, 17.2e-3]   # unequal on purpose, MSB short by 0.4 steps
+
+
+def trips_from(weights, middle=0.4e-3):
+    def trip(code):
+        return middle - weights[4] + sum(w for bit, w in enumerate(weights) if code >> bit & 1)
+    return {code: trip(code) for code in trim.WEIGHT_CODES}, trip
+
+
+def test_weights_come_back_from_the_trips_of_codes_15_to_24():
+    trips, _ = trips_from(WEIGHTS)
+    assert trim.weights(trips) == pytest.approx(WEIGHTS)
+
+
+def test_model_trip_matches_every_code():
+    trips, trip = trips_from(WEIGHTS)
+    for code in range(32):
+        assert trim.model_trip(code, trips) == pytest.approx(trip(code))
+
+
+def test_steps_cover_all_31_transitions_and_find_the_short_msb():
+    trips, trip = trips_from(WEIGHTS)
+    single = trim.steps(trips)
+    assert len(single) == 31
+    assert single[15] == pytest.approx(WEIGHTS[4] - sum(WEIGHTS[:4]))
+    assert single[0] == pytest.approx(WEIGHTS[0])
+    assert measure.largest(single) == pytest.approx(WEIGHTS[1] - WEIGHTS[0])
+
+
+def test_the_largest_step_is_found_at_the_start_and_at_the_msb():
+    early, _ = trips_from([1.4e-3, 2.6e-3, 4.8e-3, 9.6e-3, 19.4e-3])
+    late, _ = trips_from([1.2e-3, 2.4e-3, 4.8e-3, 9.6e-3, 20.6e-3])
+    assert measure.largest(trim.steps(early)) == pytest.approx(1.4e-3)
+    assert measure.largest(trim.steps(late)) == pytest.approx(2.6e-3)
+
+
+def test_weight_model_needs_every_weight_code():
+    trips, _ = trips_from(WEIGHTS)
+    del trips[20]
+    with pytest.raises(KeyError):
+        trim.weights(trips)
+
+
+def test_largest_keeps_sign_and_order_does_not_matter():
+    assert measure.largest([0.12, 0.19, -0.30]) == 0.19
+    assert measure.largest([-0.30, 0.19, 0.12]) == 0.19
+    assert measure.largest([0.19, 0.12]) == 0.19
+    assert measure.largest([0.12, 0.19]) == 0.19
+    with pytest.raises(TrimError):
+        measure.largest([])
+    with pytest.raises(TrimError):
+        measure.largest([0.1, float("nan")])
+
+
+# OFFSET, STEP AND GAIN
 
 def test_offset_is_pump_difference_less_trip_over_gain():
     assert measure.offset_pct(5.0e-3, 2.0e-3, 10e-3) == pytest.approx(0.3)
@@ -79,6 +252,34 @@ def test_offset_needs_a_positive_gain():
 
 def test_step_spreads_the_range_over_31_codes():
     assert measure.step_pct(-31e-3, 31e-3, 10e-3) == pytest.approx(0.2)
+
+
+NS = 1e-9
+
+
+def test_gain_is_the_sum_of_source_and_sink_slews_over_a_hundredth_of_the_window():
+    # source 0.5 mV/ns, sink 0.6 mV/ns, with 0.1 mV lost at every pulse
+    measured = [(("one", True), length * NS, 0.5e-3 * length - 0.1e-3) for length in (4, 16)]
+    measured += [(("one", False), length * NS, -(0.6e-3 * length - 0.1e-3)) for length in (4, 16)]
+    moves = trim.Moves(measured)
+    assert moves.gain() == pytest.approx(0.01 * 1000 * 1.1e-3)
+
+
+def test_moves_interpolate_between_measured_pulse_lengths():
+    measured = [(("one", True), 0.3 * NS, 0.12e-3), (("one", True), 0.6 * NS, 0.30e-3),
+                (("one", True), 2.4 * NS, 1.30e-3), (("one", True), 5.4 * NS, 2.80e-3)]
+    moves = trim.Moves(measured)
+    assert moves.change(("one", True), 0.45 * NS) == pytest.approx(0.21e-3)
+    assert moves.length(("one", True), 0.21e-3) == pytest.approx(0.45 * NS, rel=1e-3)
+    # beyond the longest pulse the slope of the long pulses (0.5 mV/ns) carries on
+    assert moves.change(("one", True), 7.4 * NS) == pytest.approx(3.80e-3)
+    # kinds without measurements keep the nominal slew, twice as fast with both pumps
+    assert moves.change(("both", False), 1 * NS) == pytest.approx(2 * moves.change(("one", False), 1 * NS))
+
+
+def test_moves_refuse_a_move_beyond_reach():
+    with pytest.raises(trim.BenchError):
+        trim.Moves().length(("one", False), 1.0)
 
 
 # TESTER CODE
@@ -126,6 +327,17 @@ def test_tester_asks_five_codes_msb_first():
     assert asked == [16, 24, 20, 22, 21]
 
 
+def test_held_level_search_asks_the_same_codes_as_the_tester():
+    work = trim.Characterisation.__new__(trim.Characterisation)
+    work.search, work.tester = True, []
+    asked = []
+    while work.searching():
+        code = work.trial()
+        asked.append(code)
+        work.tester.append(int(code <= 21))
+    assert asked == [16, 24, 20, 22, 21]
+
+
 def test_tester_refuses_a_garbled_decision():
     with pytest.raises(TrimError):
         measure.tester_code(lambda code: 0.5)
@@ -148,13 +360,6 @@ def test_interpolated_trip_lies_on_the_line_between_known_codes():
         measure.interpolate_trip(20, {0: -32e-3, 15: -1e-3})
     with pytest.raises(TrimError):
         measure.interpolate_trip(40, trips)
-
-
-def test_bracket_gives_the_width_of_the_deciding_step():
-    levels = [0.0, 0.2e-3, 0.5e-3, 0.6e-3]
-    found, width = measure.bracket(levels, [0, 0, 1, 1], rising=True)
-    assert found == pytest.approx(0.35e-3)
-    assert width == pytest.approx(0.3e-3)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 2.5])
@@ -184,46 +389,6 @@ def test_in_range_refuses_an_empty_span():
         measure.in_range(float("nan"), -1.0, 1.0)
 
 
-# SWEEP PLANNING AND READ-BACK
-
-NS = 1e-9
-
-
-def test_moves_interpolate_between_measured_pulse_lengths():
-    measured = [(("one", True), 0.3 * NS, 0.12e-3), (("one", True), 0.6 * NS, 0.30e-3),
-                (("one", True), 2.4 * NS, 1.30e-3), (("one", True), 5.4 * NS, 2.80e-3)]
-    moves = trim.Moves(measured)
-    assert moves.change(("one", True), 0.45 * NS) == pytest.approx(0.21e-3)
-    assert moves.length(("one", True), 0.21e-3) == pytest.approx(0.45 * NS, rel=1e-3)
-    # beyond the longest pulse the slope of the long pulses (0.5 mV/ns) carries on
-    assert moves.change(("one", True), 7.4 * NS) == pytest.approx(3.80e-3)
-    # kinds without measurements keep the nominal slew, twice as fast with both pumps
-    assert moves.change(("both", False), 1 * NS) == pytest.approx(2 * moves.change(("one", False), 1 * NS))
-
-
-def test_moves_refuse_a_move_beyond_reach():
-    with pytest.raises(trim.BenchError):
-        trim.Moves().length(("one", False), 1.0)
-
-
-class Readings:
-    def __init__(self, readings):
-        self.readings = readings
-
-    sweep = trim.Run.sweep
-
-
-def test_two_way_trip_joins_the_up_sweep_end_to_the_down_sweep():
-    up = [(("up", 7), level * 1e-3, int(level > 1.05)) for level in (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)]
-    down = [(("down", 7), level * 1e-3, int(level > 0.85)) for level in (1.2, 1.0, 0.8, 0.6, 0.4, 0.2)]
-    found, lag, width = trim.two_way_trip(Readings(up + down), 7)
-    assert found == pytest.approx(1.0e-3)
-    assert lag == pytest.approx(0.1e-3)
-    assert width == pytest.approx(0.2e-3)
-    with pytest.raises(trim.BenchError):
-        trim.two_way_trip(Readings(up), 7)
-
-
 def test_worst_keeps_the_sign_of_the_largest_magnitude_in_either_order():
     assert measure.worst([0.1, -0.3]) == -0.3
     assert measure.worst([-0.3, 0.1]) == -0.3
@@ -235,14 +400,34 @@ def test_worst_keeps_the_sign_of_the_largest_magnitude_in_either_order():
         measure.worst([0.1, float("nan")])
 
 
-def test_coarse_trip_outside_the_sweep_is_placed_past_the_right_end():
-    rising = [-6e-3, -3e-3, 0.0, 3e-3, 6e-3]
-    falling = list(reversed(rising))
-    assert trim.coarse_trip(rising, [0, 0, 1, 1, 1], 3e-3) == (pytest.approx(-1.5e-3), False)
-    assert trim.coarse_trip(falling, [1, 1, 0, 0, 0], 3e-3) == (pytest.approx(1.5e-3), False)
-    assert trim.coarse_trip(rising, [0] * 5, 3e-3) == (pytest.approx(12e-3), True)
-    assert trim.coarse_trip(rising, [1] * 5, 3e-3) == (pytest.approx(-12e-3), True)
-    assert trim.coarse_trip(falling, [1] * 5, 3e-3) == (pytest.approx(-12e-3), True)
-    assert trim.coarse_trip(falling, [0] * 5, 3e-3) == (pytest.approx(12e-3), True)
-    with pytest.raises(TrimError):
-        trim.coarse_trip(rising, [0, 1, 0, 1, 1], 3e-3)
+# SEQUENCE AND DECK
+
+def test_a_run_from_a_window_state_holds_every_node_without_uic():
+    sequence = trim.Sequence(levels={name: 0 for name in trim.SIGNALS} | {"CLR": 1, "TRIM4": 1})
+    sequence.compare(("held", 16), 16)
+    text = trim.deck(sequence, "h.spice", "n.spice", "cells.spice", 1.2, "out.raw",
+                     state={"xduty.v1": 0.6012345678901, "vref": 0.6})
+    assert ".ic v(xduty.v1)=0.60123456789" in text
+    assert ".ic v(vref)=0.6" in text
+    assert "uic" not in text
+
+
+def test_a_code_change_lands_on_the_falling_clock_before_the_decision():
+    sequence = trim.Sequence(code=16)
+    sequence.compare("a", 16)
+    fall = sequence.clock[1]
+    sequence.compare("b", 17)
+    assert sequence.changes["TRIM0"][-1] == (fall, 1)
+    assert sequence.decisions[-1][1] == 17
+    assert sequence.decisions[-1][2] < sequence.decisions[-1][3]
+    assert not math.isclose(sequence.decisions[-1][2], sequence.decisions[0][2])
+
+
+def test_a_move_below_the_shortest_pulse_goes_away_and_comes_back():
+    sequence = trim.Sequence()
+    shortest = sequence.moves.change(("one", True), trim.SHORTEST)
+    planned = sequence.move_by(0.3 * shortest)
+    assert [step[0] for step in sequence.steps] == [("one", False), ("one", True)]
+    assert planned == pytest.approx(0.3 * shortest, rel=1e-3)
+    assert sequence.move_by(0.0) == 0.0
+    assert len(sequence.steps) == 2
