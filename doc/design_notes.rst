@@ -66,6 +66,129 @@ Duty path
   in the same way, so that change was not kept. The row stands on the pending list until the cause
   is found.
 
+- The code-15-to-16 step of the first trim array was short by design, not only by mismatch. Each
+  unit takes its channel charge through its driver while the integrating node falls, and the
+  shared minimum inverter of the INP side (and the pin resistance on the INN side) let the
+  source and drain follow, more for sixteen units than for one. In a nominal comparator deck the
+  15-to-16 step was 0.68 of the average step. Every bit now has its own final inverter on each
+  side, 0.5 um wide a unit, and the 15-to-16 step equals the average (1.538 against 1.537 mV at
+  typ).
+- The units are now 0.5 by 0.5 um for matching. Their weight is brought back down by loading each
+  integrating node with about 150 fF of cap_cmim (250 fF in all), and the input pair is three
+  times wider (48u/1u) so the low common-mode decision stays fast (8.1 ns at 0.32 V, slow_cold,
+  nominal deck). The average step is now about 0.15% at typ and fast, 0.14% at slow and 0.10% at
+  slow_cold.
+- With the heavier integrating nodes a 0.5 um precharge left memory when the comparator was
+  clocked back to back, so decisions alternated and V1 - V2 was kicked by about 0.4 mV. The
+  precharge devices of intp and intn are now 2 um, and the bench leaves 10 ns low between
+  decisions. The lag is now at most 0.015% duty.
+- At slow_cold a +6 mV input at 0.95 V common mode was decided 0 in a nominal comparator deck, for
+  the old and the new sizes alike, because both integrating nodes fall to about 0.09 V before the
+  latch resolves. The pumps stay between 0.39 and 0.69 V at slow_cold in the duty bench, so no
+  row reaches it, but the architecture's 0.32 to 0.95 V range is not met at its top.
+- The trim bench was rewritten around one held integration. One 1 us window of equal duty saves
+  every node, and each later run starts from that state with ``.ic`` (without ``uic``, which left
+  the kit models' internal nodes at zero and made the pump slews 40% low). Each run clocks the
+  tester's next trial code on the held level and probes every open trip once with pump pulses,
+  so five runs give the tester's code, and the bit weights come from codes 15, 16, 17, 18, 20 and
+  24 resolved to 0.02% duty. Within about 0.2 mV of a trip decisions come late and read 0, so a
+  trip is taken as the single change that disagrees with the fewest decisions. A sample takes 1.5
+  to 4.3 CPU minutes (range at slow_cold median 1.9, trim at fast median 2.7), short of the 1
+  minute aimed at. Each window costs about 4,000 time points and each decision with its move about
+  160.
+- Transients still stop with "timestep too small" at node ibias, always during a comparator
+  decision taken with a long time step: 6 of 40 range samples at slow_cold, trim sample 6 at fast
+  and trim sample 2 at slow_cold in design runs. The duty bench at fast with IBIAS at 11 uA
+  stopped in 2 of its 9 transients on the first-landing circuit. Three fixes were tried, and none
+  cured it in a run of many samples. The first landing fed IBIAS from 10 Mohm with 0.5 pF on the
+  pin. Then 0.5 pF of cap_cmim went on VBN, VBNC, VBP and VBPC, which the pump switches kick by up
+  to 12 mV at every edge. Last, an NMOS took the place of the zero-current rppd that filtered
+  VBNC, which cured the one sample that had been cut down to an 11 s reproducer. In that reproducer any small change (the
+  pin capacitance, 0.5 pF on IBIAS, the filter) lets the run through, so only a run of many
+  samples judges a fix, and the cause is not found yet. The decoupling and the NMOS filter are
+  kept, because they quiet the bias lines.
+- Typical trim sample 9 ended on the bench's own check: the chosen code 19 decided 0 at the held
+  level, and so did code 20. The tester's rule and the weight model disagree there, and the sample
+  is a listed miss.
+
+Drawn duty path
+---------------
+
+- In tall PMOS rows a 1 um ntap1 left a neck under 1 um between its own buried layer and the one
+  that the well generates (NBL.a). Each tap is now drawn as tall as its row, so the two merge.
+- Via landings of 0.29 um were under the Metal1 minimum area (M1.d), and ring contacts placed by
+  division fell off the 5 nm grid. Landings are now 0.31 um and every box is snapped.
+- With every spine to the right of the rows, intp and intn carried about 310 fF of wire and the
+  cascode drains about 45 fF. Spines now run beside their pins, and each cascode sits in one piece
+  beside its switches.
+- A 1.1 fF imbalance between intp and intn gave 3 wrong decisions at typ and 2 at slow_cold at
+  code 15. Every row and channel is now mirrored about one axis, which brings the imbalance to
+  0.1 fF (56.5 against 56.6 fF extracted).
+- A strap on pump 1's mirror node ran beside pump 2's switching net and pumped charge into it at
+  every cycle, which gave 45 mV between V1 and V2 at equal duty. Straps now go only to nets with
+  halves on both sides, in the quietest channel. About 2 mV remains (pump 1's mirror node carries
+  14.2 fF of wire against 8.8 fF on pump 2), and the trim takes it up.
+- Loops over Python sets made the GDS differ from run to run with the hash seed. The loops are
+  sorted, and three hash seeds give the same GDS.
+- On the extracted netlist the duty bench reads a gain of 9.00 mV/% at typ and 8.98 at slow_cold
+  (limit 8), with no wrong decision, but a frequency shift of -1.03% and a linearity of 0.44%
+  against 0.05% and 0.17% on the schematic. The cascode drain wiring, shared with the plate at
+  every edge, is the likely cause. Both figures are reported only.
+
+Crossings
+---------
+
+The shortest bench of each block ran once at the crossings of the supply, temperature and passive
+ranges (``make crossings``, ``benches/crossings.toml``, seed 1, no mismatch, schematic). The duty
+figures in brackets are of the resized trim array, the others of the first landing's duty path.
+One macro response (challenge 11 at code 16, the resized duty path) ran at the first two
+crossings. Every block ran to the end and met every figure. The thinnest margin is the duty gain
+with the passives at wcs and fast transistors, where ff costs about 3% and the 10% larger
+cap_cmim the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ring (MHz)
+     - Start-up (ns)
+     - Selector edge (ps)
+     - Duty gain (mV/%)
+     - Wrong decisions
+     - Macro response
+   * - ss, 1.08 V, -40 C, passives bcs
+     - 77.35
+     - 6.54
+     - 115.8
+     - 11.67 (11.49)
+     - 0 (0)
+     - 64 cycles, 76 and 76
+   * - ff, 1.08 V, 105 C
+     - 122.72
+     - 4.13
+     - 97.0
+     - 9.54
+     - 0
+     - 64 cycles, 121 and 121
+   * - ss, 1.20 V, 27 C, passives bcs
+     - 97.38
+     - 5.15
+     - 101.8
+     - 11.33
+     - 0
+     - not run
+   * - ff, 1.20 V, 27 C, passives wcs
+     - 140.03
+     - 3.62
+     - 80.4
+     - 8.81 (8.69)
+     - 0
+     - not run
+
+The limits are 50 to 250 MHz, 80 ns, 150 ps, 8 mV/% and no wrong decision. At the slow-cold
+crossing each operating point starts with a singular matrix at the internal node of the VREF
+divider's rppd (``xbias.xrv3``), and gmin stepping then finds it.
+
 Whole macro
 -----------
 
