@@ -3,10 +3,11 @@ VIORA duty path gain, linearity, frequency dependence and decisions
 .param vdd=1.2
 .param duty1=0.5 duty2=0.5 period1=10n period2=10n
 .param code=15
+.param ibias_ua=10
 
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
-ibias VDD IBIAS 10u
+ibias VDD IBIAS {ibias_ua*1u}
 xw_ibias IBIAS 0 cap_cmim w=8u l=8u
 xbias IBIAS VBP VBPC VBN VBNC VREF VDD 0 viora_bias
 * signoff drops this include where the configuration lists the bias

@@ -192,13 +192,6 @@ def measure_alone(directory, oscillators, name, options=None):
     return table, seconds
 
 
-def ring(waves, oscillator):
-    node = waves.get(f"v(xdut.osc{oscillator})", waves.get(f"xdut.osc{oscillator}"))
-    if node is None:
-        raise JudgeError(f"oscillator {oscillator} was not saved")
-    return node
-
-
 def survey(directory, corner, seed):
     table, seconds = measure_alone(directory, list(range(16)), "survey")
     for k, ref in table.items():
