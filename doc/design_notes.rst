@@ -141,8 +141,9 @@ Crossings
 The shortest bench of each block ran once at the crossings of the supply, temperature and passive
 ranges (``make crossings``, ``benches/crossings.toml``, seed 1, no mismatch, schematic). The duty
 figures in brackets are of the resized trim array, the others of the first landing's duty path.
-One macro response (challenge 11 at code 16, the resized duty path) ran at the first two
-crossings. Every block ran to the end and met every figure. The thinnest margin is the duty gain
+One macro response (challenge 11 at code 16, ring 1 on both paths, the resized duty path) ran at
+each crossing (``VIORA_SEQUENCE='fixed 16\n11' signoff sim benches/crossings.toml macro``); the
+last two took 283 s and 364 s of ngspice. Every block ran to the end and met every figure. The thinnest margin is the duty gain
 with the passives at wcs and fast transistors, where ff costs about 3% and the 10% larger
 cap_cmim the rest.
 
@@ -176,14 +177,14 @@ cap_cmim the rest.
      - 101.8
      - 11.33
      - 0
-     - not run
+     - 64 cycles, 97 and 97
    * - ff, 1.20 V, 27 C, passives wcs
      - 140.03
      - 3.62
      - 80.4
      - 8.81 (8.69)
      - 0
-     - not run
+     - 64 cycles, 139 and 139
 
 The limits are 50 to 250 MHz, 80 ns, 150 ps, 8 mV/% and no wrong decision. At the slow-cold
 crossing each operating point starts with a singular matrix at the internal node of the VREF

@@ -154,8 +154,8 @@ reviewer's arithmetic. No requirement was eased.
      - Largest single step at most 0.20% at every corner with mismatch, trim units near 0.5 by
        0.5 um in one common-centroid array, and the ``trim`` bench prints the largest step it
        measured.
-     - ``duty_offset_trimmed`` at all four corners, ``trim.max_step_pct``; ``trim_step`` in
-       ``signoff/pending`` while a corner misses
+     - ``duty_offset_trimmed`` at all four corners, ``trim.max_step_pct`` printed by every trim
+       sample
    * - 10
      - A row with samples runs at typical unless it names its corners, so the 0.25% limit was
        never judged at slow, slow_cold or fast.
@@ -174,8 +174,10 @@ reviewer's arithmetic. No requirement was eased.
      - Transients stopped with "timestep too small" at node ibias: 12 of 40 range samples at
        slow_cold, and 3 of 9 transients of the duty bench at fast with IBIAS at 11 uA.
      - high
-     - Cause found and fixed in the bias (``doc/design_notes.rst``). Every sample must run to its
-       end, and a stop fails the check.
+     - Not cured. Three recorded attempts (a 10 Mohm and 0.5 pF IBIAS source, 0.5 pF on the four
+       bias lines, an NMOS in place of the zero-current rppd filter) each let a cut-down case run
+       but not a run of many samples (``doc/design_notes.rst``). Every stop fails its check, and
+       the two rows that meet stops stand in ``signoff/pending`` with their best figures.
      - ``duty_trim_range`` with all 40 samples; the duty bench at 9 and 11 uA at every corner,
        outside CI, in the notes
    * - 13
@@ -183,8 +185,8 @@ reviewer's arithmetic. No requirement was eased.
        counts, so in 11% of seeds no pair passes both thresholds at the slow corner.
      - medium
      - Ring sigma stated in counts, at least 1.1 counts at every corner.
-     - ``make survey`` table of frequency sigma at every corner; ``osc_sigma`` in
-       ``signoff/pending`` while typical reads low
+     - ``make survey`` table of frequency sigma at every corner (at least 1.31 counts at every
+       corner for seeds 1 and 2)
    * - 14
      - Each kit device takes its mismatch draw in netlist order, so a ring expanded after an
        extracted duty path would be redrawn and the surveyed pairs would turn random.
