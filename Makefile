@@ -26,14 +26,15 @@ test: all build/.requirements
 rules: build/gds/viora_duty.gds
 	$(PYTHON) layout/check_rules.py $<
 
-# The drawn duty path's own run goes beside the whole macro's, on two of the cores.
+# The drawn duty path's own run (three corners, about a quarter of an hour) goes beside the whole
+# macro's, which takes every core, so no core idles once the short run has ended.
 check: test rules
 	git diff --exit-code spice/viora.spice
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build
-	$(SIGNOFF) run -j 2 signoff/viora_duty.toml > build/signoff_viora_duty.log 2>&1 & drawn=$$!; \
-	$(SIGNOFF) run -j $$(( $$(nproc) > 3 ? $$(nproc) - 2 : 1 )) signoff/viora.toml; whole=$$?; \
+	$(SIGNOFF) run -j 3 signoff/viora_duty.toml > build/signoff_viora_duty.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run -j $$(nproc) signoff/viora.toml; whole=$$?; \
 	wait $$drawn; own=$$?; \
 	echo "--- signoff run signoff/viora_duty.toml"; cat build/signoff_viora_duty.log; \
 	test $$whole -eq 0 && test $$own -eq 0

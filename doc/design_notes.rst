@@ -107,6 +107,15 @@ Duty path
   pin capacitance, 0.5 pF on IBIAS, the filter) lets the run through, so only a run of many
   samples judges a fix, and the cause is not found yet. The decoupling and the NMOS filter are
   kept, because they quiet the bias lines.
+- Diagnostics of the stop, run after the three attempts and changing no design file. With the
+  probe runs of the trim bench at reltol 1e-3 (the windows kept at 1e-4), five of eight samples
+  (two at each corner) stopped at node ibias and the other three found no clean fine crossing, so
+  a looser probe tolerance is no way to a faster bench, and the stop grows with the time step.
+  Every stop came about 0.7 ns after a rising comparator clock, with Newton failing down to a
+  step of 6e-21 s. An ideal 10 kohm in place of the rppd ``xrn1`` did not cure it (slow sample 2
+  stopped the same way). Five cut-down decks of those stops each ran through under any of three
+  unrelated changes (``xrn1`` ideal, the IBIAS pin cap 7.9 um in place of 8 um, one VREF divider
+  resistor ideal), which confirms that a single deck cannot judge a fix.
 - Typical trim sample 9 ended on the bench's own check: the chosen code 19 decided 0 at the held
   level, and so did code 20. The tester's rule and the weight model disagree there, and the sample
   is a listed miss.
@@ -134,6 +143,16 @@ Drawn duty path
   (limit 8), with no wrong decision, but a frequency shift of -1.03% and a linearity of 0.44%
   against 0.05% and 0.17% on the schematic. The cascode drain wiring, shared with the plate at
   every edge, is the likely cause. Both figures are reported only.
+- The drawn path's own run at fast did not end inside its time limit on a loaded machine. One
+  1.23 us transient of the duty bench at fast, run beside seven other simulations, took 413 s on
+  the extracted netlist against 269 s on the schematic (962 coupling capacitors, many under
+  1 aF), so the nine-transient bench took about an hour there. Its row is the gain alone, so
+  ``signoff/viora_duty.toml`` now runs ``benches/duty_gain.sp``: two transients that put 35% on
+  one pump and 65% on the other and then the reverse, whose four points give the slope with the
+  pumps' offset cancelled. Both duty decks share ``benches/duty_fixture.sp``. On the extracted
+  netlist at typ it reads 9.17 mV/% and a pump offset of -4.5 mV (``signoff sim
+  signoff/viora_duty.toml duty --corner typ``, 4.7 minutes of wall time), against 9.00 from the
+  nine-point fit of the whole bench, whose 0.44% linearity accounts for the difference.
 
 Crossings
 ---------
