@@ -37,7 +37,10 @@ check: test rules
 	$(SIGNOFF) run -j $$(nproc) signoff/viora.toml; whole=$$?; \
 	wait $$drawn; own=$$?; \
 	echo "--- signoff run signoff/viora_duty.toml"; cat build/signoff_viora_duty.log; \
-	test $$whole -eq 0 && test $$own -eq 0
+	echo "--- minutes of each bench (scripts/run_times.py)"; \
+	$(PYTHON) scripts/run_times.py build/signoff/viora/spec; times=$$?; \
+	$(PYTHON) scripts/run_times.py build/signoff/viora_duty/spec --corners typ,slow_cold,fast; drawn_times=$$?; \
+	test $$whole -eq 0 && test $$own -eq 0 && test $$times -eq 0 && test $$drawn_times -eq 0
 
 # LONGER RUNS
 survey: all build/.requirements
@@ -61,6 +64,8 @@ replay: all build/.requirements
 crossings: all
 	for corner in ss_cold_passives_bcs ff_hot_low ss_passives_bcs ff_passives_wcs; do \
 	  $(SIGNOFF) sim benches/crossings.toml osc sel duty --corner $$corner --out build/crossings/$$corner || exit 1; \
+	  $(PYTHON) scripts/response.py --config benches/crossings.toml --nominal --corner $$corner \
+	    --challenge 11 --out build/crossings/$${corner}_macro || exit 1; \
 	done
 
 clean:

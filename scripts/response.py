@@ -18,6 +18,9 @@ def main():
     parser.add_argument("--repeat", type=int, default=1, help="identical responses in one run")
     parser.add_argument("--options", help="ngspice options of the macro deck, such as 'xtrtol=7 reltol=1e-4'")
     parser.add_argument("--out", default="build/response")
+    parser.add_argument("--config", default="signoff/viora.toml")
+    parser.add_argument("--nominal", action="store_true",
+                        help="one run with no mismatch, for a configuration without the macro rows (the crossings)")
     args = parser.parse_args()
     if len(args.challenge) != 2 or not 0 <= args.code <= 31:
         parser.error("the challenge is two hex digits and the code 0 to 31")
@@ -28,8 +31,9 @@ def main():
     if args.options:
         environment["VIORA_MACRO_OPTIONS"] = args.options
     out = ROOT / args.out
-    command = ["signoff", "sim", "signoff/viora.toml", "macro", "--corner", args.corner,
-               "--samples", "2", "--at", "challenges=0", "--out", str(out), "-j", "2"]
+    command = ["signoff", "sim", args.config, "macro", "--corner", args.corner, "--out", str(out)]
+    if not args.nominal:
+        command += ["--samples", "2", "--at", "challenges=0", "-j", "2"]
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
     # signoff finds no row figure in this run, so the tester's lines are read from each sample's log.
