@@ -116,8 +116,28 @@ Duty path
   stopped the same way). Five cut-down decks of those stops each ran through under any of three
   unrelated changes (``xrn1`` ideal, the IBIAS pin cap 7.9 um in place of 8 um, one VREF divider
   resistor ideal), which confirms that a single deck cannot judge a fix.
-- Typical trim sample 9 ended on the bench's own check: the chosen code 19 decided 0 at the held
-  level, and so did code 20. The tester's rule and the weight model disagree there, and the sample
+- The duty bench ran once with IBIAS at 9 and 11 uA at every corner (``signoff sim
+  signoff/viora.toml duty --corner typ,slow,slow_cold,fast --at ibias_ua=9,11``, schematic, no
+  mismatch). Every run that ended met every row, and the gain follows the bias current. At fast
+  with 11 uA, 2 of the 9 transients stopped with timestep too small at node ibias, at 242 ns and
+  497 ns, in the middle of the integration window and not at a comparator decision.
+
+  ========== ======= ================ ================= =============== ================
+  Corner     IBIAS   Gain (mV/%)      Wrong decisions   Linearity (%)   50 vs 250 MHz (%)
+  ========== ======= ================ ================= =============== ================
+  typ        9 uA    8.79             0                 0.168           0.045
+  typ        11 uA   10.79            0                 0.169           0.059
+  slow       9 uA    8.31             0                 0.137           0.140
+  slow       11 uA   10.02            0                 0.189           0.154
+  slow_cold  9 uA    8.59             0                 0.043           0.261
+  slow_cold  11 uA   10.48            0                 0.053           0.244
+  fast       9 uA    9.29             0                 0.187           -0.047
+  fast       11 uA   stopped          stopped           stopped         stopped
+  ========== ======= ================ ================= =============== ================
+
+- One typical trim sample ended on the bench's own check (sample 9 in the design runs, sample 3
+  in a later run of 10 samples at typ, slow_cold and fast): the chosen code 19 decided 0 at the
+  held level, and so did code 20. The tester's rule and the weight model disagree there, and the sample
   is a listed miss.
 
 Drawn duty path
