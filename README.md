@@ -48,25 +48,28 @@ after `make check`.
 
 ## Using it
 
-Two commands do all the set-up and work from a clean clone:
-
 | Command | What it does |
 |---|---|
-| `make response` | Builds the logic and runs one whole response (challenge 0x3a, trim code 16) on transistors at typical, for two mismatch seeds, and prints the bits and counts that the tester read (about 10 minutes) |
-| `make check` | Builds everything, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/viora.toml` whole |
+| `make check` | Builds everything (logic, synthesised netlist, the duty path's GDS), runs the unit tests and our own LU.b and wide-metal measure, prints `signoff/pending`, and runs `signoff run` on `signoff/viora_duty.toml` (DRC, LVS and the gain row of the drawn duty path) beside `signoff/viora.toml` (every other row) |
+| `make response` | One whole response (challenge 0x3a, trim code 16) on transistors at typical for two mismatch seeds, with the bits and counts that the tester read (about 10 minutes) |
+| `make replay` | Two identical responses of ring 1 on both paths at every corner at reltol 1e-4, which must last 64 CLK cycles and count alike (about 2 CPU hours) |
+| `make survey` | The oscillator survey that chooses the macro bench's challenges, then the tester's own search at slow, slow_cold and fast, into `tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv` |
+| `make codes` | Only the tester's searches, after a change of the duty path that leaves the rings alone |
+| `make crossings` | The shortest bench of each block at the four crossings of supply, temperature and passives (`benches/crossings.toml`) |
+| `make layout` | The duty path's GDS and `doc/viora_duty_layout.png` |
 
-`make survey` reruns the oscillator survey that chooses the macro bench's challenges and writes
-`tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv`. It takes about half an
-hour on eight cores and is not part of CI.
+The survey, codes, replay and crossing runs are not part of CI. Their results are kept in
+`tests/cases/` and `doc/design_notes.rst`.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of
-the specification from the project's benches. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists
-what is not met or not built yet. It also needs ngspice 45 with its d_cosim code model, Icarus
-Verilog, Verilator, Yosys and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python
-packages of `requirements.txt` and checks that the others are present.
+the specification from the project's benches, and runs DRC, LVS and extraction on the drawn duty
+path. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which lists what is not met or not built yet.
+The project also needs ngspice 45 with its d_cosim code model, Icarus Verilog, Verilator, Yosys,
+KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages of
+`requirements.txt` (the `klayout` module among them) and checks that the others are present.
 
 ## Layout of the repository
 
@@ -74,11 +77,13 @@ packages of `requirements.txt` and checks that the others are present.
 |---|---|
 | `spice/` | One hand-written subcircuit a block, the generated top `viora.spice` and the logic wrapper |
 | `rtl/` | The sequencer and counters in SystemVerilog |
-| `benches/` | ngspice decks, the command benches, their shared measurement module and the SystemVerilog production tester |
+| `layout/` | The klayout.db script that draws `viora_duty`, its plot, and our own LU.b and wide-metal measure |
+| `benches/` | ngspice decks, the command benches, their shared measurement module `measure.py`, the SystemVerilog production tester and the crossing configuration |
 | `scripts/` | Generators: the top netlist, the oscillator survey and its challenge plan, and the response runner |
 | `synth/` | Yosys script for the sg13g2 netlist that the power bench runs |
-| `tests/` | Unit tests (pytest) of the measurement code in `benches/measure.py`, with their cases |
-| `doc/` | Design review and design notes |
+| `signoff/` | The two sign-off configurations, their locked limits and the pending list |
+| `tests/` | Unit tests (pytest) of the measurement code and the rule measure, their cases, and the planted faults |
+| `doc/` | Design review, design notes and the layout plot |
 
 ## Simulation time
 
