@@ -73,6 +73,19 @@ CLOCK = ["* CLOCK", f"vclk clk_source 0 PULSE(0 {{vdd}} {CLOCK_NS / 2:g}n 100p 1
 OPTIONS = os.environ.get("VIORA_MACRO_OPTIONS", "xtrtol=7 reltol=1e-3")
 
 
+def idle_pumps():
+    """Initial conditions of the pump capacitors as an idle macro holds them.
+
+    The logic holds PUMP_RST high whenever it is idle, so V1 and V2 sit at VREF (VDD / 2) until a
+    response starts. ngspice finds the operating point with every co-simulated output at 0, so
+    without these the pump reset is open there, both capacitors float to about 0.98 V, and the
+    reset shares that charge with VREF, which settles with about 220 ns. The first responses of a
+    run then compared at a common mode up to 60 mV high (design notes).
+    """
+    level = float(setting("SIGNOFF_VDD")) / 2
+    return ["* IDLE PUMPS", f".ic v(xdut.xduty.v1)={level:.4g} v(xdut.xduty.v2)={level:.4g}"]
+
+
 def write_deck(directory, responses):
     stop_ns = CLOCK_NS * (16 + 70 * responses)
     includes = [local_copy(ROOT / "spice" / "viora_logic.spice", directory),
@@ -91,6 +104,8 @@ def write_deck(directory, responses):
         "* MACRO AND TESTER",
         f"xdut VDD VSS IBIAS {PINS} viora",
         f"xtester {PINS} viora_tester",
+        "",
+        *idle_pumps(),
         "",
         ".save v(DONE)",
         f".tran 1n {stop_ns:.0f}n",

@@ -261,6 +261,21 @@ Whole macro
   ========== ================ ================
 
   At reltol 1e-3 the same checks run on every response of the macro bench in CI.
+- In the first CI run with surveyed codes, three of the six runs away from typical failed the
+  confirmation: slow seed 1 read DUTY_BIT 1 at codes 11 and 14 around its code 12, slow seed 2
+  read 0 at both, and fast seed 1 read 0 at code 15 below its code 16, while the tester's own
+  search on the same netlist and seed had found those codes. A rerun of the slow seed 1 deck
+  that saved the pump nodes showed why. ngspice finds the operating point with every
+  co-simulated output at 0, so PUMP_RST, which the logic holds high whenever it is idle, was low
+  there, and V1 and V2 floated to 0.98 V. The reset then shared that charge with VREF (2 pF and
+  its divider), which rose to 0.86 V and settled with about 220 ns, so each of the first responses
+  integrated from a higher level: V1 ended at 0.605 V, then 0.553 V and 0.537 V for the same ring
+  on both paths, against VREF at 0.54 V. The comparator's trip in codes moves with that common
+  mode, so the first decisions of a run depended on their place in it. The macro decks now start
+  V1 and V2 at VDD / 2 with ``.ic``, as an idle macro holds them. The same deck then ended both
+  confirmation windows at 0.535 and 0.533 V with V1 - V2 at -1.576 and -1.564 mV, and the codes
+  were searched again. On silicon RST_N low holds PUMP_RST high (``rtl/viora_logic.sv``), so the pumps start
+  at VREF as the decks now do.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%

@@ -166,10 +166,13 @@ reviewer's arithmetic. No requirement was eased.
      - CI took 79 to 86 minutes, because the eight macro runs started after 40 minutes of block
        benches, and at 3 CPU minutes a trim sample the plan came to 68 minutes on eight cores.
      - high
-     - The macro bench comes first in ``signoff/viora.toml``. Trim and range samples take one
-       integration and a code sweep. Away from typical the macro confirms the surveyed code in two
-       responses, and every run takes its references from a short run of the same netlist.
-     - CI wall time printed by ``.ci/run``; the CPU table in the README from the final CI run
+     - Trim and range samples take one integration and a code sweep. Away from typical the macro
+       confirms the surveyed code in two responses, and every run takes its references from a
+       short run of the same netlist. The macro bench comes first in ``signoff/viora.toml``, but
+       signoff starts its runs in the order of the locked rows, so the macro still starts after
+       the trim and range samples; CI took 88 minutes and stands in ``signoff/pending`` as
+       ``ci_time``.
+     - CI wall time printed by ``.ci/run``; the CPU table in the README from the CI run
    * - 12
      - Transients stopped with "timestep too small" at node ibias: 12 of 40 range samples at
        slow_cold, and 3 of 9 transients of the duty bench at fast with IBIAS at 11 uA.
