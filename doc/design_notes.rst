@@ -276,6 +276,15 @@ Whole macro
   confirmation windows at 0.535 and 0.533 V with V1 - V2 at -1.576 and -1.564 mV, and the codes
   were searched again. On silicon RST_N low holds PUMP_RST high (``rtl/viora_logic.sv``), so the pumps start
   at VREF as the decks now do.
+- With the pumps started at VREF and the codes searched again, the next CI run still failed two
+  of the six confirmations: slow seed 1 decided 0 at code 13 below its code 14, and fast seed 1
+  decided 0 at code 17 below its code 18. That slow seed 1 deck, rerun with the pump nodes saved,
+  ended its window at code 13 with V1 - V2 at -1.521 mV and decided 0, where the earlier run had
+  decided 1 at code 14 with -1.564 mV, and at reltol 1e-4 the same deck decided 1 at code 13 and 0
+  at code 16, as the code wants. At reltol 1e-3 the comparator's decision is not resolved to one
+  trim code, as the trim bench's probes at 1e-3 had shown. Both rows stand in
+  ``signoff/pending``; the confirmations need the macro deck at reltol 1e-4, about twice the CPU,
+  which CI's hour does not hold today.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%

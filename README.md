@@ -19,32 +19,45 @@ cycles at 50 MHz.
 
 ## Results
 
-All figures below come from schematic netlists in ngspice with the kit's corner and mismatch
-models. None comes from the real-number model or from an extracted layout, which are not built
-yet (see `signoff/pending`).
+Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty
+HOME, commit 0574136, which ended SIGNOFF FAIL on the two macro_corners rows, since listed, and
+SIGNOFF PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch models where
+a row has samples. The Netlist column says what was simulated: the schematic of every block, or
+the extracted layout of the drawn duty path (capacitance only, `signoff/viora_duty.toml`). No
+figure comes from the real-number model, which is not built yet. Rows marked pending are listed
+with their reasons in `signoff/pending`.
 
-| Row | Figure | typ | slow | slow_cold | fast | Limit | Run |
+| Row | Figure | typ | slow | slow_cold | fast | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | `signoff sim ... osc` at each corner |
-| osc_startup | EN edge to a steady period (ns) | 4.2 | 8.4 | 7.9 | 2.5 | at most 80 | the same |
-| duty_gain | duty-path gain (mV per % duty) | 9.94 | 9.30 | 9.67 | 10.54 | at least 8 | `signoff sim ... duty` at each corner |
-| duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | the same |
-| duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.169 | 0.162 | 0.070 | 0.182 | reported | the same |
-| duty_frequency | 50 against 250 MHz inputs (% duty) | 0.049 | 0.146 | 0.254 | -0.042 | reported | the same |
-| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.218 | | | | at most 0.25 | CI run of `make check` |
-| duty_offset_untrimmed | offset before trim, worst of 10 samples (% duty) | 0.805 | | | | reported | the same |
-| duty_trim_range | samples whose offset the codes can cancel with 5% margin each side | | | 28 of 28 | | 39 of 40 | the same; 12 of the 40 samples stopped with timestep too small and gave no value, so the row is pending |
-| macro_typ | wrong bits, three challenges, seeds 1 and 2 | 0 and 0 | | | | 0 | `signoff sim ... macro --corner typ` and the CI run |
-| macro_typ_checked | judged bits, three challenges | 6 and 6 | | | | at least 2 | the same |
-| macro_corners | wrong bits, one challenge, seeds 1 and 2 | | 0 and 0 | 0 and 0 | 0 and 0 | 0 | CI run of `make check` |
-| macro_corners_checked | judged bits, one challenge | | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | the same |
-| power | supply power during a response, synthesised logic on transistors (mW) | 0.227 | | | | at most 0.4 | the same |
+| osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | schematic |
+| osc_startup | EN edge to a steady period (ns) | 4.2 | 8.3 | 7.9 | 2.5 | at most 80 | schematic |
+| duty_gain | duty-path gain (mV per % duty) | 9.79 | 9.19 | 9.54 | 10.36 | at least 8 | schematic |
+| duty_gain (drawn path) | the same, two crossed transients (mV per % duty) | 9.17 | | 8.96 | 9.47 | at least 8 | extracted |
+| duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | schematic |
+| duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.168 | 0.153 | 0.046 | 0.181 | reported | schematic |
+| duty_frequency | 50 against 250 MHz inputs (% duty) | 0.053 | 0.148 | 0.253 | -0.037 | reported | schematic |
+| duty_offset_trimmed | offset after trim, worst of the samples that ran (% duty) | 0.152 (9 of 10) | 0.122 (8 of 10) | 0.091 (8 of 10) | 0.148 (9 of 10) | at most 0.25, all 10 | schematic; pending: 6 samples stopped with timestep too small and one failed the bench's confirmation |
+| trim.max_step_pct | largest single-code step (% duty) | 0.177 | 0.171 | 0.114 | 0.176 | budget 0.20 | schematic |
+| duty_offset_untrimmed | offset before trim, worst that ran (% duty) | 0.924 | 1.262 | 1.239 | 0.741 | reported | schematic |
+| duty_offset_drift | offset at the 27 C code, worst that ran (% duty) | 0.152 | 0.320 | 0.206 | 0.339 | reported | schematic |
+| duty_trim_range | samples whose offset the codes cancel with 5% margin each side | | | 34 of 34 that ran | | 39 of 40 | schematic; pending: 6 of 40 stopped |
+| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 14 and 12) | 0 and 0 | | | | 0 | schematic |
+| macro_typ_checked | judged bits, three challenges | 6 and 6 | | | | at least 2 | schematic |
+| macro_corners | wrong bits, one challenge, seeds 1 and 2 | | failed and 0 | 0 and 0 | failed and 0 | 0 | schematic; pending: seed 1 failed the confirmation of its surveyed code at slow and at fast |
+| macro_corners_checked | judged bits, one challenge | | failed and 2 | 2 and 2 | failed and 2 | at least 1 | schematic; pending, as above |
+| power | supply power during a response, synthesised logic on transistors (mW) | 0.248 | | | | at most 0.4 | schematic |
 
-The oscillator survey (`make survey`, seeds 1 and 2) gives a frequency sigma of 1.9 to 2.1% and a
-duty sigma of 0.9 to 1.3% at typical, and 1.6 to 2.5% and 0.9 to 1.5% at the other corners, over
-each seed's sixteen rings. The full CI run's figures are in `build/signoff/viora/report.json`
-after `make check`.
+Every response of every macro run lasted 64 CLK cycles and counted alike on both paths where one
+ring was selected on both (the macro bench's own checks). The drawn duty path measures
+101.9 by 261.2 um (26,616 um2) and passes the kit's DRC deck, signoff's LVS and our own LU.b and
+wide-metal measure (`layout/check_rules.py`, zero findings).
 
+Runs outside CI, recorded in `doc/design_notes.rst`: the duty bench with IBIAS at 9 and 11 uA at
+every corner (every figure met; at fast with 11 uA two of nine transients stopped), the shortest
+bench of each block and one macro response at four crossings of supply, temperature and
+passives (every figure met), the replay of identical responses at reltol 1e-4, and the
+oscillator survey (`make survey`, seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty
+sigma of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corners).
 
 ## Using it
 
@@ -87,21 +100,52 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 
 ## Simulation time
 
-The whole macro runs in ngspice at about 220 s of CPU per simulated microsecond at typical, with
-two rings running and the sequencer and tester co-simulated (`signoff sim ... macro --corner typ`,
-2,869 s for 12.8 us, on a machine shared with other runs). A run at typical has ten responses
-(five for the trim, two standalone references, three challenges) and takes about 48 minutes, and a
-run at another corner has seven. `doc/design_notes.rst` gives what was tried to get there.
+Minutes of each run in the CI run above, from its run folders (`scripts/run_times.py`, which
+`make check` prints). Each run is one ngspice thread, and every core was busy, so a run's minutes
+are close to its CPU minutes.
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME) took 86 minutes on this machine's
-eight cores, 81 of them in `signoff run` (4,884 s). That is well past the 30 minutes aimed at and
-inside the 120 minutes allowed. The macro runs dominate it. Each typical run took about 49
-minutes, and each fast run 51 minutes (337 s per simulated microsecond, because its rings run near
-200 MHz), and they start only after the block benches. We tried a stand-in sequencer for the
-survey, ``xtrtol`` and reltol 1e-3 for the macro deck, and a leaner trim bench; device evaluation
-of the PSP models is now 90% of the macro's time. Fewer responses a run (shared references) and
-starting the macro runs first are the next things to try.
+| Bench | Corner | Runs | Minutes in all | Median | Longest |
+|---|---|---|---|---|---|
+| duty | typ | 1 | 17.4 | 17.4 | 17.4 |
+| duty | slow | 1 | 16.6 | 16.6 | 16.6 |
+| duty | slow_cold | 1 | 18.5 | 18.5 | 18.5 |
+| duty | fast | 1 | 18.1 | 18.1 | 18.1 |
+| macro | typ | 2 | 77.6 | 38.8 | 39.1 |
+| macro | slow | 2 | 16.8 | 8.4 | 8.4 |
+| macro | slow_cold | 2 | 18.3 | 9.1 | 9.3 |
+| macro | fast | 2 | 50.7 | 25.4 | 25.4 |
+| osc | typ | 1 | 2.5 | 2.5 | 2.5 |
+| osc | slow | 1 | 2.3 | 2.3 | 2.3 |
+| osc | slow_cold | 1 | 2.3 | 2.3 | 2.3 |
+| osc | fast | 1 | 3.2 | 3.2 | 3.2 |
+| power | typ | 1 | 49.1 | 49.1 | 49.1 |
+| range | slow_cold | 40 | 63.4 | 1.6 | 1.9 |
+| trim | typ | 10 | 22.4 | 2.3 | 2.7 |
+| trim | slow | 10 | 24.2 | 2.5 | 3.3 |
+| trim | slow_cold | 10 | 24.0 | 2.4 | 2.9 |
+| trim | fast | 10 | 25.4 | 2.4 | 3.7 |
+| all (`signoff/viora.toml`) | | 97 | 452.7 | | |
+| duty, drawn path extracted | typ | 1 | 6.7 | 6.7 | 6.7 |
+| duty, drawn path extracted | slow_cold | 1 | 7.9 | 7.9 | 7.9 |
+| duty, drawn path extracted | fast | 1 | 7.9 | 7.9 | 7.9 |
+| all (`signoff/viora_duty.toml`) | | 3 | 22.5 | | |
 
-That CI run ended SIGNOFF FAIL, because 12 of the 40 range samples stopped with "timestep too
-small" and the row was not yet on the pending list. Every other row was met or pending. The row
-has since been listed, and CI has not been run again on that change.
+For about 25 minutes after the macro runs began, two diagnostic ngspice runs of ours shared the
+machine with this CI run, so the trim, range and macro minutes above read a little high (the run
+before it, commit fc19d76, had trim medians of 2.0 to 2.2 and range 1.5 minutes).
+
+The whole CI took 90 minutes on this machine's eight cores (88 in the run before), against the 60
+asked for and the 120 allowed, for about 475 CPU minutes. Packed perfectly the runs would take
+about 60 minutes.
+signoff starts its runs in the order of the locked rows (osc, duty, trim, range, macro, power), so
+the two longest runs, the typical macro (40 minutes) and power (50 minutes), start only after the
+80 trim and range samples, about 30 minutes in (`ci_time` in `signoff/pending`).
+
+The whole macro runs at about 220 s of CPU per simulated microsecond at typical, 130 at slow and
+slow_cold and 335 at fast, with two rings running and the sequencer and tester co-simulated. A
+typical run has eight responses (five for the tester's trim search, three challenges) and a run
+at another corner three (two to confirm the surveyed code, one challenge), each after a short run
+that measures the chosen rings alone. `doc/design_notes.rst` records what was tried for speed:
+a stand-in sequencer for the survey, `xtrtol` and reltol 1e-3 for the macro deck, one held
+integration for the trim and range benches, and looser probes (reltol 1e-3), which lost the trips
+and were not kept.
