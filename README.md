@@ -36,7 +36,7 @@ with their reasons in `signoff/pending`.
 | duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | schematic |
 | duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.168 | 0.153 | 0.046 | 0.181 | reported | schematic |
 | duty_frequency | 50 against 250 MHz inputs (% duty) | 0.053 | 0.148 | 0.253 | -0.037 | reported | schematic |
-| duty_offset_trimmed | offset after trim, worst of the samples that ran (% duty) | 0.152 (9 of 10) | 0.122 (8 of 10) | 0.091 (8 of 10) | 0.148 (9 of 10) | at most 0.25, all 10 | schematic; pending: 6 samples stopped with timestep too small and one failed the bench's confirmation |
+| duty_offset_trimmed | offset after trim, worst of the samples that ran (% duty) | 0.152 (8 of 10) | 0.122 (8 of 10) | 0.091 (8 of 10) | 0.148 (9 of 10) | at most 0.25, all 10 | schematic; pending: 6 samples stopped with timestep too small and one failed the bench's confirmation |
 | trim.max_step_pct | largest single-code step (% duty) | 0.177 | 0.171 | 0.114 | 0.176 | budget 0.20 | schematic |
 | duty_offset_untrimmed | offset before trim, worst that ran (% duty) | 0.924 | 1.262 | 1.239 | 0.741 | reported | schematic |
 | duty_offset_drift | offset at the 27 C code, worst that ran (% duty) | 0.152 | 0.320 | 0.206 | 0.339 | reported | schematic |
