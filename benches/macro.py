@@ -68,9 +68,15 @@ CLOCK = ["* CLOCK", f"vclk clk_source 0 PULSE(0 {{vdd}} {CLOCK_NS / 2:g}n 100p 1
          "rsource_clk clk_source CLK 1k"]
 
 # ngspice drops trtol from 7 to 1 in any deck with XSPICE devices, which halves every step while
-# the rings run, and xtrtol restores it. The macro runs at reltol 1e-3, which moves V1 - V2 by
-# about 1 mV (0.09% duty) over a window and every ring alike by about 0.6%.
+# the rings run, and xtrtol restores it. The typical runs take reltol 1e-3, which moves V1 - V2 by
+# about 1 mV (0.09% duty) over a window and every ring alike by about 0.6%. Their trim code is the
+# tester's own search in the same deck, so its decisions agree with themselves.
 OPTIONS = os.environ.get("VIORA_MACRO_OPTIONS", "xtrtol=7 reltol=1e-3")
+# A run that confirms a stored code and asks its challenge there, and the search that stores the
+# code, take reltol 1e-4. At 1e-3 the comparator's decision moved by more than one trim code
+# between two decks with V1 - V2 alike within 0.1 mV, and the searched code itself moved by up to
+# nine codes at fast (design notes), so a code from one deck held in no other.
+CONFIRM_OPTIONS = os.environ.get("VIORA_CONFIRM_OPTIONS", "xtrtol=7 reltol=1e-4")
 
 
 def idle_pumps():
@@ -86,7 +92,7 @@ def idle_pumps():
     return ["* IDLE PUMPS", f".ic v(xdut.xduty.v1)={level:.4g} v(xdut.xduty.v2)={level:.4g}"]
 
 
-def write_deck(directory, responses):
+def write_deck(directory, responses, options=OPTIONS, name="macro"):
     stop_ns = CLOCK_NS * (16 + 70 * responses)
     includes = [local_copy(ROOT / "spice" / "viora_logic.spice", directory),
                 local_copy(ROOT / "benches" / "viora_tester.spice", directory)]
@@ -94,7 +100,7 @@ def write_deck(directory, responses):
         *deck_head("* VIORA whole macro under the production tester"),
         *[f".include {path}" for path in includes],
         "",
-        f".option {OPTIONS}",
+        f".option {options}",
         *RSHUNT,
         "",
         *SUPPLY,
@@ -111,7 +117,7 @@ def write_deck(directory, responses):
         f".tran 1n {stop_ns:.0f}n",
         ".end",
     ]
-    deck = directory / "macro.sp"
+    deck = directory / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -219,7 +225,7 @@ def search(directory, corner, seed):
     """The tester's own search at this corner, on the planned trim oscillator, for make survey."""
     plan = read_plan(PLAN, corner, seed, 0)
     (directory / "sequence.txt").write_text(sequence(f"trim {plan.trim_oscillator}", []))
-    log, seconds = simulate(directory, write_deck(directory, 5))
+    log, seconds = simulate(directory, write_deck(directory, 5, CONFIRM_OPTIONS))
     responses, code = parse_tester(log)
     faults = response_faults(responses)
     if faults:
@@ -258,35 +264,46 @@ def confirmations(code):
     return expected
 
 
-def run(directory, corner, seed, challenges):
-    plan = read_plan(PLAN, corner, seed, challenges)
-    rings = sorted({plan.trim_oscillator, *(o for pair in plan.challenges for o in pair)})
-
-    # STANDALONE REFERENCES
-    table, reference_seconds = measure_alone(directory, rings, "alone", OPTIONS)
-    for oscillator, ref in sorted(table.items()):
-        print(f"macro: oscillator {oscillator} alone: count {ref.count:.2f}, duty {ref.duty_pct:.3f}%")
-
-    # RESPONSES
-    # Typical trims as the tester does at 27 C, the other corners confirm the surveyed code.
-    if plan.code is None:
-        first, expected = f"trim {plan.trim_oscillator}", {}
-    else:
-        first, expected = f"confirm {plan.trim_oscillator} {plan.code}", confirmations(plan.code)
-    trims = 5 if plan.code is None else len(expected)
-    (directory / "sequence.txt").write_text(sequence(first, list(plan.challenges)))
-    responses_run = trims + len(plan.challenges)
-    log, seconds = simulate(directory, write_deck(directory, responses_run))
+def respond(directory, name, first, challenges, count, options):
+    """One deck of responses under the tester: its responses, the tester's code and the seconds."""
+    (directory / "sequence.txt").write_text(sequence(first, challenges))
+    log, seconds = simulate(directory, write_deck(directory, count, options, name))
     responses, code = parse_tester(log)
-    if len(responses) != responses_run:
-        raise JudgeError(f"{len(responses)} responses, {responses_run} expected")
+    if len(responses) != count:
+        raise JudgeError(f"{name}: {len(responses)} responses, {count} expected")
     for response in responses:
         print(f"macro: {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
               f"{response.cycles} cycles, counts {response.count1} {response.count2}, "
               f"bits {response.freq_bit}{response.duty_bit}")
     faults = response_faults(responses)
     if faults:
-        raise JudgeError("; ".join(faults))
+        raise JudgeError(f"{name}: " + "; ".join(faults))
+    return responses, code, seconds
+
+
+def run(directory, corner, seed, challenges):
+    plan = read_plan(PLAN, corner, seed, challenges)
+    rings = sorted({plan.trim_oscillator, *(o for pair in plan.challenges for o in pair)})
+
+    # Typical trims as the tester does at 27 C, in the same deck as its challenges, so the numerical
+    # offset of reltol 1e-3 is trimmed out with the circuit's own. The other corners confirm the
+    # surveyed code and ask their challenge at reltol 1e-4, the tolerance of the search that stored it.
+    options = OPTIONS if plan.code is None else CONFIRM_OPTIONS
+    print(f"macro: options {options}")
+
+    # STANDALONE REFERENCES
+    table, reference_seconds = measure_alone(directory, rings, "alone", options)
+    for oscillator, ref in sorted(table.items()):
+        print(f"macro: oscillator {oscillator} alone: count {ref.count:.2f}, duty {ref.duty_pct:.3f}%")
+
+    # RESPONSES
+    if plan.code is None:
+        first, expected = f"trim {plan.trim_oscillator}", {}
+    else:
+        first, expected = f"confirm {plan.trim_oscillator} {plan.code}", confirmations(plan.code)
+    trims = 5 if plan.code is None else len(expected)
+    responses_run = trims + len(plan.challenges)
+    responses, code, seconds = respond(directory, "macro", first, list(plan.challenges), responses_run, options)
 
     # TRIM
     trimming, asked = responses[:trims], responses[trims:]

@@ -79,7 +79,10 @@ bpower power 0 v='-(i(vdd)+i(vrail))*{vdd}'
 * current needs no more than reltol 1e-3, which halves the run time again.
 .option klu reltol=1e-3
 .save v(power) v(DONE)
-.tran 50p 'tdone+100n'
+* The print step also caps the time step. At 100 ps the run takes about two thirds of the time
+* at 50 ps and gives the same average within 0.3%; at 200 ps and 1 ns it stopped with timestep
+* too small late in the window (design notes).
+.tran 100p 'tdone+100n'
 .meas tran done_time when v(DONE)='vdd/2' rise=1
 .meas tran done_ns param='done_time*1e9'
 .meas tran power_w avg v(power) from='taccept' to='tdone'

@@ -282,9 +282,26 @@ Whole macro
   ended its window at code 13 with V1 - V2 at -1.521 mV and decided 0, where the earlier run had
   decided 1 at code 14 with -1.564 mV, and at reltol 1e-4 the same deck decided 1 at code 13 and 0
   at code 16, as the code wants. At reltol 1e-3 the comparator's decision is not resolved to one
-  trim code, as the trim bench's probes at 1e-3 had shown. Both rows stand in
-  ``signoff/pending``; the confirmations need the macro deck at reltol 1e-4, about twice the CPU,
-  which CI's hour does not hold today.
+  trim code, as the trim bench's probes at 1e-3 had shown.
+- The runs away from typical, and the tester's search of ``make codes`` that stores their codes,
+  now take reltol 1e-4 (``CONFIRM_OPTIONS`` in ``benches/macro.py``), references and challenge
+  included. The typical runs keep 1e-3: their code comes from the tester's own search in the deck
+  that also asks their challenges, so a numerical offset is trimmed out with the circuit's own.
+  The searches at 1e-4 (``make codes`` on 2026-12-25, schematic, both seeds) found codes 14 and 12
+  at slow, as at 1e-3, 13 and 13 at slow_cold (12 and 17 at 1e-3) and 13 and 5 at fast (18 and 14
+  at 1e-3). The deck at 1e-3 thus carried a numerical offset of up to nine codes at fast, about
+  1.4% duty or 14 mV of V1 - V2, far above the 1 mV measured at typical (below). A code searched
+  at 1e-3 held only in the deck that searched it. Five responses took 1,183 and 1,201 s at slow,
+  1,405 and 1,416 s at slow_cold and 3,477 and 3,621 s at fast, about 1.6 times the time at 1e-3.
+- With those codes the macro bench at reltol 1e-4 (``signoff sim`` at slow, slow_cold and fast,
+  both seeds, schematic, before the CI run) confirmed five of the six codes and judged both bits
+  of each of the four challenges that ran at slow and slow_cold right. Fast seed 2 did not: its
+  search had decided 0 at code 6 (its fourth response) and 1 at code 5, and the confirmation
+  decided 1 at code 4 and again 1 at code 7 (its second response), so the same ring on both
+  paths tripped at least two codes apart in two decks at the same tolerance. The bias has no time
+  constant near a microsecond (its slowest node, VREF, settles with about 220 ns), so it is not
+  the settling of the first responses that the pump start had shown. The cause is not found, and
+  ``macro_corners`` stays in ``signoff/pending``.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%
@@ -292,8 +309,8 @@ Whole macro
   last part has a plain cause: ngspice lowers ``trtol`` from 7 to 1 in any deck that holds an
   XSPICE device, so every step is about half as long. The macro deck sets ``xtrtol=7``, which
   brings the time points back to those of the analog deck and moves V1 - V2 by 0.03 mV.
-- The macro deck also runs at ``reltol=1e-3``, which takes about half the time of 1e-4. Over a
-  whole window it moves V1 - V2 by about 1 mV (0.09% duty, against the 0.5% threshold of a judged
+- The macro deck also ran at ``reltol=1e-3`` at every corner, which takes about half the time of
+  1e-4 (the typical runs still do). Over a whole window at typical it moves V1 - V2 by about 1 mV (0.09% duty, against the 0.5% threshold of a judged
   duty bit) and every ring's frequency by about 0.6% alike. A near tie (122 against 121 counts)
   flipped at 1e-3, which is why the bench judges only differences above two counts. With both
   settings a response takes about 310 s at typical, so a run of ten responses takes close to an
@@ -316,3 +333,12 @@ Whole macro
   the survey draws their mismatch as a macro run does. In the macro runs at typical, the six rings
   measured alone counted 0.7 to 1.6 cycles fewer than the survey predicted (the survey runs at
   reltol 1e-4, the macro at 1e-3), against a ring-to-ring spread of about 2.3 cycles.
+- The power bench's 50 ps print step also capped ngspice's time step at 50 ps, and the run took
+  49 minutes in CI. Over the first 320 ns at typical, steps of 200 ps and 1 ns took 45% and 41%
+  of the time at 50 ps, with the average within 0.2%. Over the whole response both stopped with
+  timestep too small late in the window: at 1 ns at 1,262.5 ns at node
+  ``xviora.xduty.xpump1.up_n``, a pump steering gate, and at 200 ps at 1,114.8 ns at
+  ``xviora.sel1_3``, a select line from the synthesised logic. At 100 ps the run ended, in
+  1,962 s with seven other runs on the machine, at 0.2483 mW against 0.2475 mW at 50 ps (CI run
+  of commit 0574136), and the deck now takes 100 ps. The cause of the two stops is not found;
+  the deck runs at reltol 1e-3 with the logic's kit cells on transistors.
