@@ -260,7 +260,8 @@ Whole macro
   fast       195, 195         207, 207
   ========== ================ ================
 
-  At reltol 1e-3 the same checks run on every response of the macro bench in CI.
+  The same checks run on every response of the macro bench in CI, at reltol 1e-3 at typical and
+  1e-4 at the other corners.
 - In the first CI run with surveyed codes, three of the six runs away from typical failed the
   confirmation: slow seed 1 read DUTY_BIT 1 at codes 11 and 14 around its code 12, slow seed 2
   read 0 at both, and fast seed 1 read 0 at code 15 below its code 16, while the tester's own
@@ -295,13 +296,18 @@ Whole macro
   1,405 and 1,416 s at slow_cold and 3,477 and 3,621 s at fast, about 1.6 times the time at 1e-3.
 - With those codes the macro bench at reltol 1e-4 (``signoff sim`` at slow, slow_cold and fast,
   both seeds, schematic, before the CI run) confirmed five of the six codes and judged both bits
-  of each of the four challenges that ran at slow and slow_cold right. Fast seed 2 did not: its
+  of each of their five challenges right (fast seed 1 took 314 s for its references and 2,658 s
+  for three responses, with seven other runs on the machine). Fast seed 2 did not: its
   search had decided 0 at code 6 (its fourth response) and 1 at code 5, and the confirmation
   decided 1 at code 4 and again 1 at code 7 (its second response), so the same ring on both
   paths tripped at least two codes apart in two decks at the same tolerance. The bias has no time
   constant near a microsecond (its slowest node, VREF, settles with about 220 ns), so it is not
-  the settling of the first responses that the pump start had shown. The cause is not found, and
-  ``macro_corners`` stays in ``signoff/pending``.
+  the settling of the first responses that the pump start had shown. One reading, not tested:
+  the step from 1e-3 to 1e-4 moved the searched code by five and nine codes at fast, so at 1e-4 a
+  tenth of that, about a code, may remain and differ from deck to deck; a run at 1e-5 would tell,
+  at more CPU than 1e-4 (not measured). The cause is not found, and ``macro_corners`` stays in
+  ``signoff/pending``. The CI run at commit 4ea2abe gave the same decisions in all six runs
+  (fast seed 2 again 1 at codes 4 and 7), and both bits of the five other challenges right.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%

@@ -170,8 +170,10 @@ reviewer's arithmetic. No requirement was eased.
        confirms the surveyed code in two responses, and every run takes its references from a
        short run of the same netlist. The macro bench comes first in ``signoff/viora.toml``, but
        signoff starts its runs in the order of the locked rows, so the macro still starts after
-       the trim and range samples; CI took 88 minutes and stands in ``signoff/pending`` as
-       ``ci_time``.
+       the trim and range samples. CI took 88 and 90 minutes, then 83 at commit 4ea2abe, where
+       the runs away from typical take reltol 1e-4 (fast 50 minutes a run) and the power deck a
+       100 ps step (34 minutes against 49), for about 546 CPU minutes in all. It stands in
+       ``signoff/pending`` as ``ci_time`` and, for the order, ``ci_order``.
      - CI wall time printed by ``.ci/run``; the CPU table in the README from the CI run
    * - 12
      - Transients stopped with "timestep too small" at node ibias: 12 of 40 range samples at

@@ -20,8 +20,8 @@ cycles at 50 MHz.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty
-HOME, commit 0574136, which ended SIGNOFF FAIL on the two macro_corners rows, since listed, and
-SIGNOFF PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch models where
+HOME, commit 4ea2abe, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF PASS for the
+drawn duty path), in ngspice with the kit's corner models, and with its mismatch models where
 a row has samples. The Netlist column says what was simulated: the schematic of every block, or
 the extracted layout of the drawn duty path (capacitance only, `signoff/viora_duty.toml`). No
 figure comes from the real-number model, which is not built yet. Rows marked pending are listed
@@ -43,8 +43,8 @@ with their reasons in `signoff/pending`.
 | duty_trim_range | samples whose offset the codes cancel with 5% margin each side | | | 34 of 34 that ran | | 39 of 40 | schematic; pending: 6 of 40 stopped |
 | macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 14 and 12) | 0 and 0 | | | | 0 | schematic |
 | macro_typ_checked | judged bits, three challenges | 6 and 6 | | | | at least 2 | schematic |
-| macro_corners | wrong bits, one challenge, seeds 1 and 2 | | failed and 0 | 0 and 0 | failed and 0 | 0 | schematic; pending: seed 1 failed the confirmation of its surveyed code at slow and at fast |
-| macro_corners_checked | judged bits, one challenge | | failed and 2 | 2 and 2 | failed and 2 | at least 1 | schematic; pending, as above |
+| macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 14 and 12, slow_cold 13 and 13, fast 13 and 5) | | 0 and 0 | 0 and 0 | 0 and failed | 0 | schematic; pending: fast seed 2 failed the confirmation of its surveyed code |
+| macro_corners_checked | judged bits, one challenge | | 2 and 2 | 2 and 2 | 2 and failed | at least 1 | schematic; pending, as above |
 | power | supply power during a response, synthesised logic on transistors (mW) | 0.248 | | | | at most 0.4 | schematic |
 
 Every response of every macro run lasted 64 CLK cycles and counted alike on both paths where one
@@ -67,7 +67,7 @@ sigma of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corner
 | `make response` | One whole response (challenge 0x3a, trim code 16) on transistors at typical for two mismatch seeds, with the bits and counts that the tester read (about 10 minutes) |
 | `make replay` | Two identical responses of ring 1 on both paths at every corner at reltol 1e-4, which must last 64 CLK cycles and count alike (about 2 CPU hours) |
 | `make survey` | The oscillator survey that chooses the macro bench's challenges, then the tester's own search at slow, slow_cold and fast, into `tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv` |
-| `make codes` | Only the tester's searches, after a change of the duty path that leaves the rings alone |
+| `make codes` | Only the tester's searches (at reltol 1e-4, about an hour a seed at fast), after a change of the duty path that leaves the rings alone |
 | `make crossings` | The shortest bench of each block at the four crossings of supply, temperature and passives (`benches/crossings.toml`) |
 | `make layout` | The duty path's GDS and `doc/viora_duty_layout.png` |
 
@@ -101,51 +101,54 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 ## Simulation time
 
 Minutes of each run in the CI run above, from its run folders (`scripts/run_times.py`, which
-`make check` prints). Each run is one ngspice thread, and every core was busy, so a run's minutes
-are close to its CPU minutes.
+`make check` prints). Each run is one ngspice thread. For most of the run every core was busy,
+and in its first minutes there were more runs than cores, so a run's minutes are close to, or a
+little above, its CPU minutes.
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
-| duty | typ | 1 | 17.4 | 17.4 | 17.4 |
-| duty | slow | 1 | 16.6 | 16.6 | 16.6 |
-| duty | slow_cold | 1 | 18.5 | 18.5 | 18.5 |
-| duty | fast | 1 | 18.1 | 18.1 | 18.1 |
-| macro | typ | 2 | 77.6 | 38.8 | 39.1 |
-| macro | slow | 2 | 16.8 | 8.4 | 8.4 |
-| macro | slow_cold | 2 | 18.3 | 9.1 | 9.3 |
-| macro | fast | 2 | 50.7 | 25.4 | 25.4 |
-| osc | typ | 1 | 2.5 | 2.5 | 2.5 |
-| osc | slow | 1 | 2.3 | 2.3 | 2.3 |
-| osc | slow_cold | 1 | 2.3 | 2.3 | 2.3 |
-| osc | fast | 1 | 3.2 | 3.2 | 3.2 |
-| power | typ | 1 | 49.1 | 49.1 | 49.1 |
-| range | slow_cold | 40 | 63.4 | 1.6 | 1.9 |
-| trim | typ | 10 | 22.4 | 2.3 | 2.7 |
-| trim | slow | 10 | 24.2 | 2.5 | 3.3 |
-| trim | slow_cold | 10 | 24.0 | 2.4 | 2.9 |
-| trim | fast | 10 | 25.4 | 2.4 | 3.7 |
-| all (`signoff/viora.toml`) | | 97 | 452.7 | | |
-| duty, drawn path extracted | typ | 1 | 6.7 | 6.7 | 6.7 |
-| duty, drawn path extracted | slow_cold | 1 | 7.9 | 7.9 | 7.9 |
-| duty, drawn path extracted | fast | 1 | 7.9 | 7.9 | 7.9 |
-| all (`signoff/viora_duty.toml`) | | 3 | 22.5 | | |
+| duty | typ | 1 | 18.1 | 18.1 | 18.1 |
+| duty | slow | 1 | 17.0 | 17.0 | 17.0 |
+| duty | slow_cold | 1 | 18.2 | 18.2 | 18.2 |
+| duty | fast | 1 | 18.6 | 18.6 | 18.6 |
+| macro | typ | 2 | 81.7 | 40.8 | 41.0 |
+| macro | slow | 2 | 33.1 | 16.5 | 16.8 |
+| macro | slow_cold | 2 | 39.3 | 19.6 | 19.9 |
+| macro | fast | 2 | 99.7 | 49.9 | 50.5 |
+| osc | typ | 1 | 3.1 | 3.1 | 3.1 |
+| osc | slow | 1 | 2.5 | 2.5 | 2.5 |
+| osc | slow_cold | 1 | 2.9 | 2.9 | 2.9 |
+| osc | fast | 1 | 4.0 | 4.0 | 4.0 |
+| power | typ | 1 | 33.9 | 33.9 | 33.9 |
+| range | slow_cold | 40 | 56.2 | 1.5 | 1.7 |
+| trim | typ | 10 | 23.3 | 2.2 | 3.0 |
+| trim | slow | 10 | 24.0 | 2.4 | 2.8 |
+| trim | slow_cold | 10 | 21.8 | 2.2 | 2.8 |
+| trim | fast | 10 | 23.4 | 2.2 | 3.4 |
+| all (`signoff/viora.toml`) | | 97 | 520.7 | | |
+| duty, drawn path extracted | typ | 1 | 7.7 | 7.7 | 7.7 |
+| duty, drawn path extracted | slow_cold | 1 | 8.5 | 8.5 | 8.5 |
+| duty, drawn path extracted | fast | 1 | 8.9 | 8.9 | 8.9 |
+| all (`signoff/viora_duty.toml`) | | 3 | 25.1 | | |
 
-For about 25 minutes after the macro runs began, two diagnostic ngspice runs of ours shared the
-machine with this CI run, so the trim, range and macro minutes above read a little high (the run
-before it, commit fc19d76, had trim medians of 2.0 to 2.2 and range 1.5 minutes).
+For the first 20 minutes of this CI run, the fast macro bench of our own (two ngspice runs,
+`signoff sim` before CI) shared the machine with it, so the osc, duty and first trim minutes read
+a little high.
 
-The whole CI took 90 minutes on this machine's eight cores (88 in the run before), against the 60
-asked for and the 120 allowed, for about 475 CPU minutes. Packed perfectly the runs would take
-about 60 minutes.
-signoff starts its runs in the order of the locked rows (osc, duty, trim, range, macro, power), so
-the two longest runs, the typical macro (40 minutes) and power (50 minutes), start only after the
-80 trim and range samples, about 30 minutes in (`ci_time` in `signoff/pending`).
+The whole CI took 83 minutes on this machine's eight cores (88 and 90 in the two runs before it),
+against the 60 asked for and the 120 allowed, for about 546 CPU minutes, about 68 if packed
+perfectly (`ci_time` in `signoff/pending`). signoff starts its runs in the order of the locked
+rows (osc, duty, trim, range, macro, power), so the macro and power runs start only after the 80
+trim and range samples, about 30 minutes in, and power waited for the first macro run to end
+(`ci_order`).
 
-The whole macro runs at about 220 s of CPU per simulated microsecond at typical, 130 at slow and
-slow_cold and 335 at fast, with two rings running and the sequencer and tester co-simulated. A
-typical run has eight responses (five for the tester's trim search, three challenges) and a run
-at another corner three (two to confirm the surveyed code, one challenge), each after a short run
-that measures the chosen rings alone. `doc/design_notes.rst` records what was tried for speed:
-a stand-in sequencer for the survey, `xtrtol` and reltol 1e-3 for the macro deck, one held
+The whole macro runs at about 225 s of CPU per simulated microsecond at typical (reltol 1e-3), and
+at reltol 1e-4 at about 230 at slow, 275 at slow_cold and 680 at fast, with two rings running and
+the sequencer and tester co-simulated. A typical run has eight responses (five for the tester's
+trim search, three challenges) at reltol 1e-3, and a run at another corner three at 1e-4 (two to
+confirm the surveyed code, one challenge), each after a short run that measures the chosen rings
+alone. `doc/design_notes.rst` records what was tried for speed: a stand-in sequencer for the
+survey, `xtrtol` and reltol 1e-3 for the macro deck (kept at typical only, since away from typical
+it moved the searched code by up to nine codes), a 100 ps step for the power deck, one held
 integration for the trim and range benches, and looser probes (reltol 1e-3), which lost the trips
 and were not kept.
