@@ -302,12 +302,22 @@ Whole macro
   decided 1 at code 4 and again 1 at code 7 (its second response), so the same ring on both
   paths tripped at least two codes apart in two decks at the same tolerance. The bias has no time
   constant near a microsecond (its slowest node, VREF, settles with about 220 ns), so it is not
-  the settling of the first responses that the pump start had shown. One reading, not tested:
+  the settling of the first responses that the pump start had shown. One reading, tested below:
   the step from 1e-3 to 1e-4 moved the searched code by five and nine codes at fast, so at 1e-4 a
   tenth of that, about a code, may remain and differ from deck to deck; a run at 1e-5 would tell,
-  at more CPU than 1e-4 (not measured). The cause is not found, and ``macro_corners`` stays in
+  at more CPU than 1e-4. The cause is not found, and ``macro_corners`` stays in
   ``signoff/pending``. The CI run at commit 4ea2abe gave the same decisions in all six runs
   (fast seed 2 again 1 at codes 4 and 7), and both bits of the five other challenges right.
+- Fast seed 2 after the CI run (ring 5 on both paths, schematic, ``scripts/response.py`` and the
+  bench's replay, both seeds each time): decks of one response from reset at reltol 1e-4 decided
+  0 at code 6 and 0 at code 7 (780 to 815 s each), as the search had at code 6, and a deck of two
+  responses at code 7 decided 0 and 0. The confirmation deck at reltol 1e-5 decided 1 at code 4
+  and 1 at code 7, as at 1e-4, so that decision is not a tolerance effect: code 7 decides 1 only
+  when it follows a response at code 4, in which TRIM0 and TRIM1 switch on between the
+  responses. In the search, code 6 after code 4 (TRIM1 alone) decided 0. The trim pins drive the
+  comparator's trim drivers directly. The mechanism, a memory of the last code or decision in the
+  comparator or its trim units, is not found; the reading above that 1e-4 leaves about a code of
+  numerical offset does not explain it.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%
