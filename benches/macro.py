@@ -92,7 +92,7 @@ def idle_pumps():
     return ["* IDLE PUMPS", f".ic v(xdut.xduty.v1)={level:.4g} v(xdut.xduty.v2)={level:.4g}"]
 
 
-def write_deck(directory, responses, options=OPTIONS, name="macro"):
+def write_deck(directory, responses, options=OPTIONS):
     stop_ns = CLOCK_NS * (16 + 70 * responses)
     includes = [local_copy(ROOT / "spice" / "viora_logic.spice", directory),
                 local_copy(ROOT / "benches" / "viora_tester.spice", directory)]
@@ -117,7 +117,7 @@ def write_deck(directory, responses, options=OPTIONS, name="macro"):
         f".tran 1n {stop_ns:.0f}n",
         ".end",
     ]
-    deck = directory / f"{name}.sp"
+    deck = directory / "macro.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -264,20 +264,20 @@ def confirmations(code):
     return expected
 
 
-def respond(directory, name, first, challenges, count, options):
+def respond(directory, first, challenges, count, options):
     """One deck of responses under the tester: its responses, the tester's code and the seconds."""
     (directory / "sequence.txt").write_text(sequence(first, challenges))
-    log, seconds = simulate(directory, write_deck(directory, count, options, name))
+    log, seconds = simulate(directory, write_deck(directory, count, options))
     responses, code = parse_tester(log)
     if len(responses) != count:
-        raise JudgeError(f"{name}: {len(responses)} responses, {count} expected")
+        raise JudgeError(f"{len(responses)} responses, {count} expected")
     for response in responses:
         print(f"macro: {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
               f"{response.cycles} cycles, counts {response.count1} {response.count2}, "
               f"bits {response.freq_bit}{response.duty_bit}")
     faults = response_faults(responses)
     if faults:
-        raise JudgeError(f"{name}: " + "; ".join(faults))
+        raise JudgeError("; ".join(faults))
     return responses, code, seconds
 
 
@@ -303,7 +303,7 @@ def run(directory, corner, seed, challenges):
         first, expected = f"confirm {plan.trim_oscillator} {plan.code}", confirmations(plan.code)
     trims = 5 if plan.code is None else len(expected)
     responses_run = trims + len(plan.challenges)
-    responses, code, seconds = respond(directory, "macro", first, list(plan.challenges), responses_run, options)
+    responses, code, seconds = respond(directory, first, list(plan.challenges), responses_run, options)
 
     # TRIM
     trimming, asked = responses[:trims], responses[trims:]
