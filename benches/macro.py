@@ -9,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from challenge_plan import read_plan  # noqa: E402
-from measure import (JudgeError, Reference, WaveformError, judge, parse_tester, read_raw,  # noqa: E402
-                     response_faults, square_wave, trim_search)
+from measure import (JudgeError, Reference, WaveformError, gate_faults, judge, parse_tester,  # noqa: E402
+                     read_raw, response_faults, square_wave, trim_search)
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN = ROOT / "tests" / "cases" / "macro_challenges.csv"
@@ -113,13 +113,32 @@ def write_deck(directory, responses, options=OPTIONS):
         "",
         *idle_pumps(),
         "",
-        ".save v(DONE)",
+        ".save " + " ".join(f"v({node})" for node in ("DONE", *GATE_NODES)),
         f".tran 1n {stop_ns:.0f}n",
         ".end",
     ]
     deck = directory / "macro.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+# The ring input and the gate of each path, as the pumps and the counters see them
+GATE_NODES = ("xdut.out1", "xdut.gate1", "xdut.out2", "xdut.gate2")
+
+
+def lost_edges(directory, deck, responses):
+    """What the co-simulation lost, from the analog gates and ring inputs saved in the deck's raw file.
+
+    d_cosim cannot abandon a time step, and it has dropped a gate output whole (the pump then holds
+    VREF through the window) while the counters inside the co-simulation counted right (design
+    notes), so the counts alone do not show it.
+    """
+    try:
+        waves = read_raw(directory / f"{deck.stem}.raw")
+        paths = [(waves[f"v({ring})"], waves[f"v({gate})"]) for ring, gate in zip(GATE_NODES[::2], GATE_NODES[1::2])]
+        return gate_faults(responses, waves["time"], paths, float(setting("SIGNOFF_VDD")) / 2, CLOCK_NS * 1e-9)
+    except (KeyError, WaveformError) as error:
+        raise JudgeError(f"the gates of {deck.name} cannot be checked: {error}") from error
 
 
 def simulate(directory, deck, tester=True):
@@ -225,9 +244,10 @@ def search(directory, corner, seed):
     """The tester's own search at this corner, on the planned trim oscillator, for make survey."""
     plan = read_plan(PLAN, corner, seed, 0)
     (directory / "sequence.txt").write_text(sequence(f"trim {plan.trim_oscillator}", []))
-    log, seconds = simulate(directory, write_deck(directory, 5, CONFIRM_OPTIONS))
+    deck = write_deck(directory, 5, CONFIRM_OPTIONS)
+    log, seconds = simulate(directory, deck)
     responses, code = parse_tester(log)
-    faults = response_faults(responses)
+    faults = response_faults(responses) + lost_edges(directory, deck, responses)
     if faults:
         raise JudgeError("; ".join(faults))
     if trim_search({r.trim: r.duty_bit for r in responses}) != code:
@@ -243,13 +263,14 @@ def replay(directory, text):
     first = lines[0].split()
     trims = {"trim": 5, "fixed": 0}.get(first[0]) if first[0] != "confirm" else len(confirmations(int(first[-1])))
     responses_run = len(lines) - 1 + trims
-    log, seconds = simulate(directory, write_deck(directory, responses_run))
+    deck = write_deck(directory, responses_run)
+    log, seconds = simulate(directory, deck)
     responses, _ = parse_tester(log)
     for line in log.splitlines():
         index = line.find("tester:")
         if index >= 0:
             print(line[index:])
-    for fault in response_faults(responses):
+    for fault in response_faults(responses) + lost_edges(directory, deck, responses):
         print(f"macro: fault: {fault}")
     print(f"macro: ngspice took {seconds:.0f} s for {responses_run * 1.28:.2f} us simulated")
 
@@ -267,7 +288,8 @@ def confirmations(code):
 def respond(directory, first, challenges, count, options):
     """One deck of responses under the tester: its responses, the tester's code and the seconds."""
     (directory / "sequence.txt").write_text(sequence(first, challenges))
-    log, seconds = simulate(directory, write_deck(directory, count, options))
+    deck = write_deck(directory, count, options)
+    log, seconds = simulate(directory, deck)
     responses, code = parse_tester(log)
     if len(responses) != count:
         raise JudgeError(f"{len(responses)} responses, {count} expected")
@@ -275,7 +297,7 @@ def respond(directory, first, challenges, count, options):
         print(f"macro: {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
               f"{response.cycles} cycles, counts {response.count1} {response.count2}, "
               f"bits {response.freq_bit}{response.duty_bit}")
-    faults = response_faults(responses)
+    faults = response_faults(responses) + lost_edges(directory, deck, responses)
     if faults:
         raise JudgeError("; ".join(faults))
     return responses, code, seconds

@@ -371,6 +371,47 @@ def response_faults(responses):
     return faults
 
 
+def gated_edges(time, ring, gate, level, start, stop):
+    """Rising ring edges while the gate is high, and the gate's rises and falls, in (start, stop].
+
+    A ring edge counts when the gate is high at its crossing, as the logic counts an edge when the
+    gate flop already holds 1 before it, so the edge that opens the gate is not counted and the
+    edge that closes it is.
+    """
+    if not (len(time) == len(ring) == len(gate)) or len(time) < 2:
+        raise WaveformError("time, ring and gate must be arrays of one length, two points or more")
+    if not stop > start:
+        raise WaveformError(f"empty span {start:.4g} to {stop:.4g} s")
+    inside = lambda edges: edges[(edges > start) & (edges <= stop)]
+    edges = inside(crossings(time, ring, level, rising=True))
+    counted = int(np.count_nonzero(np.interp(edges, time, gate) > level))
+    rises = len(inside(crossings(time, gate, level, rising=True)))
+    falls = len(inside(crossings(time, gate, level, rising=False)))
+    return counted, rises, falls
+
+
+def gate_faults(responses, time, paths, level, clock_s):
+    """What the co-simulation lost in each response, read from the analog gates and ring inputs.
+
+    paths holds (ring, gate) waveforms of path 1 and path 2. Each response must open and close
+    each gate once, and the ring edges counted on its node while the gate is high must equal the
+    count that the tester read. A response spans the CLK cycles before its DONE, and one cycle
+    more for the edge that samples START.
+    """
+    faults = []
+    for index, response in enumerate(responses):
+        name = f"response {index + 1} ({response.kind} {response.path1:x}{response.path2:x})"
+        stop = response.done_ns * 1e-9
+        start = stop - (response.cycles + 1) * clock_s
+        for path, (ring, gate), count in zip((1, 2), paths, (response.count1, response.count2)):
+            counted, rises, falls = gated_edges(time, ring, gate, level, start, stop)
+            if (rises, falls) != (1, 1):
+                faults.append(f"{name}: GATE{path} rose {rises} and fell {falls} times, not once each")
+            elif counted != count:
+                faults.append(f"{name}: {counted} ring edges while GATE{path} was high, the tester read {count}")
+    return faults
+
+
 def judge(response, first, second):
     """Verdicts on the two bits of a challenge, from the standalone references of its oscillators."""
     if (first.oscillator, second.oscillator) != (response.path1, response.path2):

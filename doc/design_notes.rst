@@ -318,6 +318,49 @@ Whole macro
   comparator's trim drivers directly. The mechanism, a memory of the last code or decision in the
   comparator or its trim units, is not found; the reading above that 1e-4 leaves about a code of
   numerical offset does not explain it.
+- The memory was in the bench, not in the comparator. The confirmation deck of fast seed 2 and
+  a deck of two responses at code 7 were run again at reltol 1e-4 (2026-12-26, schematic) with
+  the pumps, the comparator's nodes and the gates saved. In the first response of both decks,
+  and in the second response of the code-7 deck, GATE1 never rose: pump 1 held VREF (0.659 V)
+  through the window while pump 2 integrated to 0.675 V, so V1 - V2 was -16.1 mV, and the tester
+  still read 211 and 211 counts. In the confirmation deck's second response GATE1 rose and never
+  fell, both pumps integrated, and V1 - V2 was +0.97 mV, so code 7 decided 1 there and 0 in the
+  other deck. The comparator resolved every decision within 2 ns and its SR latch was cleared
+  before each. A trace inside the Icarus simulation (a second root module printing the gates)
+  showed that the logic set gate1 and gate2 on the same ring edge, and ngspice's event dump
+  (``eprvcd``) showed that d_gate1 never left 0: d_cosim dropped the output. With one ring on
+  both paths the two ring inputs change a few picoseconds apart. In 420 ns decks of the same
+  seed, GATE1 was lost in five of six decks that set the co-simulation's output delay to 10 ps,
+  150 ps or 1 ns, with the kit buffers or resistors on EN and SEL, and both gates rose when OSC2
+  entered 90 ps after OSC1. The mechanism inside d_cosim is not found. The search of
+  ``make codes`` runs five such responses on one ring, so its codes, and the numerical offsets
+  read from them above, cannot be trusted; those decks saved no gate, so how many of their
+  responses lost one is not known.
+- Fix: OSC2 enters the co-simulation through its own bridge with 100 ps of delay against 10 ps
+  for OSC1 (``spice/viora_logic.spice``); both edges of GATE2 move alike, so pump 2 still
+  integrates whole cycles. Whatever its cause, a lost output is now caught: every macro deck
+  saves OUT1, OUT2, GATE1 and GATE2, and the bench fails a run in which a response does not
+  open and close each gate once, or in which the ring edges counted on the node while the gate
+  is high differ from the count that the tester read (``gate_faults`` in ``benches/measure.py``,
+  tested in ``tests/test_gate_check.py``). The codes were searched again with it (``make codes``
+  on 2026-12-26, reltol 1e-4, schematic, no gate fault in any of their responses): slow 14 and 12
+  and slow_cold 13 and 13, as before, and fast 13 and 14 (13 and 5 before). At typical the
+  tester's own search in the macro bench now ends at codes 11 and 11 (``signoff sim`` at typ,
+  both seeds), where it had ended at 14 and 12, and both seeds judged all six bits right. With
+  these codes ``signoff sim`` at slow and slow_cold confirmed all four codes and judged both
+  bits of each challenge right, with no gate fault. A search at fast at reltol
+  1e-3 with the gates whole still ended at codes 19 and 16, so the step to 1e-4 at fast stands on
+  its own. The searches took 1,020 and 998 s at slow, 1,155 and 1,150 s at slow_cold and 2,582
+  and 2,679 s at fast (the fast pair with two to six other runs on the machine).
+- The 48 kit buffers that drove EN and SEL took about 30% of the macro deck's time: a 700 ns
+  typical deck took 91.7 s with them and 63.9 s with a 1.5 kohm resistor from each bridge in
+  their place, with 4,009 and 4,004 accepted time points (the buffer's output resistance at
+  typical is 0.95 kohm pulling low and 1.74 kohm pulling high). EN and SEL hold still through a
+  response, so the resistors stand in for them; GATE1, GATE2, PUMP_RST, CMP_CLK and CMP_CLR keep
+  the kit's buffers. The typical macro bench with the resistors (``signoff sim``, both seeds,
+  before the OSC2 bridge above, about six runs on the eight cores) took 142 and 138 s per
+  simulated microsecond, and with the bridge too (ten runs on the cores) 164 and 156, against
+  about 225 in the CI run of commit 4ea2abe.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%

@@ -214,6 +214,11 @@ reviewer's arithmetic. No requirement was eased.
      - CLK comes from a periodic source in the deck. The counts are held in the CLK domain until
        COMPARE, so the logic changes no output while the rings run (cause in
        ``doc/design_notes.rst``). The bench fails a run in which a response lasts other than 64
-       CLK cycles or one ring on both paths counts more than one apart.
-     - the macro bench's response-length and same-ring checks at every corner in CI; the replay
-       of identical responses at reltol 1e-4 in the notes
+       CLK cycles or one ring on both paths counts more than one apart. d_cosim also dropped a
+       GATE output whole with one ring on both paths, while the counts stayed right; OSC2 now
+       enters the co-simulation 90 ps after OSC1, and the bench fails a run in which a response
+       does not open and close each gate once or the ring edges under a gate differ from the
+       tester's count.
+     - the macro bench's response-length, same-ring and gate checks at every corner in CI
+       (``tests/test_gate_check.py`` for the gate check); the replay of identical responses at
+       reltol 1e-4 and the fast seed 2 decks with their gates saved, in the notes
