@@ -137,7 +137,7 @@ def lost_edges(directory, deck, responses):
         waves = read_raw(directory / f"{deck.stem}.raw")
         paths = [(waves[f"v({ring})"], waves[f"v({gate})"]) for ring, gate in zip(GATE_NODES[::2], GATE_NODES[1::2])]
         return gate_faults(responses, waves["time"], paths, float(setting("SIGNOFF_VDD")) / 2, CLOCK_NS * 1e-9)
-    except (KeyError, WaveformError) as error:
+    except (KeyError, OSError, WaveformError) as error:
         raise JudgeError(f"the gates of {deck.name} cannot be checked: {error}") from error
 
 

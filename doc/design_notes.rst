@@ -348,7 +348,9 @@ Whole macro
   tester's own search in the macro bench now ends at codes 11 and 11 (``signoff sim`` at typ,
   both seeds), where it had ended at 14 and 12, and both seeds judged all six bits right. With
   these codes ``signoff sim`` at slow and slow_cold confirmed all four codes and judged both
-  bits of each challenge right, with no gate fault. A search at fast at reltol
+  bits of each challenge right, with no gate fault. In the CI run of 2026-12-26 (commit c82dff4)
+  all eight macro runs passed the gate check, the six away from typical confirmed their codes,
+  and every judged bit was right (6 and 6 at typical, 2 in each other run). A search at fast at reltol
   1e-3 with the gates whole still ended at codes 19 and 16, so the step to 1e-4 at fast stands on
   its own. The searches took 1,020 and 998 s at slow, 1,155 and 1,150 s at slow_cold and 2,582
   and 2,679 s at fast (the fast pair with two to six other runs on the machine).

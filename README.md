@@ -19,8 +19,8 @@ cycles at 50 MHz.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone with an empty
-HOME, commit 4ea2abe, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF PASS for the
+Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
+HOME, commit c82dff4, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF PASS for the
 drawn duty path), in ngspice with the kit's corner models, and with its mismatch models where
 a row has samples. The Netlist column says what was simulated: the schematic of every block, or
 the extracted layout of the drawn duty path (capacitance only, `signoff/viora_duty.toml`). No
@@ -41,14 +41,16 @@ with their reasons in `signoff/pending`.
 | duty_offset_untrimmed | offset before trim, worst that ran (% duty) | 0.924 | 1.262 | 1.239 | 0.741 | reported | schematic |
 | duty_offset_drift | offset at the 27 C code, worst that ran (% duty) | 0.152 | 0.320 | 0.206 | 0.339 | reported | schematic |
 | duty_trim_range | samples whose offset the codes cancel with 5% margin each side | | | 34 of 34 that ran | | 39 of 40 | schematic; pending: 6 of 40 stopped |
-| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 14 and 12) | 0 and 0 | | | | 0 | schematic |
+| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 11 and 11) | 0 and 0 | | | | 0 | schematic |
 | macro_typ_checked | judged bits, three challenges | 6 and 6 | | | | at least 2 | schematic |
-| macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 14 and 12, slow_cold 13 and 13, fast 13 and 5) | | 0 and 0 | 0 and 0 | 0 and failed | 0 | schematic; pending: fast seed 2 failed the confirmation of its surveyed code |
-| macro_corners_checked | judged bits, one challenge | | 2 and 2 | 2 and 2 | 2 and failed | at least 1 | schematic; pending, as above |
+| macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 14 and 12, slow_cold 13 and 13, fast 13 and 14) | | 0 and 0 | 0 and 0 | 0 and 0 | 0 | schematic |
+| macro_corners_checked | judged bits, one challenge | | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | schematic |
 | power | supply power during a response, synthesised logic on transistors (mW) | 0.248 | | | | at most 0.4 | schematic |
 
-Every response of every macro run lasted 64 CLK cycles and counted alike on both paths where one
-ring was selected on both (the macro bench's own checks). The drawn duty path measures
+Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
+ring was selected on both, opened and closed each gate once, and counted on its ring nodes under
+the gates what the tester read (the macro bench's own checks). Each code away from typical was
+confirmed (DUTY_BIT 1 one code below it, 0 two codes above). The drawn duty path measures
 101.9 by 261.2 um (26,616 um2) and passes the kit's DRC deck, signoff's LVS and our own LU.b and
 wide-metal measure (`layout/check_rules.py`, zero findings).
 
@@ -67,7 +69,7 @@ sigma of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corner
 | `make response` | One whole response (challenge 0x3a, trim code 16) on transistors at typical for two mismatch seeds, with the bits and counts that the tester read (about 10 minutes) |
 | `make replay` | Two identical responses of ring 1 on both paths at every corner at reltol 1e-4, which must last 64 CLK cycles and count alike (about 2 CPU hours) |
 | `make survey` | The oscillator survey that chooses the macro bench's challenges, then the tester's own search at slow, slow_cold and fast, into `tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv` |
-| `make codes` | Only the tester's searches (at reltol 1e-4, about an hour a seed at fast), after a change of the duty path that leaves the rings alone |
+| `make codes` | Only the tester's searches (at reltol 1e-4, about 45 minutes a seed at fast), after a change of the duty path or the macro deck that leaves the rings alone |
 | `make crossings` | The shortest bench of each block at the four crossings of supply, temperature and passives (`benches/crossings.toml`) |
 | `make layout` | The duty path's GDS and `doc/viora_duty_layout.png` |
 
@@ -107,48 +109,48 @@ little above, its CPU minutes.
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
-| duty | typ | 1 | 18.1 | 18.1 | 18.1 |
-| duty | slow | 1 | 17.0 | 17.0 | 17.0 |
-| duty | slow_cold | 1 | 18.2 | 18.2 | 18.2 |
-| duty | fast | 1 | 18.6 | 18.6 | 18.6 |
-| macro | typ | 2 | 81.7 | 40.8 | 41.0 |
-| macro | slow | 2 | 33.1 | 16.5 | 16.8 |
-| macro | slow_cold | 2 | 39.3 | 19.6 | 19.9 |
-| macro | fast | 2 | 99.7 | 49.9 | 50.5 |
-| osc | typ | 1 | 3.1 | 3.1 | 3.1 |
-| osc | slow | 1 | 2.5 | 2.5 | 2.5 |
-| osc | slow_cold | 1 | 2.9 | 2.9 | 2.9 |
-| osc | fast | 1 | 4.0 | 4.0 | 4.0 |
-| power | typ | 1 | 33.9 | 33.9 | 33.9 |
-| range | slow_cold | 40 | 56.2 | 1.5 | 1.7 |
-| trim | typ | 10 | 23.3 | 2.2 | 3.0 |
-| trim | slow | 10 | 24.0 | 2.4 | 2.8 |
-| trim | slow_cold | 10 | 21.8 | 2.2 | 2.8 |
-| trim | fast | 10 | 23.4 | 2.2 | 3.4 |
-| all (`signoff/viora.toml`) | | 97 | 520.7 | | |
-| duty, drawn path extracted | typ | 1 | 7.7 | 7.7 | 7.7 |
-| duty, drawn path extracted | slow_cold | 1 | 8.5 | 8.5 | 8.5 |
-| duty, drawn path extracted | fast | 1 | 8.9 | 8.9 | 8.9 |
-| all (`signoff/viora_duty.toml`) | | 3 | 25.1 | | |
+| duty | typ | 1 | 15.3 | 15.3 | 15.3 |
+| duty | slow | 1 | 13.8 | 13.8 | 13.8 |
+| duty | slow_cold | 1 | 16.0 | 16.0 | 16.0 |
+| duty | fast | 1 | 15.8 | 15.8 | 15.8 |
+| macro | typ | 2 | 53.4 | 26.7 | 26.8 |
+| macro | slow | 2 | 22.3 | 11.1 | 11.3 |
+| macro | slow_cold | 2 | 26.2 | 13.1 | 13.4 |
+| macro | fast | 2 | 67.9 | 34.0 | 34.4 |
+| osc | typ | 1 | 2.4 | 2.4 | 2.4 |
+| osc | slow | 1 | 2.2 | 2.2 | 2.2 |
+| osc | slow_cold | 1 | 2.3 | 2.3 | 2.3 |
+| osc | fast | 1 | 2.7 | 2.7 | 2.7 |
+| power | typ | 1 | 32.0 | 32.0 | 32.0 |
+| range | slow_cold | 40 | 55.8 | 1.4 | 1.8 |
+| trim | typ | 10 | 19.1 | 1.8 | 2.6 |
+| trim | slow | 10 | 21.1 | 2.2 | 2.8 |
+| trim | slow_cold | 10 | 22.1 | 2.2 | 2.7 |
+| trim | fast | 10 | 22.1 | 2.2 | 3.0 |
+| all (`signoff/viora.toml`) | | 97 | 412.4 | | |
+| duty, drawn path extracted | typ | 1 | 5.9 | 5.9 | 5.9 |
+| duty, drawn path extracted | slow_cold | 1 | 6.7 | 6.7 | 6.7 |
+| duty, drawn path extracted | fast | 1 | 6.9 | 6.9 | 6.9 |
+| all (`signoff/viora_duty.toml`) | | 3 | 19.6 | | |
 
-For the first 20 minutes of this CI run, the fast macro bench of our own (two ngspice runs,
-`signoff sim` before CI) shared the machine with it, so the osc, duty and first trim minutes read
-a little high.
+No other simulation ran on the machine during this CI run (the unit tests ran once, for a few
+seconds).
 
-The whole CI took 83 minutes on this machine's eight cores (88 and 90 in the two runs before it),
-against the 60 asked for and the 120 allowed, for about 546 CPU minutes, about 68 if packed
-perfectly (`ci_time` in `signoff/pending`). signoff starts its runs in the order of the locked
-rows (osc, duty, trim, range, macro, power), so the macro and power runs start only after the 80
-trim and range samples, about 30 minutes in, and power waited for the first macro run to end
-(`ci_order`).
+The whole CI took 71 minutes on this machine's eight cores (83 in the run before it), against the
+60 asked for and the 120 allowed, for about 432 CPU minutes, about 54 if packed perfectly
+(`ci_time` in `signoff/pending`). signoff starts its runs in the order of the locked rows (osc,
+duty, trim, range, macro, power), so the macro runs started only after the 80 trim and range
+samples, 26 minutes in, and power only when the first macro run ended, 37 minutes in; its 32
+minutes ended the run (`ci_order`).
 
-The whole macro runs at about 225 s of CPU per simulated microsecond at typical (reltol 1e-3), and
-at reltol 1e-4 at about 230 at slow, 275 at slow_cold and 680 at fast, with two rings running and
-the sequencer and tester co-simulated. A typical run has eight responses (five for the tester's
-trim search, three challenges) at reltol 1e-3, and a run at another corner three at 1e-4 (two to
-confirm the surveyed code, one challenge), each after a short run that measures the chosen rings
-alone. `doc/design_notes.rst` records what was tried for speed: a stand-in sequencer for the
-survey, `xtrtol` and reltol 1e-3 for the macro deck (kept at typical only, since away from typical
-it moved the searched code by up to nine codes), a 100 ps step for the power deck, one held
-integration for the trim and range benches, and looser probes (reltol 1e-3), which lost the trips
-and were not kept.
+The whole macro runs at about 145 s of CPU per simulated microsecond at typical (reltol 1e-3), and
+at reltol 1e-4 at about 150 at slow, 175 at slow_cold and 450 at fast, with two rings running and
+the sequencer and tester co-simulated (225, 230, 275 and 680 in the run before, when 48 kit
+buffers drove EN and SEL). A typical run has eight responses (five for the tester's trim search,
+three challenges) at reltol 1e-3, and a run at another corner three at 1e-4 (two to confirm the
+surveyed code, one challenge), each after a short run that measures the chosen rings alone.
+`doc/design_notes.rst` records what was tried for speed: a stand-in sequencer for the survey,
+`xtrtol` and reltol 1e-3 for the macro deck (kept at typical only, since at fast a search at 1e-3
+ended six and two codes from the one at 1e-4), resistors in place of the static EN and SEL
+buffers, a 100 ps step for the power deck, one held integration for the trim and range benches,
+and looser probes (reltol 1e-3), which lost the trips and were not kept.
