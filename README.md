@@ -57,8 +57,9 @@ wide-metal measure (`layout/check_rules.py`, zero findings).
 Runs outside CI, recorded in `doc/design_notes.rst`: the duty bench with IBIAS at 9 and 11 uA at
 every corner (every figure met; at fast with 11 uA two of nine transients stopped), the shortest
 bench of each block and one macro response at four crossings of supply, temperature and
-passives (every figure met), the replay of identical responses at reltol 1e-4, and the
-oscillator survey (`make survey`, seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty
+passives (every figure met), the replay of identical responses at reltol 1e-4, the decks that
+found the dropped gate output of fast seed 2, the tester's searches of `make codes` on 2026-12-26,
+and the oscillator survey (`make survey`, seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty
 sigma of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corners).
 
 ## Using it
