@@ -113,7 +113,7 @@ def write_deck(directory, responses, options=OPTIONS):
         "",
         *idle_pumps(),
         "",
-        ".save " + " ".join(f"v({node})" for node in ("DONE", *GATE_NODES)),
+        ".save " + " ".join(f"v({node})" for node in ("DONE", *(node for path in GATE_PATHS for node in path))),
         f".tran 1n {stop_ns:.0f}n",
         ".end",
     ]
@@ -123,7 +123,7 @@ def write_deck(directory, responses, options=OPTIONS):
 
 
 # The ring input and the gate of each path, as the pumps and the counters see them
-GATE_NODES = ("xdut.out1", "xdut.gate1", "xdut.out2", "xdut.gate2")
+GATE_PATHS = (("xdut.out1", "xdut.gate1"), ("xdut.out2", "xdut.gate2"))
 
 
 def lost_edges(directory, deck, responses):
@@ -135,10 +135,15 @@ def lost_edges(directory, deck, responses):
     """
     try:
         waves = read_raw(directory / f"{deck.stem}.raw")
-        paths = [(waves[f"v({ring})"], waves[f"v({gate})"]) for ring, gate in zip(GATE_NODES[::2], GATE_NODES[1::2])]
+        paths = [(waves[f"v({ring})"], waves[f"v({gate})"]) for ring, gate in GATE_PATHS]
         return gate_faults(responses, waves["time"], paths, float(setting("SIGNOFF_VDD")) / 2, CLOCK_NS * 1e-9)
     except (KeyError, OSError, WaveformError) as error:
         raise JudgeError(f"the gates of {deck.name} cannot be checked: {error}") from error
+
+
+def tester_faults(directory, deck, responses):
+    """Every check of a deck's responses: their length, one ring's counts and the gates."""
+    return response_faults(responses) + lost_edges(directory, deck, responses)
 
 
 def simulate(directory, deck, tester=True):
@@ -247,7 +252,7 @@ def search(directory, corner, seed):
     deck = write_deck(directory, 5, CONFIRM_OPTIONS)
     log, seconds = simulate(directory, deck)
     responses, code = parse_tester(log)
-    faults = response_faults(responses) + lost_edges(directory, deck, responses)
+    faults = tester_faults(directory, deck, responses)
     if faults:
         raise JudgeError("; ".join(faults))
     if trim_search({r.trim: r.duty_bit for r in responses}) != code:
@@ -270,7 +275,7 @@ def replay(directory, text):
         index = line.find("tester:")
         if index >= 0:
             print(line[index:])
-    for fault in response_faults(responses) + lost_edges(directory, deck, responses):
+    for fault in tester_faults(directory, deck, responses):
         print(f"macro: fault: {fault}")
     print(f"macro: ngspice took {seconds:.0f} s for {responses_run * 1.28:.2f} us simulated")
 
@@ -297,7 +302,7 @@ def respond(directory, first, challenges, count, options):
         print(f"macro: {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
               f"{response.cycles} cycles, counts {response.count1} {response.count2}, "
               f"bits {response.freq_bit}{response.duty_bit}")
-    faults = response_faults(responses) + lost_edges(directory, deck, responses)
+    faults = tester_faults(directory, deck, responses)
     if faults:
         raise JudgeError("; ".join(faults))
     return responses, code, seconds

@@ -54,21 +54,22 @@ def response(count1, count2, done_ns=290.0, cycles=13):
     return Response("trim", 5, 5, 16, done_ns, cycles, 0, 0, count1, count2)
 
 
-def paths(time, first, second):
-    return [(ring(100e6, 0.5, 300e-9)[1], first), (ring(100e6, 0.5, 300e-9)[1], second)]
+def paths(first, second):
+    wave = ring(100e6, 0.5, 300e-9)[1]
+    return [(wave, first), (wave, second)]
 
 
 def test_whole_gates_and_matching_counts_pass():
     time, _ = ring(100e6, 0.5, 300e-9)
     held = gate(time, 100.1e-9, 200.1e-9)
-    assert gate_faults([response(10, 10)], time, paths(time, held, held), LEVEL, CLOCK) == []
+    assert gate_faults([response(10, 10)], time, paths(held, held), LEVEL, CLOCK) == []
 
 
 @pytest.mark.parametrize("lost", [1, 2])
 def test_a_gate_that_never_opens_is_named_on_its_path(lost):
     time, _ = ring(100e6, 0.5, 300e-9)
     held, flat = gate(time, 100.1e-9, 200.1e-9), np.zeros_like(time)
-    waves = paths(time, flat, held) if lost == 1 else paths(time, held, flat)
+    waves = paths(flat, held) if lost == 1 else paths(held, flat)
     faults = gate_faults([response(10, 10)], time, waves, LEVEL, CLOCK)
     assert len(faults) == 1 and f"GATE{lost} rose 0 and fell 0 times" in faults[0]
 
@@ -77,13 +78,13 @@ def test_a_gate_that_never_opens_is_named_on_its_path(lost):
 def test_a_count_that_the_gate_does_not_give_fails(counts):
     time, _ = ring(100e6, 0.5, 300e-9)
     held = gate(time, 100.1e-9, 200.1e-9)
-    faults = gate_faults([response(*counts)], time, paths(time, held, held), LEVEL, CLOCK)
+    faults = gate_faults([response(*counts)], time, paths(held, held), LEVEL, CLOCK)
     path = 1 if counts[0] != 10 else 2
     assert len(faults) == 1 and f"while GATE{path} was high, the tester read {counts[path - 1]}" in faults[0]
 
 
 def test_a_gate_that_stays_open_fails():
     time, _ = ring(100e6, 0.5, 300e-9)
-    faults = gate_faults([response(10, 10)], time, paths(time, gate(time, 100.1e-9, 1.0), gate(time, 100.1e-9, 200.1e-9)),
+    faults = gate_faults([response(10, 10)], time, paths(gate(time, 100.1e-9, 1.0), gate(time, 100.1e-9, 200.1e-9)),
                          LEVEL, CLOCK)
     assert len(faults) == 1 and "GATE1 rose 1 and fell 0 times" in faults[0]
