@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all check test rules signoff survey codes response replay crossings clean
 
-all: spice/viora.spice logic synth build/gds/viora_duty.gds
+all: spice/viora.spice logic synth build/gds/viora_duty.gds build/pex/viora_duty.spice
 
 include synth/rules.mk
 include layout/rules.mk
