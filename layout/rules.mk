@@ -17,5 +17,5 @@ doc/viora_duty_layout.png: layout/plot.py build/gds/viora_duty.gds
 # The benches simulate Magic's extraction less its shorted dummies, which change no figure and
 # cost about a sixth of the extracted path's time.
 build/pex/viora_duty.spice: build/gds/viora_duty.gds layout/drop_dummies.py spice/viora_duty.spice
-	$(SIGNOFF) extract signoff/viora_duty.toml viora_duty
+	$(SIGNOFF) extract -D extracted= signoff/viora_duty.toml viora_duty
 	$(PYTHON) layout/drop_dummies.py build/extracted/viora_duty.spice $@
