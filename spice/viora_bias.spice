@@ -6,8 +6,7 @@
 xrn1 IBIAS VBN VSS rppd w=0.5u l=20u                     $ 10 kohm, 0.1 V at 10 uA
 xmn0 nref VBN VSS VSS sg13_lv_nmos w=15u l=12u ng=5      $ five pump sink units, 10 uA
 xmnc0 VBN IBIAS nref VSS sg13_lv_nmos w=20u l=1u ng=5    $ five pump cascode units
-* The filter to VBNC carries no current. An rppd there left its kit model's internal nodes
-* with no bias, and transients stopped with timestep too small at IBIAS, so it is an NMOS.
+* The filter to VBNC carries no current, so an NMOS in triode serves as its resistor.
 xmn_filter VBNC VDD IBIAS VSS sg13_lv_nmos w=0.3u l=2u   $ tens of kohm with the VBNC decoupling
 
 * PMOS REFERENCE
