@@ -13,11 +13,11 @@ VIORA duty path gain, linearity, frequency dependence and decisions
 
 .control
 * RUNS
-* The first six are 0.5% differences at 35, 50 and 65% in both orders, decided at code 15.
-* All runs give two points for the straight-line fit, and the last compares 50 and 250 MHz.
-compose first values 0.3525 0.3475 0.5025 0.4975 0.6525 0.6475 0.40 0.45 0.50
-compose second values 0.3475 0.3525 0.4975 0.5025 0.6475 0.6525 0.60 0.55 0.50
-let runs = 9
+* The first six are 0.5% differences at 35, 50 and 65% in both orders, decided at code 15, and
+* their twelve points give the straight line. The last compares 50 and 250 MHz.
+compose first values 0.3525 0.3475 0.5025 0.4975 0.6525 0.6475 0.50
+compose second values 0.3475 0.3525 0.4975 0.5025 0.6475 0.6525 0.50
+let runs = 7
 let decisions = 6
 let duties = vector(2 * runs)
 let volts = vector(2 * runs)
@@ -56,8 +56,8 @@ while k < runs
 end
 
 * STRAIGHT LINE
-* Fit over every point except the last run, whose periods differ.
-let points = 2 * (runs - 1)
+* Each pump integrates 35, 50 and 65% twice, so the pumps' own offset drops out of the slope.
+let points = 2 * decisions
 let sx = 0
 let sy = 0
 let sxx = 0

@@ -3,8 +3,11 @@
 * which set duty1, duty2, period1, period2, code and ibias_ua and run the transients.
 
 * SUPPLY AND BIAS
+* IBIAS comes from its own bench rail through 10 MOhm of output resistance, with the pin's wiring.
 vdd VDD 0 {vdd}
-ibias VDD IBIAS {ibias_ua*1u}
+vbias_rail BIAS_RAIL 0 {vdd}
+ibias BIAS_RAIL IBIAS {ibias_ua*1u}
+rbias BIAS_RAIL IBIAS 10meg
 xw_ibias IBIAS 0 cap_cmim w=8u l=8u
 xbias IBIAS VBP VBPC VBN VBNC VREF VDD 0 viora_bias
 
@@ -44,6 +47,24 @@ xw_en1 EN1 0 cap_cmim w=2.5u l=2.5u
 xw_en2 EN2 0 cap_cmim w=2.5u l=2.5u
 xw_cmp CMP 0 cap_cmim w=2.5u l=2.5u
 xw_clr CLR 0 cap_cmim w=2.5u l=2.5u
+
+* PACING
+* PSP103 has no voltage limiting, so a long step while the comparator and its latch regenerate
+* throws them past the rails and ends in NaN. The corners of this source keep the step short
+* from 0.2 to 10 ns after the comparator clock, which its buffer delays by up to a nanosecond.
+vpace PACE 0 PWL(0.200n 0 0.325n 0.1 0.450n 0 0.575n 0.1 0.700n 0 0.825n 0.1 0.950n 0 1.075n 0.1
++ 1.200n 0 1.325n 0.1 1.450n 0 1.575n 0.1 1.700n 0 1.825n 0.1 1.950n 0 2.075n 0.1
++ 2.200n 0 2.325n 0.1 2.450n 0 2.575n 0.1 2.700n 0 2.825n 0.1 2.950n 0 3.075n 0.1
++ 3.200n 0 3.325n 0.1 3.450n 0 3.575n 0.1 3.700n 0 3.825n 0.1 3.950n 0 4.075n 0.1
++ 4.200n 0 4.325n 0.1 4.450n 0 4.575n 0.1 4.700n 0 4.825n 0.1 4.950n 0 5.075n 0.1
++ 5.200n 0 5.325n 0.1 5.450n 0 5.575n 0.1 5.700n 0 5.825n 0.1 5.950n 0 6.075n 0.1
++ 6.200n 0 6.325n 0.1 6.450n 0 6.575n 0.1 6.700n 0 6.825n 0.1 6.950n 0 7.075n 0.1
++ 7.200n 0 7.325n 0.1 7.450n 0 7.575n 0.1 7.700n 0 7.825n 0.1 7.950n 0 8.075n 0.1
++ 8.200n 0 8.325n 0.1 8.450n 0 8.575n 0.1 8.700n 0 8.825n 0.1 8.950n 0 9.075n 0.1
++ 9.200n 0 9.325n 0.1 9.450n 0 9.575n 0.1 9.700n 0 9.825n 0.1 9.950n 0 10.075n 0.1
++ 10.200n 0 10.325n 0.1 10.450n 0 10.575n 0.1 10.700n 0 10.825n 0.1 10.950n 0 11.075n 0.1
++ ) td=1200n
+rpace PACE 0 1k
 
 * TRIM
 vtrim0 TRIM0_SOURCE 0 {vdd*(code-2*floor(code/2))}

@@ -1,6 +1,6 @@
 VIORA duty path gain from two crossed transients, for the drawn duty path's own run
 
-* The whole duty bench (benches/duty.sp) runs nine transients. The drawn path's own row is the
+* The whole duty bench (benches/duty.sp) runs seven transients. The drawn path's own row is the
 * gain alone, and its extracted netlist runs about 1.5 times slower than the schematic, so this
 * deck takes the two transients whose four points span the same 35 to 65% range: each pump
 * integrates 35% once and 65% once, so the pumps' own offset drops out of the slope.

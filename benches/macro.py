@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import math
 import os
 import subprocess
 import sys
@@ -9,8 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from challenge_plan import read_plan  # noqa: E402
-from measure import (JudgeError, Reference, WaveformError, gate_faults, judge, parse_tester,  # noqa: E402
-                     read_raw, response_faults, square_wave, trim_search)
+from measure import (JudgeError, Reference, WaveformError, compare_faults, duty_split, gate_faults,  # noqa: E402
+                     judge, parse_tester, read_raw, response_faults, square_wave, trim_search, window_duty)
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN = ROOT / "tests" / "cases" / "macro_challenges.csv"
@@ -59,7 +60,9 @@ def deck_head(title):
             f".include {cells}", f".include {ROOT / 'spice' / 'viora.spice'}"]
 
 
-SUPPLY = ["* SUPPLY AND BIAS", "vsupply VDD 0 {vdd}", "vground VSS 0 0", "ibias VDD IBIAS 10u"]
+SUPPLY = ["* SUPPLY AND BIAS", "vsupply VDD 0 {vdd}", "vground VSS 0 0",
+          "vbias_rail BIAS_RAIL 0 {vdd}", "ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg",
+          "xw_ibias IBIAS 0 cap_cmim w=8u l=8u"]
 
 
 # CLK comes from a periodic source in the deck, never from a co-simulator, which cannot
@@ -79,6 +82,38 @@ OPTIONS = os.environ.get("VIORA_MACRO_OPTIONS", "xtrtol=7 reltol=1e-3")
 CONFIRM_OPTIONS = os.environ.get("VIORA_CONFIRM_OPTIONS", "xtrtol=7 reltol=1e-4")
 
 
+# TESTER SCHEDULE
+# The tester holds RST_N low for four falling CLK edges, waits four more, sets the challenge on the
+# next and raises START on the one after, so the first START is sampled 10.5 cycles in. CMP_CLK
+# rises 62 cycles after the edge that samples START and DONE one cycle later. The tester sees DONE
+# at the next rising edge and needs three more cycles to start again, so responses are 67 apart.
+FIRST_START_CYCLES = 10.5
+RESPONSE_SPACING = 67
+COMPARE_CYCLE = 62
+
+# PSP103 has no voltage limiting, so a long step while the comparator and its latch regenerate
+# throws them past the rails and ends in NaN. Corners of a breakpoint source keep the step short
+# from 0.2 to 10 ns after each comparator clock. They are placed from the CLK edge that raises
+# CMP_CLK, and run on by the bridges' and buffer's delay, which the bench checks.
+PACE_FROM_NS, PACE_STEP_NS = 0.2, 0.125
+COMPARE_LATE_NS = 1.0           # CMP_CLK crosses VDD/2 this soon after its CLK edge at most
+PACE_TO_NS = 10.0 + COMPARE_LATE_NS
+
+
+def compare_times_ns(responses):
+    """The CLK edge that raises CMP_CLK in each response, as the tester's schedule fixes it."""
+    return [CLOCK_NS * (FIRST_START_CYCLES + RESPONSE_SPACING * index + COMPARE_CYCLE) for index in range(responses)]
+
+
+def pacing(responses):
+    """A breakpoint source with its corners through every comparator decision of a deck."""
+    corners = math.ceil((PACE_TO_NS - PACE_FROM_NS) / PACE_STEP_NS) + 1
+    times = [due + PACE_FROM_NS + PACE_STEP_NS * step for due in compare_times_ns(responses) for step in range(corners)]
+    points = [f"{time:.3f}n {0.1 * (index % 2):g}" for index, time in enumerate(times)]
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return ["* PACING", f"vpace PACE 0 PWL({rows[0]}", *[f"+ {row}" for row in rows[1:]], "+ )", "rpace PACE 0 1k"]
+
+
 def idle_pumps():
     """Initial conditions of the pump capacitors as an idle macro holds them.
 
@@ -92,7 +127,7 @@ def idle_pumps():
     return ["* IDLE PUMPS", f".ic v(xdut.xduty.v1)={level:.4g} v(xdut.xduty.v2)={level:.4g}"]
 
 
-def write_deck(directory, responses, options=OPTIONS):
+def write_deck(directory, responses, options=OPTIONS, rings=()):
     stop_ns = CLOCK_NS * (16 + 70 * responses)
     includes = [local_copy(ROOT / "spice" / "viora_logic.spice", directory),
                 local_copy(ROOT / "benches" / "viora_tester.spice", directory)]
@@ -113,7 +148,10 @@ def write_deck(directory, responses, options=OPTIONS):
         "",
         *idle_pumps(),
         "",
-        ".save " + " ".join(f"v({node})" for node in ("DONE", *(node for path in GATE_PATHS for node in path))),
+        *pacing(responses),
+        "",
+        ".save " + " ".join(f"v({node})" for node in ("DONE", COMPARE_CLOCK, *(node for path in GATE_PATHS for node in path),
+                                                      *(f"xdut.osc{ring}" for ring in sorted(set(rings))))),
         f".tran 1n {stop_ns:.0f}n",
         ".end",
     ]
@@ -124,9 +162,17 @@ def write_deck(directory, responses, options=OPTIONS):
 
 # The ring input and the gate of each path, as the pumps and the counters see them
 GATE_PATHS = (("xdut.out1", "xdut.gate1"), ("xdut.out2", "xdut.gate2"))
+COMPARE_CLOCK = "xdut.cmp_clk"
 
 
-def lost_edges(directory, deck, responses):
+def deck_waves(directory, deck):
+    try:
+        return read_raw(directory / f"{deck.stem}.raw")
+    except (OSError, WaveformError) as error:
+        raise JudgeError(f"the raw file of {deck.name} cannot be read: {error}") from error
+
+
+def lost_edges(directory, deck, responses, waves=None):
     """What the co-simulation lost, from the analog gates and ring inputs saved in the deck's raw file.
 
     d_cosim cannot abandon a time step, and it has dropped a gate output whole (the pump then holds
@@ -134,16 +180,27 @@ def lost_edges(directory, deck, responses):
     notes), so the counts alone do not show it.
     """
     try:
-        waves = read_raw(directory / f"{deck.stem}.raw")
+        waves = deck_waves(directory, deck) if waves is None else waves
         paths = [(waves[f"v({ring})"], waves[f"v({gate})"]) for ring, gate in GATE_PATHS]
         return gate_faults(responses, waves["time"], paths, float(setting("SIGNOFF_VDD")) / 2, CLOCK_NS * 1e-9)
-    except (KeyError, OSError, WaveformError) as error:
+    except (KeyError, WaveformError) as error:
         raise JudgeError(f"the gates of {deck.name} cannot be checked: {error}") from error
 
 
-def tester_faults(directory, deck, responses):
-    """Every check of a deck's responses: their length, one ring's counts and the gates."""
-    return response_faults(responses) + lost_edges(directory, deck, responses)
+def unpaced(deck, responses, waves):
+    """Comparator clocks that the deck's breakpoint source does not cover."""
+    try:
+        scheduled = [time * 1e-9 for time in compare_times_ns(responses)]
+        return compare_faults(waves["time"], waves[f"v({COMPARE_CLOCK})"], float(setting("SIGNOFF_VDD")) / 2,
+                              scheduled, 0.0, COMPARE_LATE_NS * 1e-9)
+    except (KeyError, WaveformError) as error:
+        raise JudgeError(f"the comparator clock of {deck.name} cannot be checked: {error}") from error
+
+
+def tester_faults(directory, deck, responses, count):
+    """Every check of a deck's responses: their length, one ring's counts, the gates and the pacing."""
+    waves = deck_waves(directory, deck)
+    return response_faults(responses) + lost_edges(directory, deck, responses, waves) + unpaced(deck, count, waves)
 
 
 def simulate(directory, deck, tester=True):
@@ -252,7 +309,7 @@ def search(directory, corner, seed):
     deck = write_deck(directory, 5, CONFIRM_OPTIONS)
     log, seconds = simulate(directory, deck)
     responses, code = parse_tester(log)
-    faults = tester_faults(directory, deck, responses)
+    faults = tester_faults(directory, deck, responses, 5)
     if faults:
         raise JudgeError("; ".join(faults))
     if trim_search({r.trim: r.duty_bit for r in responses}) != code:
@@ -268,14 +325,16 @@ def replay(directory, text):
     first = lines[0].split()
     trims = {"trim": 5, "fixed": 0}.get(first[0]) if first[0] != "confirm" else len(confirmations(int(first[-1])))
     responses_run = len(lines) - 1 + trims
-    deck = write_deck(directory, responses_run)
+    rings = [int(first[1])] if first[0] != "fixed" else []
+    rings += [int(digit, 16) for line in lines[1:] for digit in line.strip()[:2]]
+    deck = write_deck(directory, responses_run, rings=rings)
     log, seconds = simulate(directory, deck)
     responses, _ = parse_tester(log)
     for line in log.splitlines():
         index = line.find("tester:")
         if index >= 0:
             print(line[index:])
-    for fault in tester_faults(directory, deck, responses):
+    for fault in tester_faults(directory, deck, responses, responses_run):
         print(f"macro: fault: {fault}")
     print(f"macro: ngspice took {seconds:.0f} s for {responses_run * 1.28:.2f} us simulated")
 
@@ -290,10 +349,10 @@ def confirmations(code):
     return expected
 
 
-def respond(directory, first, challenges, count, options):
+def respond(directory, first, challenges, count, options, rings):
     """One deck of responses under the tester: its responses, the tester's code and the seconds."""
     (directory / "sequence.txt").write_text(sequence(first, challenges))
-    deck = write_deck(directory, count, options)
+    deck = write_deck(directory, count, options, rings)
     log, seconds = simulate(directory, deck)
     responses, code = parse_tester(log)
     if len(responses) != count:
@@ -302,10 +361,27 @@ def respond(directory, first, challenges, count, options):
         print(f"macro: {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
               f"{response.cycles} cycles, counts {response.count1} {response.count2}, "
               f"bits {response.freq_bit}{response.duty_bit}")
-    faults = tester_faults(directory, deck, responses)
+    faults = tester_faults(directory, deck, responses, count)
     if faults:
         raise JudgeError("; ".join(faults))
     return responses, code, seconds
+
+
+def window_duties(waves, responses):
+    """Duty (%) at OUT1 and OUT2 and on the two selected rings' own nodes, in each path's window."""
+    level = float(setting("SIGNOFF_VDD")) / 2
+    time = waves["time"]
+    duties = []
+    for response in responses:
+        stop = response.done_ns * 1e-9
+        start = stop - (response.cycles + 1) * CLOCK_NS * 1e-9
+        outputs, nodes = [], []
+        for (output, gate), oscillator in zip(GATE_PATHS, (response.path1, response.path2)):
+            held = waves[f"v({gate})"]
+            outputs.append(window_duty(time, waves[f"v({output})"], held, level, start, stop))
+            nodes.append(window_duty(time, ring(waves, oscillator), held, level, start, stop))
+        duties.append((outputs, nodes))
+    return duties
 
 
 def run(directory, corner, seed, challenges):
@@ -330,7 +406,7 @@ def run(directory, corner, seed, challenges):
         first, expected = f"confirm {plan.trim_oscillator} {plan.code}", confirmations(plan.code)
     trims = 5 if plan.code is None else len(expected)
     responses_run = trims + len(plan.challenges)
-    responses, code, seconds = respond(directory, first, list(plan.challenges), responses_run, options)
+    responses, code, seconds = respond(directory, first, list(plan.challenges), responses_run, options, rings)
 
     # TRIM
     trimming, asked = responses[:trims], responses[trims:]
@@ -359,6 +435,18 @@ def run(directory, corner, seed, challenges):
                   f"{verdict.difference:+.3f}, expected {verdict.expected}: {status}")
             if not verdict.checked or verdict.expected != planned:
                 off_plan.append(f"{first:x}{second:x} {verdict.bit}")
+    # DUTY IN THE WINDOW
+    # The shift of a response is its in-window duty difference at OUT less the rings' standalone
+    # difference, split into the selectors' part and what each ring's neighbour does to it.
+    waves = deck_waves(directory, directory / "macro.sp")
+    for response, (outputs, nodes) in zip(responses, window_duties(waves, responses)):
+        alone = [table[response.path1].duty_pct, table[response.path2].duty_pct]
+        part = duty_split(outputs, nodes, alone)
+        print(f"macro: duty {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
+              f"OUT {outputs[0]:.3f} {outputs[1]:.3f}%, ring nodes {nodes[0]:.3f} {nodes[1]:.3f}%, "
+              f"alone {alone[0]:.3f} {alone[1]:.3f}%; shift {part.shift:+.3f}% = selector "
+              f"{part.selector:+.3f}% + coupling {part.coupling:+.3f}%")
+
     simulated_us = responses_run * 1.28
     print(f"macro: references took {reference_seconds:.0f} s, responses {seconds:.0f} s for "
           f"{simulated_us:.2f} us ({seconds / simulated_us:.0f} s per us)")

@@ -437,3 +437,55 @@ def trim_search(decisions):
         if decisions[trial]:
             code = trial
     return code
+
+
+def compare_faults(time, clock, level, scheduled, early, late):
+    """What is wrong with the comparator clock against the times the deck paces.
+
+    Each rising crossing of the clock must come within early to late seconds after its scheduled
+    time, and there must be exactly one for each scheduled time.
+    """
+    if len(time) != len(clock) or len(time) < 2:
+        raise WaveformError("time and clock must be arrays of one length, two points or more")
+    rises = crossings(time, clock, level, rising=True)
+    if len(rises) != len(scheduled):
+        return [f"the comparator clock rose {len(rises)} times, {len(scheduled)} were paced"]
+    return [f"comparator clock {index + 1} rose {1e9 * (rise - due):+.3f} ns from its paced time"
+            for index, (rise, due) in enumerate(zip(rises, scheduled))
+            if not early <= rise - due <= late]
+
+
+def window_duty(time, node, gate, level, start, stop):
+    """Duty (%) of a node over its whole periods while the gate is high, in the span (start, stop].
+
+    The gate must rise and fall exactly once in the span.
+    """
+    if not (len(time) == len(node) == len(gate)) or len(time) < 2:
+        raise WaveformError("time, node and gate must be arrays of one length, two points or more")
+    inside = lambda edges: edges[(edges > start) & (edges <= stop)]
+    rises = inside(crossings(time, gate, level, rising=True))
+    falls = inside(crossings(time, gate, level, rising=False))
+    if len(rises) != 1 or len(falls) != 1 or not falls[0] > rises[0]:
+        raise WaveformError(f"the gate rose {len(rises)} and fell {len(falls)} times in the span, not once each")
+    return square_wave(time, node, level, rises[0], falls[0])[1]
+
+
+@dataclass(frozen=True)
+class Split:
+    shift: float          # in-window duty difference less the standalone one, % duty
+    selector: float       # OUT against the ring's own node in the window, path 1 less path 2
+    coupling: float       # ring node in the window against the ring alone, path 1 less path 2
+
+
+def duty_split(outputs, nodes, alone):
+    """Split of a pair's in-window duty shift into its selector and ring-coupling parts.
+
+    Each argument holds the duties (%) of path 1 and path 2: at OUT1 and OUT2 in their windows,
+    on the two rings' own nodes in the same windows, and of the two rings alone.
+    """
+    values = [*outputs, *nodes, *alone]
+    if len(values) != 6 or not all(math.isfinite(value) for value in values):
+        raise JudgeError("a split needs two finite duties each at OUT, on the ring nodes and alone")
+    selector = (outputs[0] - nodes[0]) - (outputs[1] - nodes[1])
+    coupling = (nodes[0] - alone[0]) - (nodes[1] - alone[1])
+    return Split(selector + coupling, selector, coupling)

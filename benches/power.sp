@@ -7,15 +7,17 @@ VIORA supply power during one response, logic as synthesised kit cells
 
 .param tclk=20n
 .param taccept='10*tclk'
+.param tcompare='taccept+62*tclk'
 .param tdone='taccept+63*tclk'
 
 * SUPPLIES
 vdd VDD 0 {vdd}
 vss VSS 0 0
-* IBIAS comes from its own bench rail through a 10 uA source with 10 MOhm output resistance.
-vrail RAIL 0 {vdd}
-ibias RAIL IBIAS 10u
-rbias RAIL IBIAS 10meg
+* IBIAS comes from its own bench rail through 10 MOhm of output resistance, with the pin's wiring.
+vbias_rail BIAS_RAIL 0 {vdd}
+ibias BIAS_RAIL IBIAS 10u
+rbias BIAS_RAIL IBIAS 10meg
+xw_ibias IBIAS 0 cap_cmim w=8u l=8u
 
 * MACRO
 xviora VDD VSS IBIAS CLK RST_N START CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TEST
@@ -72,19 +74,40 @@ xload_count2_7 COUNT2_7 VSS cap_cmim w=2.5u l=2.5u
 xload_count2_8 COUNT2_8 VSS cap_cmim w=2.5u l=2.5u
 xload_count2_9 COUNT2_9 VSS cap_cmim w=2.5u l=2.5u
 
+* PACING
+* PSP103 has no voltage limiting, so a long step while the comparator and its latch regenerate
+* throws them past the rails and ends in NaN. The corners of this source keep the step short
+* from 0.2 to 10 ns after CMP_CLK, which comes up to a nanosecond after its CLK edge
+* (compare_delay_ns).
+vpace PACE 0 PWL(0.200n 0 0.325n 0.1 0.450n 0 0.575n 0.1 0.700n 0 0.825n 0.1 0.950n 0 1.075n 0.1
++ 1.200n 0 1.325n 0.1 1.450n 0 1.575n 0.1 1.700n 0 1.825n 0.1 1.950n 0 2.075n 0.1
++ 2.200n 0 2.325n 0.1 2.450n 0 2.575n 0.1 2.700n 0 2.825n 0.1 2.950n 0 3.075n 0.1
++ 3.200n 0 3.325n 0.1 3.450n 0 3.575n 0.1 3.700n 0 3.825n 0.1 3.950n 0 4.075n 0.1
++ 4.200n 0 4.325n 0.1 4.450n 0 4.575n 0.1 4.700n 0 4.825n 0.1 4.950n 0 5.075n 0.1
++ 5.200n 0 5.325n 0.1 5.450n 0 5.575n 0.1 5.700n 0 5.825n 0.1 5.950n 0 6.075n 0.1
++ 6.200n 0 6.325n 0.1 6.450n 0 6.575n 0.1 6.700n 0 6.825n 0.1 6.950n 0 7.075n 0.1
++ 7.200n 0 7.325n 0.1 7.450n 0 7.575n 0.1 7.700n 0 7.825n 0.1 7.950n 0 8.075n 0.1
++ 8.200n 0 8.325n 0.1 8.450n 0 8.575n 0.1 8.700n 0 8.825n 0.1 8.950n 0 9.075n 0.1
++ 9.200n 0 9.325n 0.1 9.450n 0 9.575n 0.1 9.700n 0 9.825n 0.1 9.950n 0 10.075n 0.1
++ 10.200n 0 10.325n 0.1 10.450n 0 10.575n 0.1 10.700n 0 10.825n 0.1 10.950n 0 11.075n 0.1
++ ) td={tcompare}
+rpace PACE 0 1k
+
 * POWER
-bpower power 0 v='-(i(vdd)+i(vrail))*{vdd}'
+bpower power 0 v='-(i(vdd)+i(vbias_rail))*{vdd}'
 
 * KLU runs this deck about 1.6 times faster than the default sparse solver. An average supply
 * current needs no more than reltol 1e-3, which halves the run time again.
 .option klu reltol=1e-3
-.save v(power) v(DONE)
+.save v(power) v(DONE) v(xviora.cmp_clk)
 * The print step also caps the time step. At 100 ps the run takes about two thirds of the time
 * at 50 ps and gives the same average within 0.3%; at 200 ps and 1 ns it stopped with timestep
 * too small late in the window (design notes).
 .tran 100p 'tdone+100n'
 .meas tran done_time when v(DONE)='vdd/2' rise=1
 .meas tran done_ns param='done_time*1e9'
+.meas tran compare_time when v(xviora.cmp_clk)='vdd/2' rise=1
+.meas tran compare_delay_ns param='(compare_time-tcompare)*1e9'
 .meas tran power_w avg v(power) from='taccept' to='tdone'
 .meas tran response_mw param='power_w*1e3'
 .end

@@ -63,3 +63,32 @@ def test_lost_edges_without_a_gate_or_a_raw_file_fails(tmp_path, monkeypatch, mi
         gate_raw(tmp_path / "macro.raw", [name for name in NAMES if name != missing])
     with pytest.raises(macro.JudgeError):
         macro.lost_edges(tmp_path, tmp_path / "macro.sp", [gate_response(10)])
+
+
+def test_comparator_clocks_follow_the_tester_schedule():
+    # START is first sampled at 210 ns and each response lasts 67 CLK cycles from there.
+    assert macro.compare_times_ns(3) == [1450.0, 2790.0, 4130.0]
+
+
+def pace_corners(lines):
+    words = " ".join(line.lstrip("+") for line in lines if line.startswith(("vpace", "+"))).split()
+    words = [word.replace("PWL(", "") for word in words[3:] if word != ")"]
+    return [float(word.rstrip("n")) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_pacing_covers_each_decision_every_125_ps():
+    lines = macro.pacing(2)
+    times, values = pace_corners(lines)
+    # 0.2 to 10 ns after a CMP_CLK that comes up to 1 ns after its CLK edge
+    assert len(times) == 2 * 88
+    assert times[0] == pytest.approx(1450.2) and times[87] == pytest.approx(1461.075)
+    assert times[88] == pytest.approx(2790.2)
+    assert max(b - a for a, b in zip(times[:87], times[1:88])) == pytest.approx(0.125)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert values[:3] == [0.0, 0.1, 0.0]
+    assert "rpace PACE 0 1k" in lines
+
+
+def test_every_macro_deck_has_the_real_bias_source():
+    assert {"ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg",
+            "xw_ibias IBIAS 0 cap_cmim w=8u l=8u"} <= set(macro.SUPPLY)
