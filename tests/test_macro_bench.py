@@ -1,3 +1,6 @@
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 import macro
@@ -92,3 +95,47 @@ def test_pacing_covers_each_decision_every_125_ps():
 def test_every_macro_deck_has_the_real_bias_source():
     assert {"ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg",
             "xw_ibias IBIAS 0 cap_cmim w=8u l=8u"} <= set(macro.SUPPLY)
+
+
+def compare_waves(delay_ns):
+    """CMP_CLK of two responses, each high for one CLK cycle from its paced edge plus delay_ns."""
+    time = np.arange(0.0, 3000e-9, 20e-12)
+    high = np.zeros_like(time, dtype=bool)
+    for due in macro.compare_times_ns(2):
+        rise = (due + delay_ns) * 1e-9
+        high |= (time > rise) & (time < rise + 20e-9)
+    return {"time": time, f"v({macro.COMPARE_CLOCK})": np.where(high, 1.2, 0.0)}
+
+
+@pytest.mark.parametrize("delay_ns, faults", [(0.23, 0), (1.5, 2), (-20.0, 2)])
+def test_unpaced_comparator_clocks_are_named(monkeypatch, delay_ns, faults):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert len(macro.unpaced(Path("macro.sp"), 2, compare_waves(delay_ns))) == faults
+
+
+def test_a_deck_without_its_comparator_clock_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    waves = compare_waves(0.23)
+    del waves[f"v({macro.COMPARE_CLOCK})"]
+    with pytest.raises(macro.JudgeError):
+        macro.unpaced(Path("macro.sp"), 2, waves)
+
+
+def test_window_duties_read_each_path_and_the_ring_node(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    from measure import Response
+    time = np.arange(0.0, 300e-9, 5e-12)
+
+    def square(duty):
+        return np.where((time * 100e6 - 0.05) % 1.0 < duty / 100.0, 1.2, 0.0)
+
+    held = np.where((time > 100.1e-9) & (time < 200.1e-9), 1.2, 0.0)
+    waves = {"time": time, "v(xdut.out1)": square(42.0), "v(xdut.out2)": square(38.0),
+             "v(xdut.gate1)": held, "v(xdut.gate2)": held, "v(xdut.osc5)": square(40.0)}
+    response = Response("trim", 5, 5, 16, 290.0, 13, 0, 0, 10, 10)
+    (outputs, nodes), = macro.window_duties(waves, [response])
+    assert outputs == pytest.approx([42.0, 38.0], abs=0.06)
+    assert nodes == pytest.approx([40.0, 40.0], abs=0.06)
+    del waves["v(xdut.osc5)"]
+    with pytest.raises(macro.JudgeError):
+        macro.window_duties(waves, [response])
