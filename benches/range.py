@@ -4,20 +4,26 @@ import sys
 import measure
 import trim
 
+# The range row reads the trips at codes 0 and 31 against a 5% margin, so they are bracketed to
+# 0.1% duty. The middle trip gets a staircase at half that step for the lag.
+WIDTH_PCT = 0.1
+MIDDLE_STEP_PCT = 0.05
+
 
 def main():
     env = os.environ
     header = env["SIGNOFF_HEADER"]
     start = trim.cpu_seconds()
     window = trim.window_run(header, env, "window")
-    work = trim.Characterisation(header, env, window, search=False)
-    for code in (0, 15, 16, 31):
-        work.add(code, fine=True)
+    work = trim.Characterisation(header, env, window, search=False, width_pct=WIDTH_PCT,
+                                 calibration=trim.COARSE_CALIBRATION)
+    work.add(16, fine=True, resolution=MIDDLE_STEP_PCT)
+    for code in (0, 15, 31):
+        work.add(code, fine=False)
     work.until_done()
     trips = {code: trip.value for code, trip in work.trips.items()}
     gain, equal = work.gain, work.equal
-    print(f"range bench: {work.points + window.points} time points, {work.runs} runs, "
-          f"{trim.cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+    trim.report("range", work, window, [], start)
 
     # The untrimmed path sits between codes 15 and 16, the middle of the offset-binary range.
     untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)
@@ -30,7 +36,7 @@ def main():
     trim.figure("range_lo_pct", low)
     trim.figure("range_hi_pct", high)
     trim.figure("step_pct", measure.step_pct(trips[0], trips[31], gain))
-    trim.figure("lag_pct", measure.worst([trip.lag for trip in work.trips.values()]) / gain)
+    trim.figure("lag_pct", measure.worst([trip.lag for trip in work.trips.values() if trip.fine]) / gain)
     trim.figure("resolution_pct", max(trip.width for trip in work.trips.values()) / gain)
     print(f"in_range = {measure.in_range(untrimmed, low, high)}")
 

@@ -15,27 +15,47 @@ NS = 1e-9
 EDGE = 0.1 * NS
 PERIOD = 20 * NS
 WINDOW = 1000 * NS
-SETTLE = 3 * NS
+CLOCK_HIGH = 20 * NS      # comparator clock high, as one CLK cycle of COMPARE
+READ = 15 * NS            # DOUT is read this long after the rising comparator clock
+SETTLE = 3 * NS           # after a pump pulse
+RESET_SETTLE = 5 * NS     # after the falling comparator clock, whose kick on V1 - V2 takes about 4 ns
+CODE_SETTLE = 4 * NS      # after a code change or an input edge with the comparator idle
 SHORTEST = 0.3 * NS
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SIGNALS = ("IN1", "IN2", "EN1", "EN2", "RST", "CMP", "CLR", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4")
 
+# PACING
+# The kit's PSP103 has no voltage limiting, so a long step while the StrongARM and its latch
+# regenerate throws their nodes far past the rails and the run stops. The corners of a source of
+# its own keep the step below about 0.4 of their spacing through every decision.
+PACE_FIRST = 0.2 * NS
+PACE_SPACING = 0.2 * NS
+PACE_SPAN = 10 * NS
+
 # Trip at code c is about (c - 15.5) steps from the middle trip, which lies within the
-# untrimmed offset of the held level. The first probes allow steps 60% off the nominal one.
+# untrimmed offset of the held level. The nominal step is allowed to be 30% off until trips are
+# known, and the bits of one sample 10% off binary.
 NOMINAL_STEP_PCT = 0.15
-STEP_SPREAD = 0.6
+STEP_SPREAD = 0.3
+SLOPE_SPREAD = 0.1
 MIDDLE_SPAN_PCT = 0.3
 FINE_STEP_PCT = 0.016
-MEDIUM_WIDTH_PCT = 0.02
+MEDIUM_WIDTH_PCT = 0.03
 FINE_COUNT = 3
-RUNS = 24
+RUNS = 30
 
 # Slew of one pump at 2 uA into 3.6 pF, used until the calibration pulses are read back.
 SLEW = 2e-6 / 3.6e-12
-CALIBRATION = ((("one", True), 4 * NS), (("one", False), 4 * NS), (("one", True), 16 * NS),
-               (("one", False), 16 * NS), (("both", True), 2 * NS), (("both", False), 2 * NS),
-               (("both", True), 6 * NS), (("both", False), 6 * NS), (("one", True), 1 * NS),
-               (("one", False), 1 * NS), (("one", True), 0.5 * NS), (("one", False), 0.5 * NS))
+# Pulses of one direction run back to back, so the pump input switches only once.
+CALIBRATION = ((True, 4 * NS), (True, 16 * NS), (True, 1 * NS), (True, 0.5 * NS),
+               (False, 4 * NS), (False, 16 * NS), (False, 1 * NS), (False, 0.5 * NS))
+# A search alone only restores the held level after each code change, and a coarse search
+# takes no pulse shorter than 1 ns.
+SEARCH_CALIBRATION = ((True, 1 * NS), (True, 4 * NS), (False, 1 * NS), (False, 4 * NS))
+COARSE_CALIBRATION = tuple(item for item in CALIBRATION if item[1] >= 1 * NS)
+# Each code of this walk changes one more bit than the last, so the coupling of every trim line
+# into V1 - V2 is told apart in the first run.
+CODE_WALK = (17, 19, 23, 31, 15, 16)
 
 
 class BenchError(RuntimeError):
@@ -45,12 +65,14 @@ class BenchError(RuntimeError):
 class Sequence:
     """Logic levels of every duty-path input over time, with the decisions to read back.
 
-    Edges that can share a time do so, because every source corner costs the simulator a burst
-    of short steps: a move starts on the falling comparator clock and its input levels are set
-    on the rising one, while the pumps are still disabled.
+    Each decision is followed by the falling comparator clock, and a code change shares that
+    edge. A pump pulse starts only once the kick of the reset has settled, so that the change
+    across a decision, the code change and the pulse can each be measured. The sequence keeps
+    the level that it expects from the measured models, so every probe is planned from the
+    level after its own code change.
     """
 
-    def __init__(self, code=16, moves=None, levels=None):
+    def __init__(self, code=16, moves=None, levels=None, transitions=None, expected=0.0):
         if levels is None:
             levels = {name: 0 for name in SIGNALS}
             levels.update(RST=1, CLR=1)
@@ -59,9 +81,14 @@ class Sequence:
         self.changes = {name: [(0.0, levels[name])] for name in SIGNALS}
         self.now = 10 * NS
         self.moves = moves or Moves()
+        self.transitions = transitions or Transitions()
+        self.expected = expected
         self.clock = None
         self.decisions = []
+        self.planned = []
         self.steps = []
+        self.between = []
+        self.rises = []
 
     def set(self, name, time, level):
         last_time, last_level = self.changes[name][-1]
@@ -81,11 +108,41 @@ class Sequence:
             points.append((time + EDGE, level))
         return " ".join(f"{time:.5e} {level * vdd:.4g}" for time, level in points)
 
-    def code(self, value, time=None):
-        for bit, level in enumerate(measure.code_bits(value)):
-            self.set(f"TRIM{bit}", self.now if time is None else time, level)
-        if time is None:
-            self.now += 5 * NS
+    def pace(self):
+        """Corners from PACE_FIRST to PACE_SPAN after every rising comparator clock."""
+        points = [(0.0, 0)]
+        for rise in self.rises:
+            time, level = rise + PACE_FIRST, 1
+            while time <= rise + PACE_SPAN + 1e-15:
+                points.append((time, level))
+                time += PACE_SPACING
+                level = 1 - level
+        return " ".join(f"{time:.5e} {level}" for time, level in points)
+
+    def current(self):
+        return sum(self.changes[f"TRIM{bit}"][-1][1] << bit for bit in range(measure.BITS))
+
+    def prepare(self, code, rising=None):
+        """Sets the code and the pump 1 input for what follows, on the falling clock of a decision."""
+        old_code, old_input = self.current(), self.changes["IN1"][-1][1]
+        new_input = old_input if rising is None else int(rising)
+        after_decision = self.clock is not None
+        if code == old_code and new_input == old_input and not after_decision:
+            return
+        time = self.clock[1] if after_decision else self.now
+        before = self.clock[0] - 0.5 * NS if after_decision else time - 0.2 * NS
+        for bit, level in enumerate(measure.code_bits(code)):
+            self.set(f"TRIM{bit}", time, level)
+        self.set("IN1", time, new_input)
+        self.now = time + (RESET_SETTLE if after_decision else CODE_SETTLE)
+        decision = len(self.decisions) - 1 if after_decision else None
+        self.between.append((decision, old_code, code, new_input - old_input, before, self.now - 0.2 * NS))
+        self.expected += self.transitions.change(None if decision is None else 0.5, old_code, code,
+                                                 new_input - old_input)
+        self.clock = None
+
+    def code(self, value):
+        self.prepare(value)
 
     def reset(self, length=100 * NS):
         self.set("RST", self.now, 1)
@@ -108,57 +165,58 @@ class Sequence:
         self.clock = None
 
     def compare(self, tag, code):
-        """One decision at code. A new code is set on the falling clock before, or just now."""
-        current = [self.changes[f"TRIM{bit}"][-1][1] for bit in range(measure.BITS)]
-        if measure.code_bits(code) != current:
-            if self.clock is not None and self.clock[1] >= self.now - 10 * NS:
-                self.code(code, self.clock[1])
-            else:
-                self.code(code)
+        """One decision at code, after any code change and the settling of the last decision."""
+        self.prepare(code)
         rise = self.now
         self.set("CMP", rise, 1)
         self.set("CLR", rise, 0)
-        self.set("CMP", rise + 20 * NS, 0)
-        self.set("CLR", rise + 20 * NS, 1)
-        self.decisions.append((tag, code, rise - 0.5 * NS, rise + 15 * NS))
-        self.clock = (rise, rise + 20 * NS)
-        self.now = rise + 30 * NS
+        self.set("CMP", rise + CLOCK_HIGH, 0)
+        self.set("CLR", rise + CLOCK_HIGH, 1)
+        self.decisions.append((tag, code, rise - 0.5 * NS, rise + READ))
+        self.planned.append(self.expected)
+        self.rises.append(rise)
+        self.clock = (rise, rise + CLOCK_HIGH)
+        self.now = rise + CLOCK_HIGH
 
-    def move(self, volts, both, length=None):
-        """Moves V1 - V2 by about volts, pump 1 alone or both pumps in opposite directions."""
+    def move(self, volts, length=None):
+        """Moves V1 - V2 by about volts with one pulse of pump 1. Returns the planned change."""
         rising = volts > 0
-        kind = ("both" if both else "one", rising)
+        kind = ("one", rising)
+        self.prepare(self.current(), rising)
         if length is None:
             length = self.moves.length(kind, volts)
-        if self.clock is not None and self.clock[1] >= self.now - 10 * NS:
-            levels_time, start = self.clock
-            before = levels_time - 0.5 * NS
-        else:
-            levels_time, start = self.now, self.now + 1 * NS
-            before = start - 0.5 * NS
-        self.set("IN1", levels_time, int(rising))
-        self.set("IN2", levels_time, int(not rising) if both else 0)
-        for name in ("EN1", "EN2") if both else ("EN1",):
-            self.set(name, start, 1)
-            self.set(name, start + length, 0)
-        self.now = max(self.now, start + length + SETTLE)
-        self.steps.append((kind, length, before, self.now - 0.5 * NS))
-        self.clock = None
-        return math.copysign(self.moves.change(kind, length), volts)
+        start = self.now
+        self.set("EN1", start, 1)
+        self.set("EN1", start + length, 0)
+        self.now = start + length + SETTLE
+        self.steps.append((kind, length, start - 0.2 * NS, self.now - 0.5 * NS))
+        change = math.copysign(self.moves.change(kind, length), volts)
+        self.expected += change
+        return change
 
     def move_by(self, volts):
-        """Pump 1 alone for short moves, both pumps for long ones. Returns the planned change.
-
-        A move shorter than the shortest pulse gives is made as two, away and back.
-        """
+        """One pulse of pump 1, or two (away and back) for a move shorter than the shortest pulse."""
         if abs(volts) < 1e-6:
             return 0.0
         shortest = self.moves.change(("one", volts > 0), SHORTEST)
         if abs(volts) < shortest:
-            away = -math.copysign(2 * shortest, volts)
-            done = self.move(away, both=False)
-            return done + self.move(volts - done, both=False)
-        return self.move(volts, both=abs(volts) > 3e-3)
+            done = self.move(-math.copysign(2 * shortest, volts))
+            return done + self.move(volts - done)
+        return self.move(volts)
+
+    def move_to(self, level, code):
+        """Sets code and moves to level, planned from the level expected after the code change.
+
+        The pump input takes its level on the same edge as the code, in the direction of the
+        first pulse.
+        """
+        decision = None if self.clock is None else 0.5
+        distance = level - self.expected - self.transitions.change(decision, self.current(), code, 0)
+        rising = distance > 0
+        if abs(distance) < self.moves.change(("one", rising), SHORTEST):
+            rising = not rising
+        self.prepare(code, rising)
+        return self.move_by(level - self.expected)
 
     def finish(self):
         self.now += 20 * NS
@@ -179,7 +237,7 @@ class Moves:
             bins = {}
             for item, length, change in measured:
                 if item == kind:
-                    bins.setdefault(round(length / NS, 1) * NS, []).append(abs(change))
+                    bins.setdefault(round(length / NS, 2) * NS, []).append(abs(change))
             slope = SLEW * (2 if kind[0] == "both" else 1)
             long = [(length, change) for length in bins for change in bins[length] if length >= 1 * NS]
             if len({length for length, _ in long}) >= 2:
@@ -218,12 +276,45 @@ class Moves:
         return 0.01 * WINDOW * (self.slopes[("one", True)] + self.slopes[("one", False)])
 
 
+class Transitions:
+    """Change of V1 - V2 from one decision to the next pump pulse, fitted to every measured one.
+
+    A decision kicks the held nodes while the comparator regenerates and resets, by an amount
+    that depends on its outcome, and the trim lines and the pump 1 input couple into V1 and V2
+    when they switch. The change is taken as linear in the outcome, the change of each trim bit
+    and the input edge. A weak pull to zero keeps terms that were never exercised at zero.
+    """
+
+    TERMS = 8
+    PULL = 1e-3
+
+    def __init__(self, measured=()):
+        rows = [self.terms(*item[:4]) for item in measured]
+        values = [item[4] for item in measured]
+        matrix = np.vstack(rows + [self.PULL * np.eye(self.TERMS)]) if rows else self.PULL * np.eye(self.TERMS)
+        self.coefficients = np.linalg.lstsq(matrix, np.array(values + [0.0] * self.TERMS), rcond=None)[0]
+
+    @classmethod
+    def terms(cls, decision, old_code, new_code, edge):
+        outcome = [0.0, 0.0] if decision is None else [1.0 - decision, float(decision)]
+        bits = [new - old for new, old in zip(measure.code_bits(new_code), measure.code_bits(old_code))]
+        return outcome + bits + [float(edge)]
+
+    def change(self, decision, old_code, new_code, edge):
+        """decision is None with no decision before, else the chance that it read 1."""
+        return float(np.dot(self.terms(decision, old_code, new_code, edge), self.coefficients))
+
+    def coupling(self, bit):
+        return float(self.coefficients[2 + bit])
+
+
 # DECKS
 
 def deck(sequence, header, netlist, stdcells, vdd, raw, state=None, keep_all=False):
     lines = [f"* duty path trim run\n.include {header}\n.include {netlist}\n.include {stdcells}\n"]
-    # The bias pin carries its pad and wire.
-    lines.append("vdd VDD 0 {vdd}\nibias VDD IBIAS 10u\nxw_ibias IBIAS 0 cap_cmim w=8u l=8u")
+    lines.append("vdd VDD 0 {vdd}")
+    # IBIAS comes from its own bench rail through 10 MOhm, and the pin carries its pad and wire.
+    lines.append("vrail RAIL 0 {vdd}\nibias RAIL IBIAS 10u\nrbias RAIL IBIAS 10meg\nxw_ibias IBIAS 0 cap_cmim w=8u l=8u")
     lines.append("xbias IBIAS VBP VBPC VBN VBNC VREF VDD 0 viora_bias")
     for name in SIGNALS:
         lines.append(f"v{name.lower()} {name}_SOURCE 0 PWL({sequence.pwl(name, vdd)})")
@@ -240,6 +331,7 @@ def deck(sequence, header, netlist, stdcells, vdd, raw, state=None, keep_all=Fal
         lines.append(f"xcount{path}_p CLK{path}_N IN{path} VDD VDD sg13_lv_pmos w=1.12u l=0.13u")
     lines.append("xduty IN1 IN2 EN1 EN2 RST CMP CLR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBP VBPC VBN VBNC VREF DOUT VDD 0 viora_duty")
     lines.append("xlogic_in DOUT_LOGIC DOUT VDD 0 sg13g2_buf_1")
+    lines.append(f"vpace PACE 0 PWL({sequence.pace()})\nrpace PACE 0 1k")
     if state is not None:
         lines += [f".ic v({node})={value:.12g}" for node, value in state.items()]
     probes = "v(xduty.v1) v(xduty.v2) v(dout)"
@@ -316,6 +408,9 @@ class Run:
             self.readings.append((tag, code, self.level(level_time), decision))
         self.steps = [(kind, length, self.level(after) - self.level(before))
                       for kind, length, before, after in sequence.steps]
+        self.between = [(None if index is None else self.readings[index][3], old, new, edge,
+                         self.level(after) - self.level(before))
+                        for index, old, new, edge, before, after in sequence.between]
 
     def level(self, time):
         if time > self.time[-1]:
@@ -330,17 +425,20 @@ class Run:
 
 class Trip:
     """Trip of one code, bracketed by successive approximation between the highest level read
-    as 0 and the lowest read as 1. A trip that a figure reads then gets a fine staircase
-    through it, up and back down, so that the comparator's lag cancels."""
+    as 0 and the lowest read as 1. A trip that the offset row reads then gets a fine staircase
+    through it, up and back down, so that the comparator's lag cancels. resolution is the
+    staircase step, or else the bracket width that closes the trip, in % duty."""
 
-    def __init__(self, code, centre, span, fine):
+    def __init__(self, code, centre, span, fine, resolution=None):
         self.code = code
         self.centre = centre
         self.span = span
         self.fine = fine
+        self.resolution = resolution if resolution is not None else FINE_STEP_PCT if fine else MEDIUM_WIDTH_PCT
         self.low = -math.inf
         self.high = math.inf
         self.attempts = 0
+        self.reach = 1
         self.value = None
         self.lag = None
         self.width = None
@@ -355,16 +453,18 @@ class Trip:
         return math.isfinite(self.low) and math.isfinite(self.high)
 
     def target(self):
-        """Next probe: the middle of the bracket, or a doubling reach past its only side."""
+        """Next probe: the middle of the bracket, or half a span past its only side, and a span
+        that doubles with every probe that lands on that side again."""
         if self.bracketed():
             return 0.5 * (self.low + self.high)
         if math.isfinite(self.high):
-            target = min(self.high - self.span, self.centre)
+            target = min(self.high - 0.5 * self.span, self.centre)
         elif math.isfinite(self.low):
-            target = max(self.low + self.span, self.centre)
+            target = max(self.low + 0.5 * self.span, self.centre)
         else:
             return self.centre
         self.span *= 2
+        self.reach *= 2
         return target
 
     def narrow(self, limit):
@@ -392,47 +492,88 @@ def fine_trip(ups, downs):
 class Characterisation:
     """Runs that all start from the levels one window left on the pumps.
 
-    Each run first clocks the comparator on the held level (the tester's next trial code,
-    then any code to confirm), then moves the level to one probe for every open trip. The
-    first run also calibrates the moves. Runs repeat until every trip is found.
+    Each run first clocks the comparator at the held level (the tester's next trial code, then
+    any code to confirm), then visits one probe for every open trip whose prior is narrow
+    enough. The first run also measures the pump pulses and the coupling of every trim bit.
+    Every probe is planned from the models fitted to all moves measured so far in the sample,
+    and every decision is judged at the level measured just before it.
     """
 
-    def __init__(self, header, env, window, search):
+    def __init__(self, header, env, window, search, width_pct=MEDIUM_WIDTH_PCT, calibration=CALIBRATION,
+                 name="probe"):
         self.header, self.env, self.window = header, env, window
         self.search = search
+        self.name = name
+        self.calibration = calibration
+        self.width_pct = width_pct
         self.moves = Moves()
+        self.transitions = Transitions()
         self.measured_steps = []
+        self.measured_between = []
         self.trips = {}
         self.tester = []
         self.held = {}
         self.confirm = []
         self.points = 0
         self.runs = 0
+        self.decisions = 0
+        self.errors = []
         self.equal = None
-        self.start = float(window.difference[-1])
+        self.origin = float(window.difference[-1])
         self.gain = None
 
-    def add(self, code, fine):
-        if code in self.trips:
-            self.trips[code].fine |= fine
-            return
-        gain = self.gain or SLEW * 0.02 * WINDOW
-        middle = self.equal if self.equal is not None else self.start
-        centre, span = self.estimate(code, middle, gain)
-        self.trips[code] = Trip(code, centre, span, fine)
+    def scale(self):
+        return self.gain or SLEW * 0.02 * WINDOW
 
-    def estimate(self, code, middle, gain):
-        known = {trip.code: 0.5 * (trip.low + trip.high) for trip in self.trips.values() if trip.bracketed()}
+    def add(self, code, fine, resolution=None):
+        if code in self.trips:
+            trip = self.trips[code]
+            if fine and not trip.fine:
+                trip.fine, trip.resolution, trip.value = True, resolution or FINE_STEP_PCT, None
+            return
+        centre, span = self.estimate(code)
+        self.trips[code] = Trip(code, centre, span, fine, resolution or (FINE_STEP_PCT if fine else self.width_pct))
+
+    def known(self, code):
+        """Trips of other codes that are found or narrowly bracketed, as (middle, width)."""
+        known = {}
+        for trip in self.trips.values():
+            if trip.code == code:
+                continue
+            if trip.value is not None:
+                known[trip.code] = (trip.value, trip.width or 0.0)
+            elif trip.narrow(4 * trip.resolution * self.scale()):
+                known[trip.code] = (0.5 * (trip.low + trip.high), trip.high - trip.low)
+        return known
+
+    def estimate(self, code):
+        """Prior centre and half-width of the trip at code, from the trips found so far."""
+        gain = self.scale()
         step = NOMINAL_STEP_PCT * gain
-        if len(known) >= 2 and max(known) - min(known) >= 4:
-            codes = sorted(known)
-            slope, offset = np.polyfit(codes, [known[item] for item in codes], 1)
-            if slope > 0:
-                return offset + slope * code, STEP_SPREAD * slope * max(2, abs(code - codes[0]))
-        if known:
-            base = min(known, key=lambda item: abs(item - code))
-            return known[base] + (code - base) * step, STEP_SPREAD * step * max(1, abs(code - base))
-        return middle + (code - 15.5) * step, MIDDLE_SPAN_PCT * gain + STEP_SPREAD * step * abs(code - 15.5)
+        known = self.known(code)
+        if not known:
+            middle = self.equal if self.equal is not None else self.origin
+            return middle + (code - 15.5) * step, MIDDLE_SPAN_PCT * gain + STEP_SPREAD * step * abs(code - 15.5)
+        slope, spread = step, STEP_SPREAD
+        # Below and above code 16 the steps are sums of the four lower bits alone, so a fit on
+        # one side is close. Across code 16 the MSB step stands in for the average step.
+        for side, close in (([item for item in known if item >= 16], True), ([item for item in known if item < 16], True),
+                            (list(known), False)):
+            if len(side) >= 2 and max(side) - min(side) >= (2 if close else 1):
+                fitted = np.polyfit(side, [known[item][0] for item in side], 1)[0]
+                if fitted > 0:
+                    slope, spread = fitted, SLOPE_SPREAD if close else STEP_SPREAD
+                    break
+        base = min(known, key=lambda item: (abs(item - code), (item >= 16) != (code >= 16)))
+        middle, width = known[base]
+        return middle + (code - base) * slope, spread * slope * max(1, abs(code - base)) + 0.5 * width
+
+    def margin(self, step):
+        """Twice the RMS error of the last planned levels, or one step before there are enough."""
+        recent = self.errors[-12:]
+        if len(recent) < 4:
+            return step
+        return 2 * math.sqrt(sum(error * error for error in recent) / len(recent))
 
     def trial(self):
         code = 0
@@ -447,52 +588,94 @@ class Characterisation:
     def done(self):
         return not self.searching() and not self.confirm and all(trip.value is not None for trip in self.trips.values())
 
-    def step(self):
-        sequence = Sequence(moves=self.moves, levels=self.window.levels)
-        held = [self.trial()] if self.searching() else [16] if self.runs == 0 else []
-        held += [code for code in self.confirm if code not in held]
-        for code in held:
-            sequence.compare(("held", code), code)
-        level = self.equal if self.equal is not None else self.start
-        if self.runs == 0 and self.trips:
-            for kind, length in CALIBRATION:
-                level += sequence.move(1 if kind[1] else -1, both=kind[0] == "both", length=length)
-        medium = MEDIUM_WIDTH_PCT * (self.gain or SLEW * 0.02 * WINDOW)
-        fine = FINE_STEP_PCT * (self.gain or SLEW * 0.02 * WINDOW)
-        plan = []
+    def plan(self):
+        """Probe levels for this run, one bisection probe or one staircase for each trip taken.
+
+        Until one trip is known, every prior hangs on the held level alone, so only the trip
+        nearest the middle code is probed and the others wait for it.
+        """
+        gain = self.scale()
         for trip in self.trips.values():
-            if trip.value is not None:
-                continue
-            if trip.fine and (trip.narrow(1.5 * fine) or trip.high < trip.low):
-                # a bracket turned inside out by the comparator's lag still centres the staircase
-                count = FINE_COUNT + 2 * (trip.attempts + (trip.high < trip.low))
-                plan.append((staircase(0.5 * (trip.low + trip.high), fine, count), trip))
-            elif not trip.fine and (trip.narrow(medium) or trip.high < trip.low):
+            inside_out = trip.bracketed() and trip.high < trip.low
+            if trip.value is None and not trip.fine and (trip.narrow(trip.resolution * gain) or inside_out):
                 trip.value = 0.5 * (trip.low + trip.high)
                 trip.width = abs(trip.high - trip.low)
+        for trip in self.trips.values():
+            if trip.value is None and not trip.bracketed():
+                centre, span = self.estimate(trip.code)
+                trip.centre, trip.span = centre, span * trip.reach
+        open_trips = [trip for trip in self.trips.values() if trip.value is None]
+        known = self.known(None)
+        if not known and open_trips:
+            anchor = min(open_trips, key=lambda trip: (not trip.bracketed(), abs(trip.code - 15.6)))
+            open_trips = [anchor]
+        elif len(known) == 1:
+            # the neighbours of the first known trip give the step before the far codes are tried
+            near = [trip for trip in open_trips if trip.bracketed() or min(abs(trip.code - code) for code in known) <= 1]
+            open_trips = near or open_trips
+        plan = []
+        for trip in open_trips:
+            resolution = trip.resolution * gain
+            inside_out = trip.bracketed() and trip.high < trip.low
+            if trip.fine and (trip.narrow(1.5 * resolution) or inside_out):
+                # A bracket turned inside out by the comparator's lag still centres the staircase.
+                # The staircase reaches past the bracket by twice the recent planning error, so
+                # that it crosses the trip although its first level lands off the plan.
+                reach = abs(trip.high - trip.low) + 2 * self.margin(resolution)
+                count = max(FINE_COUNT, math.ceil(reach / resolution) + 1) + 2 * (trip.attempts + inside_out)
+                plan.append((staircase(0.5 * (trip.low + trip.high), resolution, count), trip))
             else:
                 plan.append(([trip.target()], trip))
         # probes are taken in order of level, so the moves between them stay short
         plan.sort(key=lambda item: item[0][0])
-        for levels, trip in plan:
+        return plan
+
+    def step(self):
+        sequence = Sequence(moves=self.moves, levels=self.window.levels, transitions=self.transitions,
+                            expected=self.origin)
+        held = [self.trial()] if self.searching() else [16] if self.runs == 0 else []
+        held += [code for code in self.confirm if code not in held]
+        hold = self.equal if self.equal is not None else self.origin
+        for code in held:
+            # a code change couples into V1 - V2, so the held level is restored before deciding
+            if code != sequence.current() and self.runs > 0:
+                sequence.move_to(hold, code)
+            sequence.compare(("held", code), code)
+        calibration = None
+        if self.runs == 0:
+            first = len(sequence.steps)
+            for rising, length in self.calibration:
+                sequence.move(1 if rising else -1, length=length)
+            calibration = (first, len(sequence.steps))
+            for code in CODE_WALK:
+                sequence.code(code)
+        for levels, trip in self.plan() if self.runs > 0 else []:
             if len(levels) == 1:
-                level += sequence.move_by(levels[0] - level)
+                sequence.move_to(levels[0], trip.code)
                 sequence.compare(("probe", trip.code), trip.code)
                 continue
             for value in levels:
-                level += sequence.move_by(value - level)
+                sequence.move_to(value, trip.code)
                 sequence.compare(("up", trip.code), trip.code)
             for value in reversed(levels[:-1]):
-                level += sequence.move_by(value - level)
+                sequence.move_to(value, trip.code)
                 sequence.compare(("down", trip.code), trip.code)
         if self.done():
             return
-        result = Run(sequence, f"probe{self.runs}", self.header, self.env, state=self.window.state)
+        result = Run(sequence, f"{self.name}{self.runs}", self.header, self.env, state=self.window.state)
         self.runs += 1
         self.points += result.points
-        self.read(result)
+        self.decisions += len(result.readings)
+        self.read(result, calibration)
+        if self.runs > 1:
+            self.errors += [level - planned for (_, _, level, _), planned in zip(result.readings, sequence.planned)]
+        with open(Path(self.env["SIGNOFF_DIR"]) / "plan.log", "a") as log:
+            for (tag, code, level, decision), planned in zip(result.readings, sequence.planned):
+                log.write(f"{self.name}{self.runs - 1} {tag[0]} {code} planned {1e6 * planned:.0f} uV, "
+                          f"at {1e6 * level:.0f} uV, decided {decision}\n")
 
-    def read(self, result):
+    def read(self, result, calibration):
+        self.origin = result.level(9.5 * NS)
         for tag, code, level, decision in result.readings:
             if tag == ("held", code):
                 if self.equal is None:
@@ -504,12 +687,12 @@ class Characterisation:
                     self.tester.append(decision)
                 if code in self.confirm:
                     self.confirm.remove(code)
-        if self.runs == 1:
-            self.measured_steps += result.steps
-            self.moves = Moves(self.measured_steps)
-            self.gain = self.moves.gain()
-            for trip in self.trips.values():
-                trip.centre, trip.span = self.estimate(trip.code, self.equal, self.gain)
+        self.measured_steps += result.steps
+        self.measured_between += result.between
+        self.moves = Moves(self.measured_steps)
+        self.transitions = Transitions(self.measured_between)
+        if calibration is not None:
+            self.gain = Moves(result.steps[calibration[0]:calibration[1]]).gain()
         for trip in self.trips.values():
             for code, level, decision in result.tagged(("probe", trip.code)):
                 trip.observe(level, decision)
@@ -524,9 +707,6 @@ class Characterisation:
                     trip.attempts += 1
                     if trip.attempts > 3:
                         raise BenchError(f"no clean fine crossing at code {trip.code}")
-        for trip in self.trips.values():
-            if not trip.bracketed() and trip.value is None:
-                trip.centre, _ = self.estimate(trip.code, self.equal, self.gain)
 
     def until_done(self, between=None):
         while not self.done():
@@ -584,41 +764,52 @@ def header_at(env, temp):
     return str(path)
 
 
+def searched_code(decisions):
+    return sum(decision << bit for bit, decision in zip(reversed(range(measure.BITS)), decisions))
+
+
 def tester_at(header, env):
     """The tester's five decisions at 27 C on the level of one equal-duty window there."""
     window = window_run(header, env, "window_27c")
-    search = Characterisation(header, env, window, search=True)
+    search = Characterisation(header, env, window, search=True, calibration=SEARCH_CALIBRATION, name="probe_27c_")
     search.until_done()
-    code = 0
-    for bit, decision in zip(reversed(range(measure.BITS)), search.tester):
-        code |= decision << bit
-    return code, search.points + window.points
+    return searched_code(search.tester), search
+
+
+def report(name, work, window, extra, start):
+    points = work.points + window.points + sum(item.points for item in extra)
+    runs = work.runs + sum(item.runs for item in extra)
+    decisions = work.decisions + sum(item.decisions for item in extra)
+    print(f"{name} bench: {points} time points, {runs} runs, {decisions} decisions, "
+          f"{cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
 
 
 def main():
     env = os.environ
     header = env["SIGNOFF_HEADER"]
     start = cpu_seconds()
+    at_27c = float(env["SIGNOFF_TEMP"]) == 27
 
     # TESTER CODE AT 27 C
-    extra = 0
+    extra = []
     stored = None
-    if float(env["SIGNOFF_TEMP"]) != 27:
-        stored, extra = tester_at(header_at(env, 27), env)
+    if not at_27c:
+        stored, search = tester_at(header_at(env, 27), env)
+        extra = [search, search.window]
 
     # CHARACTERISATION AT THIS CORNER
     window = window_run(header, env, "window")
     work = Characterisation(header, env, window, search=True)
     for code in WEIGHT_CODES:
-        work.add(code, fine=code in (15, 16))
+        work.add(code, fine=False)
     if stored is not None:
-        work.add(stored, fine=True)
+        work.add(stored, fine=False)
     computed = {}
 
     def follow(work):
         if not work.searching() and "tester" not in computed:
-            computed["tester"] = sum(decision << bit for bit, decision in zip(reversed(range(measure.BITS)), work.tester))
-            work.add(computed["tester"], fine=True)
+            computed["tester"] = searched_code(work.tester)
+            work.add(computed["tester"], fine=False)
         if "code" not in computed and all(work.trips[code].value is not None for code in WEIGHT_CODES):
             trips = {code: work.trips[code].value for code in WEIGHT_CODES}
             code = measure.tester_code(lambda trial: int(work.equal > model_trip(trial, trips)))
@@ -629,28 +820,30 @@ def main():
     work.until_done(follow)
     follow(work)
     work.until_done(follow)
-    code = computed["code"]
+    code, tester = computed["code"], computed["tester"]
     if stored is None:
         stored = code
-    gain, equal = work.gain, work.equal
-    trips = {item: trip.value for item, trip in work.trips.items()}
-    single = steps({item: trips[item] for item in WEIGHT_CODES})
-    print(f"trim bench: {work.points + window.points + extra} time points, {work.runs} runs, "
-          f"{cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
-
+    equal = work.equal
     confirm = work.held[code][1]
     above = work.held[code + 1][1] if code < measure.TOP_CODE else 0
-    tester = computed["tester"]
     if (confirm, above) != (1, 0) and abs(code - tester) == 1:
         # A level within the resolution of a trip decides late and reads 0 there, as it would
-        # for the tester, so the tester's own code stands.
+        # for the tester, so the tester's own code stands, and its trip is resolved finely.
         nearest = max(code, tester)
-        if abs(equal - trips[nearest]) <= work.trips[nearest].width:
+        if abs(equal - work.trips[nearest].value) <= work.trips[nearest].width:
             code = tester
+            work.add(code, fine=True)
+            work.confirm += [item for item in (code, code + 1) if item <= measure.TOP_CODE and item not in work.held]
+            work.until_done()
             confirm = work.held[code][1]
             above = work.held[code + 1][1] if code < measure.TOP_CODE else 0
-            if float(env["SIGNOFF_TEMP"]) == 27:
+            if at_27c:
                 stored = code
+    report("trim", work, window, extra, start)
+
+    gain = work.gain
+    trips = {item: trip.value for item, trip in work.trips.items()}
+    single = steps({item: trips[item] for item in WEIGHT_CODES})
     offset = measure.offset_pct(equal, trips[code], gain)
     drift = measure.offset_pct(equal, trips[stored], gain)
     untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)

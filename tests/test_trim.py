@@ -165,6 +165,26 @@ def test_trip_bracket_closes_on_the_trip_from_a_one_sided_start():
     assert found.high - found.low <= 0.05e-3
 
 
+def test_a_trip_inside_its_prior_is_bracketed_in_two_probes_from_either_side():
+    for true_trip, second in ((0.3e-3, 0.5e-3), (-0.3e-3, -0.5e-3)):
+        found = trim.Trip(16, centre=0.0, span=1e-3, fine=False)
+        levels = []
+        for _ in range(2):
+            levels.append(found.target())
+            found.observe(levels[-1], int(levels[-1] > true_trip))
+        assert levels == pytest.approx([0.0, second])
+        assert found.bracketed() and found.high - found.low == pytest.approx(0.5e-3)
+
+
+def test_a_trip_far_outside_its_prior_is_reached_by_doubling():
+    found = trim.Trip(16, centre=0.0, span=1e-3, fine=False)
+    levels = []
+    while not found.bracketed():
+        levels.append(found.target())
+        found.observe(levels[-1], int(levels[-1] > -6e-3))
+    assert levels == pytest.approx([0.0, -0.5e-3, -1.5e-3, -3.5e-3, -7.5e-3])
+
+
 def test_trip_bracket_keeps_the_highest_zero_and_the_lowest_one():
     found = trim.Trip(3, centre=0.0, span=1e-3, fine=False)
     for level, decision in ((2e-3, 1), (-1e-3, 0), (1e-3, 1), (0.5e-3, 0), (3e-3, 1), (-2e-3, 0)):
@@ -327,6 +347,42 @@ def test_tester_asks_five_codes_msb_first():
     assert asked == [16, 24, 20, 22, 21]
 
 
+def planner(codes):
+    work = trim.Characterisation.__new__(trim.Characterisation)
+    work.trips, work.gain, work.equal, work.origin, work.errors = {}, 10e-3, 0.0, 0.0, []
+    work.width_pct = trim.MEDIUM_WIDTH_PCT
+    for code in codes:
+        work.add(code, fine=False)
+    return work
+
+
+def test_the_middle_trip_then_its_neighbour_are_probed_before_the_far_codes():
+    work = planner((24, 15, 16, 20))
+    spans = {code: trip.span for code, trip in work.trips.items()}
+    assert [trip.code for _, trip in work.plan()] == [16]
+    assert {code: trip.span for code, trip in work.trips.items() if code != 16} == {
+        code: span for code, span in spans.items() if code != 16}
+    work.trips[16].observe(-0.1e-3, 0)
+    work.trips[16].observe(0.15e-3, 1)
+    assert sorted(trip.code for _, trip in work.plan()) == [15]
+    work.trips[15].observe(-1.6e-3, 0)
+    work.trips[15].observe(-1.45e-3, 1)
+    assert sorted(trip.code for _, trip in work.plan()) == [20, 24]
+    # the far codes take the MSB step as the average one
+    assert work.trips[24].centre == pytest.approx(0.025e-3 + 8 * 1.55e-3)
+
+
+def test_a_coarse_trip_closes_on_a_narrow_bracket_and_the_next_is_planned():
+    work = planner((16, 17))
+    work.trips[16].observe(0.10e-3, 0)
+    work.trips[16].observe(0.35e-3, 1)
+    assert [trip.code for _, trip in work.plan()] == [17]
+    assert work.trips[16].value == pytest.approx(0.225e-3)
+    assert work.trips[16].width == pytest.approx(0.25e-3)
+    # the prior of code 17 sits one nominal step above the found trip
+    assert work.trips[17].centre == pytest.approx(0.225e-3 + trim.NOMINAL_STEP_PCT * 10e-3)
+
+
 def test_held_level_search_asks_the_same_codes_as_the_tester():
     work = trim.Characterisation.__new__(trim.Characterisation)
     work.search, work.tester = True, []
@@ -421,6 +477,90 @@ def test_a_code_change_lands_on_the_falling_clock_before_the_decision():
     assert sequence.decisions[-1][1] == 17
     assert sequence.decisions[-1][2] < sequence.decisions[-1][3]
     assert not math.isclose(sequence.decisions[-1][2], sequence.decisions[0][2])
+
+
+def test_pacing_corners_follow_every_rising_comparator_clock():
+    sequence = trim.Sequence(code=16)
+    sequence.compare("a", 16)
+    sequence.compare("b", 17)
+    times = [float(item) for item in sequence.pace().split()[0::2]]
+    first, second = sequence.rises
+    spacing, span = trim.PACE_SPACING, trim.PACE_SPAN
+    count = round((span - trim.PACE_FIRST) / spacing) + 1
+    assert times[0] == 0.0
+    assert len(times) == 1 + 2 * count
+    assert times[1] == pytest.approx(first + trim.PACE_FIRST, abs=1e-14)
+    assert times[count] == pytest.approx(first + span, abs=1e-14)
+    assert times[count + 1] == pytest.approx(second + trim.PACE_FIRST, abs=1e-14)
+    assert times[2] - times[1] == pytest.approx(spacing, abs=1e-14)
+    levels = sequence.pace().split()[1::2]
+    assert levels[:3] == ["0", "1", "0"]
+
+
+def test_a_run_without_decisions_is_not_paced():
+    assert trim.Sequence(code=16).pace() == "0.00000e+00 0"
+
+
+def test_the_deck_biases_from_a_resistive_source_and_keeps_the_pin_load():
+    sequence = trim.Sequence(code=16)
+    sequence.compare("a", 16)
+    text = trim.deck(sequence, "h.spice", "n.spice", "cells.spice", 1.2, "out.raw")
+    assert "vrail RAIL 0 {vdd}" in text
+    assert "ibias RAIL IBIAS 10u" in text
+    assert "rbias RAIL IBIAS 10meg" in text
+    assert "xw_ibias IBIAS 0 cap_cmim" in text
+    assert "ibias VDD" not in text
+    assert "vpace PACE 0 PWL(" in text and "rpace PACE 0 1k" in text
+
+
+# TRANSITION MODEL
+
+def test_transitions_come_back_from_measured_kicks_and_bit_couplings():
+    kick, coupling, edge = (20e-6, -35e-6), [10e-6, 300e-6, -40e-6, 0.0, 5e-6], 15e-6
+
+    def change(decision, old, new, step):
+        total = 0.0 if decision is None else kick[decision]
+        total += sum(c * (((new >> bit) & 1) - ((old >> bit) & 1)) for bit, c in enumerate(coupling))
+        return total + edge * step
+
+    cases = [(None, 16, 17, 0), (None, 17, 19, 0), (None, 19, 23, 0), (None, 23, 31, 0), (None, 31, 15, 0),
+             (None, 15, 16, 1), (1, 16, 16, 0), (0, 16, 16, -1), (0, 16, 18, 0), (1, 18, 16, 1)]
+    model = trim.Transitions([(*case, change(*case)) for case in cases])
+    assert model.change(None, 16, 18, 0) == pytest.approx(300e-6, abs=1e-7)
+    assert model.change(None, 18, 16, 0) == pytest.approx(-300e-6, abs=1e-7)
+    assert model.change(1, 15, 16, 0) == pytest.approx(change(1, 15, 16, 0), abs=1e-7)
+    assert model.change(0, 16, 16, 1) == pytest.approx(20e-6 + 15e-6, abs=1e-7)
+    # an unknown outcome takes the mean kick
+    assert model.change(0.5, 16, 16, 0) == pytest.approx(-7.5e-6, abs=1e-7)
+    assert model.coupling(1) == pytest.approx(300e-6, abs=1e-7)
+
+
+def test_transitions_without_data_predict_no_change():
+    assert trim.Transitions().change(0.5, 16, 15, 1) == 0.0
+
+
+def test_a_probe_is_planned_from_the_level_after_its_code_change():
+    transitions = trim.Transitions([(None, 16, 18, 0, 400e-6), (None, 18, 16, 0, -400e-6)])
+    sequence = trim.Sequence(code=16, transitions=transitions, expected=1e-3)
+    sequence.move_to(3e-3, 18)
+    assert sequence.current() == 18
+    assert sequence.expected == pytest.approx(3e-3, abs=5e-6)
+    kind, length, _, _ = sequence.steps[-1]
+    assert kind == ("one", True)
+    assert sequence.moves.change(kind, length) == pytest.approx(1.6e-3, abs=5e-6)
+
+
+def test_the_change_across_a_decision_is_measured_after_the_reset_settles():
+    sequence = trim.Sequence(code=16)
+    sequence.compare("a", 16)
+    rise, fall = sequence.clock
+    sequence.move_to(1e-3, 17)
+    decision, old, new, edge, before, after = sequence.between[-1]
+    assert (decision, old, new, edge) == (0, 16, 17, 1)
+    assert before == pytest.approx(rise - 0.5 * trim.NS)
+    assert sequence.changes["TRIM0"][-1] == (fall, 1)
+    assert after >= fall + trim.RESET_SETTLE - 0.5 * trim.NS
+    assert sequence.changes["EN1"][-2][0] >= fall + trim.RESET_SETTLE
 
 
 def test_a_move_below_the_shortest_pulse_goes_away_and_comes_back():
