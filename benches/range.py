@@ -23,7 +23,7 @@ def main():
     work.until_done()
     trips = {code: trip.value for code, trip in work.trips.items()}
     gain, equal = work.gain, work.equal
-    trim.report("range", work, window, [], start)
+    trim.report("range", [work], start)
 
     # The untrimmed path sits between codes 15 and 16, the middle of the offset-binary range.
     untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)

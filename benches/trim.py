@@ -776,10 +776,11 @@ def tester_at(header, env):
     return searched_code(search.tester), search
 
 
-def report(name, work, window, extra, start):
-    points = work.points + window.points + sum(item.points for item in extra)
-    runs = work.runs + sum(item.runs for item in extra)
-    decisions = work.decisions + sum(item.decisions for item in extra)
+def report(name, works, start):
+    """Time points, runs, decisions and CPU seconds of the sample, on stderr."""
+    points = sum(work.points + work.window.points for work in works)
+    runs = sum(work.runs for work in works)
+    decisions = sum(work.decisions for work in works)
     print(f"{name} bench: {points} time points, {runs} runs, {decisions} decisions, "
           f"{cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
 
@@ -795,7 +796,7 @@ def main():
     stored = None
     if not at_27c:
         stored, search = tester_at(header_at(env, 27), env)
-        extra = [search, search.window]
+        extra = [search]
 
     # CHARACTERISATION AT THIS CORNER
     window = window_run(header, env, "window")
@@ -839,7 +840,7 @@ def main():
             above = work.held[code + 1][1] if code < measure.TOP_CODE else 0
             if at_27c:
                 stored = code
-    report("trim", work, window, extra, start)
+    report("trim", [work] + extra, start)
 
     gain = work.gain
     trips = {item: trip.value for item, trip in work.trips.items()}
