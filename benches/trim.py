@@ -41,6 +41,7 @@ SLOPE_SPREAD = 0.1
 MIDDLE_SPAN_PCT = 0.3
 FINE_STEP_PCT = 0.016
 MEDIUM_WIDTH_PCT = 0.03
+READY_SPAN_PCT = 0.12
 FINE_COUNT = 3
 RUNS = 30
 
@@ -438,6 +439,7 @@ class Trip:
         self.low = -math.inf
         self.high = math.inf
         self.attempts = 0
+        self.probes = 0
         self.reach = 1
         self.value = None
         self.lag = None
@@ -552,8 +554,14 @@ class Characterisation:
         step = NOMINAL_STEP_PCT * gain
         known = self.known(code)
         if not known:
+            # The tester's decisions so far place the held level between the trips of two codes.
             middle = self.equal if self.equal is not None else self.origin
-            return middle + (code - 15.5) * step, MIDDLE_SPAN_PCT * gain + STEP_SPREAD * step * abs(code - 15.5)
+            low, high = self.interval()
+            if high - low > measure.TOP_CODE:
+                centre, span = 15.5, MIDDLE_SPAN_PCT * gain
+            else:
+                centre, span = 0.5 * (low + high), 0.5 * (high - low) * step * (1 + STEP_SPREAD)
+            return middle + (code - centre) * step, span + STEP_SPREAD * step * abs(code - centre)
         slope, spread = step, STEP_SPREAD
         # Below and above code 16 the steps are sums of the four lower bits alone, so a fit on
         # one side is close. Across code 16 the MSB step stands in for the average step.
@@ -574,6 +582,16 @@ class Characterisation:
         if len(recent) < 4:
             return step
         return 2 * math.sqrt(sum(error * error for error in recent) / len(recent))
+
+    def interval(self):
+        """Codes low to high - 1, between which the tester's decisions so far put its code."""
+        if not self.search:
+            return 0, measure.TOP_CODE + 1
+        low = 0
+        for bit, decision in zip(reversed(range(measure.BITS)), self.tester):
+            if decision:
+                low |= 1 << bit
+        return low, low + (1 << (measure.BITS - len(self.tester)))
 
     def trial(self):
         code = 0
@@ -609,10 +627,11 @@ class Characterisation:
         if not known and open_trips:
             anchor = min(open_trips, key=lambda trip: (not trip.bracketed(), abs(trip.code - 15.6)))
             open_trips = [anchor]
-        elif len(known) == 1:
-            # the neighbours of the first known trip give the step before the far codes are tried
-            near = [trip for trip in open_trips if trip.bracketed() or min(abs(trip.code - code) for code in known) <= 1]
-            open_trips = near or open_trips
+        else:
+            # Trips with a wide prior wait while nearer ones narrow the step they are placed by.
+            ready = [trip for trip in open_trips
+                     if trip.bracketed() or trip.probes or trip.span <= READY_SPAN_PCT * gain]
+            open_trips = ready or open_trips
         plan = []
         for trip in open_trips:
             resolution = trip.resolution * gain
@@ -626,6 +645,7 @@ class Characterisation:
                 plan.append((staircase(0.5 * (trip.low + trip.high), resolution, count), trip))
             else:
                 plan.append(([trip.target()], trip))
+                trip.probes += 1
         # probes are taken in order of level, so the moves between them stay short
         plan.sort(key=lambda item: item[0][0])
         return plan

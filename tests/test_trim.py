@@ -350,6 +350,7 @@ def test_tester_asks_five_codes_msb_first():
 def planner(codes):
     work = trim.Characterisation.__new__(trim.Characterisation)
     work.trips, work.gain, work.equal, work.origin, work.errors = {}, 10e-3, 0.0, 0.0, []
+    work.search, work.tester = False, []
     work.width_pct = trim.MEDIUM_WIDTH_PCT
     for code in codes:
         work.add(code, fine=False)
@@ -381,6 +382,53 @@ def test_a_coarse_trip_closes_on_a_narrow_bracket_and_the_next_is_planned():
     assert work.trips[16].width == pytest.approx(0.25e-3)
     # the prior of code 17 sits one nominal step above the found trip
     assert work.trips[17].centre == pytest.approx(0.225e-3 + trim.NOMINAL_STEP_PCT * 10e-3)
+
+
+def test_the_staircase_widens_with_the_planning_error():
+    work = planner((14,))
+    work.trips[14] = trim.Trip(14, 0.0, 1e-3, fine=True)
+    work.trips[16] = trim.Trip(16, 0.0, 1e-3, fine=False)
+    work.trips[16].value, work.trips[16].width = 0.5e-3, 0.1e-3
+    work.trips[14].observe(-0.1e-3, 0)
+    work.trips[14].observe(0.1e-3, 1)
+    step = trim.FINE_STEP_PCT * 10e-3
+    # too few errors yet: one step past each side of the 0.2 mV bracket
+    assert len(work.plan()[0][0]) == math.ceil((0.2e-3 + 2 * step) / step) + 1
+    # an RMS error of 50 uV reaches 100 uV past each side
+    work.errors = [50e-6, -50e-6] * 6
+    assert work.margin(step) == pytest.approx(100e-6)
+    assert len(work.plan()[0][0]) == math.ceil((0.2e-3 + 200e-6) / step) + 1
+    # small errors keep the three levels
+    work.errors = [1e-6] * 12
+    assert len(work.plan()[0][0]) == trim.FINE_COUNT
+
+
+def test_far_trips_wait_while_nearer_ones_are_narrowed():
+    work = planner((16, 17, 18, 20, 24))
+    work.trips[16].observe(-0.1e-3, 0)
+    work.trips[16].observe(0.15e-3, 1)
+    assert sorted(trip.code for _, trip in work.plan()) == [17, 18]
+    work.trips[17].observe(1.4e-3, 0)
+    work.trips[17].observe(1.6e-3, 1)
+    work.trips[18].observe(2.9e-3, 0)
+    work.trips[18].observe(3.1e-3, 1)
+    # a fit over codes 16 to 18 places the far codes within a tenth of their distance
+    assert sorted(trip.code for _, trip in work.plan()) == [20, 24]
+    assert work.trips[24].centre == pytest.approx(3.0e-3 + 6 * (3.0e-3 - 0.025e-3) / 2)
+
+
+def test_the_tester_decisions_place_the_first_prior():
+    work = planner((16,))
+    work.search, work.equal = True, 1e-3
+    assert work.interval() == (0, 32)
+    work.tester = [0, 1, 1]
+    assert work.interval() == (12, 16)
+    centre, span = work.estimate(16)
+    step = trim.NOMINAL_STEP_PCT * 10e-3
+    assert centre == pytest.approx(1e-3 + 2 * step)
+    assert span == pytest.approx(2 * step * (1 + trim.STEP_SPREAD) + trim.STEP_SPREAD * step * 2)
+    work.tester = [0, 1, 0, 1, 1]
+    assert work.interval() == (11, 12)
 
 
 def test_held_level_search_asks_the_same_codes_as_the_tester():
