@@ -554,13 +554,12 @@ class Characterisation:
         step = NOMINAL_STEP_PCT * gain
         known = self.known(code)
         if not known:
-            # The tester's decisions so far place the held level between the trips of two codes.
+            # The held level lies near the middle trip, and the tester's decisions so far place it
+            # between the trips of two codes.
             middle = self.equal if self.equal is not None else self.origin
             low, high = self.interval()
-            if high - low > measure.TOP_CODE:
-                centre, span = 15.5, MIDDLE_SPAN_PCT * gain
-            else:
-                centre, span = 0.5 * (low + high), 0.5 * (high - low) * step * (1 + STEP_SPREAD)
+            centre = min(max(15.5, low + 0.5), high - 0.5)
+            span = min(MIDDLE_SPAN_PCT * gain, 0.5 * (high - low) * step * (1 + STEP_SPREAD))
             return middle + (code - centre) * step, span + STEP_SPREAD * step * abs(code - centre)
         slope, spread = step, STEP_SPREAD
         # Below and above code 16 the steps are sums of the four lower bits alone, so a fit on

@@ -420,15 +420,23 @@ def test_far_trips_wait_while_nearer_ones_are_narrowed():
 def test_the_tester_decisions_place_the_first_prior():
     work = planner((16,))
     work.search, work.equal = True, 1e-3
+    step = trim.NOMINAL_STEP_PCT * 10e-3
     assert work.interval() == (0, 32)
+    assert work.estimate(16) == pytest.approx((1e-3 + 0.5 * step, trim.MIDDLE_SPAN_PCT * 10e-3 + 0.5 * trim.STEP_SPREAD * step))
+    # DOUT = 1 at code 16 leaves codes 16 to 31, and the level stays near their lowest trips
+    work.tester = [1]
+    assert work.interval() == (16, 32)
+    assert work.estimate(16)[0] == pytest.approx(1e-3 - 0.5 * step)
     work.tester = [0, 1, 1]
     assert work.interval() == (12, 16)
     centre, span = work.estimate(16)
-    step = trim.NOMINAL_STEP_PCT * 10e-3
-    assert centre == pytest.approx(1e-3 + 2 * step)
-    assert span == pytest.approx(2 * step * (1 + trim.STEP_SPREAD) + trim.STEP_SPREAD * step * 2)
+    assert centre == pytest.approx(1e-3 + 0.5 * step)
+    assert span == pytest.approx(trim.MIDDLE_SPAN_PCT * 10e-3 + trim.STEP_SPREAD * step * 0.5)
     work.tester = [0, 1, 0, 1, 1]
     assert work.interval() == (11, 12)
+    centre, span = work.estimate(16)
+    assert centre == pytest.approx(1e-3 + 4.5 * step)
+    assert span == pytest.approx(0.5 * step * (1 + trim.STEP_SPREAD) + trim.STEP_SPREAD * step * 4.5)
 
 
 def test_held_level_search_asks_the_same_codes_as_the_tester():
@@ -581,6 +589,13 @@ def test_transitions_come_back_from_measured_kicks_and_bit_couplings():
     # an unknown outcome takes the mean kick
     assert model.change(0.5, 16, 16, 0) == pytest.approx(-7.5e-6, abs=1e-7)
     assert model.coupling(1) == pytest.approx(300e-6, abs=1e-7)
+
+
+def test_transitions_refuse_a_code_outside_five_bits():
+    with pytest.raises(TrimError):
+        trim.Transitions([(None, 16, 32, 0, 1e-4)])
+    with pytest.raises(TrimError):
+        trim.Transitions().change(None, -1, 16, 0)
 
 
 def test_transitions_without_data_predict_no_change():
