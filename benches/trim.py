@@ -225,7 +225,7 @@ class Sequence:
 
 
 class Moves:
-    """Change of V1 - V2 against the enable length for each kind of move, from measured moves.
+    """Change of V1 - V2 against the enable length of a pump 1 pulse up or down, from measured moves.
 
     Short pulses lose part of their length in the buffers, so the change is interpolated
     between measured lengths and not taken as proportional.
@@ -234,12 +234,12 @@ class Moves:
     def __init__(self, measured=()):
         self.table = {}
         self.slopes = {}
-        for kind in (("both", True), ("both", False), ("one", True), ("one", False)):
+        for kind in (("one", True), ("one", False)):
             bins = {}
             for item, length, change in measured:
                 if item == kind:
                     bins.setdefault(round(length / NS, 2) * NS, []).append(abs(change))
-            slope = SLEW * (2 if kind[0] == "both" else 1)
+            slope = SLEW
             long = [(length, change) for length in bins for change in bins[length] if length >= 1 * NS]
             if len({length for length, _ in long}) >= 2:
                 fitted = np.polyfit([length for length, _ in long], [change for _, change in long], 1)[0]

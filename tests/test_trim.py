@@ -293,8 +293,8 @@ def test_moves_interpolate_between_measured_pulse_lengths():
     assert moves.length(("one", True), 0.21e-3) == pytest.approx(0.45 * NS, rel=1e-3)
     # beyond the longest pulse the slope of the long pulses (0.5 mV/ns) carries on
     assert moves.change(("one", True), 7.4 * NS) == pytest.approx(3.80e-3)
-    # kinds without measurements keep the nominal slew, twice as fast with both pumps
-    assert moves.change(("both", False), 1 * NS) == pytest.approx(2 * moves.change(("one", False), 1 * NS))
+    # a direction without measurements keeps the nominal slew
+    assert trim.Moves(measured).change(("one", False), 2 * NS) == pytest.approx(2 * trim.SLEW * NS)
 
 
 def test_moves_refuse_a_move_beyond_reach():
