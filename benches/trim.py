@@ -27,7 +27,8 @@ SIGNALS = ("IN1", "IN2", "EN1", "EN2", "RST", "CMP", "CLR", "TRIM0", "TRIM1", "T
 # PACING
 # The kit's PSP103 has no voltage limiting, so a long step while the StrongARM and its latch
 # regenerate throws their nodes far past the rails and the run stops. The corners of a source of
-# its own keep the step below about 0.4 of their spacing through every decision.
+# its own keep the step to about half their spacing through every decision, which near the trip
+# takes up to 10 ns.
 PACE_FIRST = 0.2 * NS
 PACE_SPACING = 0.2 * NS
 PACE_SPAN = 10 * NS
@@ -54,8 +55,8 @@ CALIBRATION = ((True, 4 * NS), (True, 16 * NS), (True, 1 * NS), (True, 0.5 * NS)
 # takes no pulse shorter than 1 ns.
 SEARCH_CALIBRATION = ((True, 1 * NS), (True, 4 * NS), (False, 1 * NS), (False, 4 * NS))
 COARSE_CALIBRATION = tuple(item for item in CALIBRATION if item[1] >= 1 * NS)
-# Each code of this walk changes one more bit than the last, so the coupling of every trim line
-# into V1 - V2 is told apart in the first run.
+# Each step of this walk from code 16 sets one more bit and the last ones clear the MSB, so the
+# coupling of every trim line into V1 - V2 is told apart in the first run.
 CODE_WALK = (17, 19, 23, 31, 15, 16)
 
 
