@@ -48,9 +48,11 @@ RUNS = 30
 
 # Slew of one pump at 2 uA into 3.6 pF, used until the calibration pulses are read back.
 SLEW = 2e-6 / 3.6e-12
-# Pulses of one direction run back to back, so the pump input switches only once.
-CALIBRATION = ((True, 4 * NS), (True, 16 * NS), (True, 1 * NS), (True, 0.5 * NS),
-               (False, 4 * NS), (False, 16 * NS), (False, 1 * NS), (False, 0.5 * NS))
+# Pulses of one direction run back to back, so the pump input switches only once. Below about
+# 1 ns the change falls off steeply (nearly none at 0.5 ns at slow_cold), so the fine steps are
+# interpolated between three short pulses.
+CALIBRATION = ((True, 4 * NS), (True, 16 * NS), (True, 1 * NS), (True, 0.75 * NS), (True, 0.5 * NS),
+               (False, 4 * NS), (False, 16 * NS), (False, 1 * NS), (False, 0.75 * NS), (False, 0.5 * NS))
 # A search alone only restores the held level after each code change, and a coarse search
 # takes no pulse shorter than 1 ns.
 SEARCH_CALIBRATION = ((True, 1 * NS), (True, 4 * NS), (False, 1 * NS), (False, 4 * NS))
