@@ -27,11 +27,11 @@ SIGNALS = ("IN1", "IN2", "EN1", "EN2", "RST", "CMP", "CLR", "TRIM0", "TRIM1", "T
 # PACING
 # The kit's PSP103 has no voltage limiting, so a long step while the StrongARM and its latch
 # regenerate throws their nodes far past the rails and the run stops. The corners of a source of
-# its own keep the step to about half their spacing through every decision, which near the trip
-# takes up to 10 ns.
+# its own keep the step to about half their spacing through every decision. Near the trip DOUT
+# rises up to 10 ns after the clock, so the corners run on until just before it is read.
 PACE_FIRST = 0.2 * NS
 PACE_SPACING = 0.2 * NS
-PACE_SPAN = 10 * NS
+PACE_SPAN = 14 * NS
 
 # Trip at code c is about (c - 15.5) steps from the middle trip, which lies within the
 # untrimmed offset of the held level. The nominal step is allowed to be 30% off until trips are
