@@ -93,8 +93,18 @@ def test_pacing_covers_each_decision_every_125_ps():
 
 
 def test_every_macro_deck_has_the_real_bias_source():
-    assert {"ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg",
-            "xw_ibias IBIAS 0 cap_cmim w=8u l=8u"} <= set(macro.SUPPLY)
+    assert {"ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg"} <= set(macro.SUPPLY)
+    assert macro.BIAS_PIN == ["xw_ibias IBIAS 0 cap_cmim w=8u l=8u"]
+
+
+def test_the_bias_pin_cap_follows_the_macro_so_the_rings_keep_their_draws(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / f"{name.lower()}.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    lines = macro.write_deck(tmp_path, 2, rings=(1, 4)).read_text().splitlines()
+    macro_line = next(index for index, line in enumerate(lines) if line.startswith("xdut "))
+    kit_devices = [index for index, line in enumerate(lines) if line.lower().startswith("x") and "cap_cmim" in line]
+    assert kit_devices and min(kit_devices) > macro_line
 
 
 def compare_waves(delay_ns):
