@@ -61,8 +61,12 @@ def deck_head(title):
 
 
 SUPPLY = ["* SUPPLY AND BIAS", "vsupply VDD 0 {vdd}", "vground VSS 0 0",
-          "vbias_rail BIAS_RAIL 0 {vdd}", "ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg",
-          "xw_ibias IBIAS 0 cap_cmim w=8u l=8u"]
+          "vbias_rail BIAS_RAIL 0 {vdd}", "ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg"]
+
+# cap_cmim draws an area mismatch (agauss) in the kit's mismatch library, and draws are taken in
+# netlist order. The pin's wiring therefore follows the macro, so the rings keep the draws that
+# the survey planned with.
+BIAS_PIN = ["xw_ibias IBIAS 0 cap_cmim w=8u l=8u"]
 
 
 # CLK comes from a periodic source in the deck, never from a co-simulator, which cannot
@@ -144,6 +148,7 @@ def write_deck(directory, responses, options=OPTIONS, rings=()):
         "",
         "* MACRO AND TESTER",
         f"xdut VDD VSS IBIAS {PINS} viora",
+        *BIAS_PIN,
         f"xtester {PINS} viora_tester",
         "",
         *idle_pumps(),
@@ -276,7 +281,7 @@ def measure_alone(directory, oscillators, name, options=None):
     pins = " ".join("0" if pin in quiet else pin for pin in PINS.split())
     stop_ns = 20.0 + SLOT_NS * len(oscillators)
     lines = [*deck_head(f"* VIORA rings alone: {' '.join(map(str, oscillators))}"), "", *SUPPLY,
-             f"xdut VDD VSS IBIAS {pins} viora", *RSHUNT, *([f".option {options}"] if options else []), "",
+             f"xdut VDD VSS IBIAS {pins} viora", *BIAS_PIN, *RSHUNT, *([f".option {options}"] if options else []), "",
              *slot_sequencer(oscillators), "",
              ".save " + " ".join(f"v(xdut.osc{k})" for k in oscillators),
              f".tran 1n {stop_ns:.0f}n", ".end"]

@@ -93,8 +93,18 @@ def test_pacing_covers_each_decision_every_125_ps():
 
 
 def test_every_macro_deck_has_the_real_bias_source():
-    assert {"ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg",
-            "xw_ibias IBIAS 0 cap_cmim w=8u l=8u"} <= set(macro.SUPPLY)
+    assert {"ibias BIAS_RAIL IBIAS 10u", "rbias BIAS_RAIL IBIAS 10meg"} <= set(macro.SUPPLY)
+    assert macro.BIAS_PIN == ["xw_ibias IBIAS 0 cap_cmim w=8u l=8u"]
+
+
+def test_no_kit_device_comes_before_the_macro(tmp_path, monkeypatch):
+    # A kit device ahead of xdut would take mismatch draws meant for the rings.
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    lines = macro.write_deck(tmp_path, 2, rings=[3]).read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("xdut "))
+    assert not [line for line in lines[:first] if line[:1].lower() == "x"]
+    assert "xw_ibias IBIAS 0 cap_cmim w=8u l=8u" in lines[first:]
 
 
 def compare_waves(delay_ns):
