@@ -36,7 +36,9 @@ while k < runs
   reset
   * The save list is given after each reset, because reset drops it and every node is then kept.
   save v(xduty.v1) v(xduty.v2) v(dout) v(vdd)
-  tran 1n 1230n
+  * A 0.5 ns step limit keeps Newton from diverging behind the fast input edges, where 1 ns
+  * steps stopped two transients at fast in mid-window (design notes).
+  tran 1n 1230n 0 0.5n
   meas tran v1_end find v(xduty.v1) at=1190n
   meas tran v2_end find v(xduty.v2) at=1190n
   meas tran dout_level find v(dout) at=1210n

@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each design failure met while building the macro is kept here with its cause and its fix. Figures
-name the bench and corner that gave them. All come from schematic netlists, none from a model or
-an extracted layout.
+name the bench and corner that gave them. None comes from a model. Figures of the drawn duty path
+come from its extracted netlist where a bullet says so, the rest from schematic netlists.
 
 Oscillator
 ----------
@@ -116,6 +116,26 @@ Duty path
   stopped the same way). Five cut-down decks of those stops each ran through under any of three
   unrelated changes (``xrn1`` ideal, the IBIAS pin cap 7.9 um in place of 8 um, one VREF divider
   resistor ideal), which confirms that a single deck cannot judge a fix.
+- Cause of the stops, found in the review of the third landing (``doc/design_review.rst``, row
+  17). A watcher that printed every node at every Newton iteration showed each stop beginning in
+  one attempt with a step of 110 to 540 ps, taken 1.4 to 3.4 ns after the comparator clock's edge
+  while the StrongARM and its SR latch regenerate. The kit's PSP103 has no voltage limiting, so
+  the update threw outp, outn or q far past the rails (q went to -40 V and then on to 1e7 V), the
+  next evaluation was NaN, and ngspice started every shorter retry from that NaN until the step
+  fell to 1e-19 s. ngspice names ibias only because it is the first node of the matrix after VDD.
+  The three attempts above changed the bias, so none could cure it.
+- Fix: every deck that clocks the comparator carries a breakpoint source, a PWL voltage on a
+  node of its own through a resistor to ground, whose corners force short steps through each
+  decision. ngspice then holds the step near half the corner spacing. In the trim and range
+  decks the corners fall every 200 ps from 0.2 to 14 ns after each rising CMP: near a trip DOUT
+  settles up to 9.96 ns after the clock, so a 10 ns span left no margin, and DOUT is read at
+  15 ns. On a typical deck of seven decisions a decision cost 0.84 s more at 125 ps over 10 ns,
+  0.43 s at 200 ps and 0.15 s at 250 ps over 6 ns. The duty, power and macro decks take corners
+  every 125 ps from 0.2 to 11 ns after the clock edge that raises the comparator clock, and the
+  macro bench fails a deck whose comparator clock comes outside its corners. In design runs on
+  the extracted duty path, 110 trim and range samples ran to their ends with no stop, and so did
+  the power deck and every macro deck. The duty bench at fast still stopped in mid-window, away
+  from any decision (Drawn duty path, below).
 - The duty bench ran once with IBIAS at 9 and 11 uA at every corner (``signoff sim
   signoff/viora.toml duty --corner typ,slow,slow_cold,fast --at ibias_ua=9,11``, schematic, no
   mismatch). Every run that ended met every row, and the gain follows the bias current. At fast
@@ -173,6 +193,38 @@ Drawn duty path
   netlist at typ it reads 9.17 mV/% and a pump offset of -4.5 mV (``signoff sim
   signoff/viora_duty.toml duty --corner typ``, 4.7 minutes of wall time), against 9.00 from the
   nine-point fit of the whole bench, whose 0.44% linearity accounts for the difference.
+- Every bench now simulates the drawn path as extracted, through signoff's ``extracted`` key:
+  Magic's netlist less its 38 shorted dummies (``layout/drop_dummies.py``, run by ``make``).
+  The gain deck at typ gives 9.169 mV/% and a pump offset of -4.487 mV on both netlists, in 3.7
+  minutes against 4.3 (``signoff sim signoff/viora_duty.toml duty --corner typ``, and with ``-D
+  extracted=`` for Magic's own).
+- On the extracted path the trim and range benches found no trip at first. The TRIM1 lines couple
+  about 0.9 fF into each integrating node in opposite senses, so a code change after the window
+  moved the held V1 - V2 by 0.36 to 0.62 mV, and the short pump pulses of the probe staircase
+  lost their symmetry, so a falling staircase could miss the trip. The benches now set each code
+  on the falling comparator clock and start the next pump pulse only once the kick has settled.
+  After every run they fit the kick of each trim bit and a table of pulse lengths to every move
+  measured in that sample, and plan each probe from the level expected after its own code
+  change. After a few runs the planned level is within 10 to 60 uV of the measured one. Trips are
+  bracketed by bisection from the code-16 trip outward and resolved as finely as their rows read
+  them: 0.016% duty at the trimmed code and at codes 15 and 16, 0.03% for the weight trips, 0.1%
+  for the range's end codes. In design runs of the CI seeds every sample ran to its end and gave
+  its figures: trimmed offset at most 0.126% at typ, 0.118% at slow, 0.097% at slow_cold and
+  0.114% at fast, largest single step at most 0.157%, and 39 of 40 range samples in range.
+- A sample still costs more than the budget: 1.9 CPU minutes at typ and 2.5 to 2.7 at the other
+  corners, whose sample also runs the tester at 27 C in a window of its own, and 1.4 minutes a
+  range sample (``trim_speed`` in ``signoff/pending``). A paced decision costs about 390 time
+  points, four source events and the pacing corners, against the 200 planned.
+- The trim step at slow_cold is 0.090 to 0.096% on the extracted path, so the codes reach about
+  1.4% each way against the 1.5% budgeted, while the untrimmed offset has a sigma of 0.63% there.
+  ``duty_trim_range`` holds at its limit: 39 of 40 samples, and sample 10 sits at -1.36% with code
+  0 leaving +0.07%.
+- The duty bench takes its gain and linearity from the twelve points of its six decision runs
+  and keeps the 50 against 250 MHz run, seven transients in place of nine. At fast on the
+  extracted path two of them (35.25 against 34.75% and 65.25 against 64.75%) stopped at 992 ns,
+  in mid-window on a rising input edge and 208 ns before the comparator clock, with timestep too
+  small at node ibias. The comparator's pacing does not reach there. The deck now limits the step
+  to 0.5 ns, and run 0 of that deck then ran through with a limit of 0.25 ns and of 0.5 ns.
 
 Crossings
 ---------
@@ -232,6 +284,31 @@ divider's rppd (``xbias.xrv3``), and gmin stepping then finds it.
 Whole macro
 -----------
 
+- The kit's cap_cmim takes an area mismatch draw (``agauss``) in the mismatch library, and draws
+  are taken in netlist order. With the IBIAS pin capacitor placed ahead of the macro in the macro
+  decks, every ring and the duty path were redrawn, so the typical runs' challenges no longer
+  matched the survey (ring 3 of seed 2 read 52.86% duty against 49.23% surveyed) and the code
+  searches belonged to other draws. The capacitor now follows the macro instance, a test checks
+  that no kit device comes before it, and a survey run of both typical seeds gave back every
+  ring within 0.04 counts and 0.015% duty. The codes were searched again after the fix.
+- The macro deck saves the node of every selected ring, and the bench prints for each response
+  the duty of both rings on their own nodes and at OUT1 and OUT2 inside the gated window. In the
+  typical run of seeds 1 and 2 (reltol 1e-3, extracted duty path, made while the pin capacitor
+  still redrew the rings, so its pairs are not the survey's) a judged pair's difference moved by
+  -0.17 to +0.09% duty from its standalone value. The selector's part (OUT against the ring's
+  node in the window) was -0.10 to +0.16% and the coupling part (the node in the window against
+  the ring alone) -0.33 to +0.18%, of opposite signs in every pair: a second running ring moves
+  a node's duty at VDD/2 by 0.1 to 0.5%, and the buffered OUT follows only part of that. One ring
+  on both paths read 0.014 to 0.024% apart, all of it in the selectors.
+
+  ==== ===== ============ ================== ======== =========== ===========
+  Seed Pair  Alone (%)    OUT1 - OUT2 (%)    Shift    Selector    Coupling
+  ==== ===== ============ ================== ======== =========== ===========
+  1    01    +1.611       +1.579             -0.031   +0.051      -0.082
+  1    14    -1.931       -1.855             +0.075   -0.073      +0.148
+  2    13    -2.203       -2.117             +0.085   -0.099      +0.184
+  2    3b    +1.974       +1.807             -0.167   +0.164      -0.331
+  ==== ===== ============ ================== ======== =========== ===========
 - In the first landing, 7 of 84 responses run at typical, slow_cold and fast lasted 65 CLK
   cycles, and at fast with reltol 1e-4 a ring selected on both paths counted 197 and 205. Two
   faults of the co-simulation met here. The tester made CLK inside its own co-simulation, and d_cosim cannot take back a time

@@ -179,10 +179,10 @@ reviewer's arithmetic. No requirement was eased.
      - Transients stopped with "timestep too small" at node ibias: 12 of 40 range samples at
        slow_cold, and 3 of 9 transients of the duty bench at fast with IBIAS at 11 uA.
      - high
-     - Not cured. Three recorded attempts (a 10 Mohm and 0.5 pF IBIAS source, 0.5 pF on the four
+     - Three recorded attempts on the bias (a 10 Mohm and 0.5 pF IBIAS source, 0.5 pF on the four
        bias lines, an NMOS in place of the zero-current rppd filter) each let a cut-down case run
-       but not a run of many samples (``doc/design_notes.rst``). Every stop fails its check, and
-       the two rows that meet stops stand in ``signoff/pending`` with their best figures.
+       but not a run of many samples (``doc/design_notes.rst``). The cause lay in the comparator
+       and is cured by pacing its decisions (row 17).
      - ``duty_trim_range`` with all 40 samples; the duty bench at 9 and 11 uA at every corner,
        outside CI, in the notes
    * - 13
@@ -197,7 +197,9 @@ reviewer's arithmetic. No requirement was eased.
        extracted duty path would be redrawn and the surveyed pairs would turn random.
      - medium
      - Oscillators and selectors come first in the top netlist. The survey's codes are rerun after
-       a change of the duty path, and an off-plan bit fails the bench.
+       a change of the duty path, and an off-plan bit fails the bench. The kit's cap_cmim takes a
+       draw too, so no kit device of a bench may come before the macro (a bias pin capacitor did,
+       and redrew every ring until it was moved).
      - ``scripts/gen_top.py`` order; the macro bench's plan check; the survey rerun recorded in
        the notes
    * - 15
@@ -222,3 +224,143 @@ reviewer's arithmetic. No requirement was eased.
      - the macro bench's response-length, same-ring and gate checks at every corner in CI
        (``tests/test_gate_check.py`` for the gate check); the replay of identical responses at
        reltol 1e-4 and the fast seed 2 decks with their gates saved, in the notes
+
+Review of the third landing
+---------------------------
+
+What landed was read and then run on clean clones, with mismatch samples that no project run had
+used, and the stops at node ibias were traced Newton iteration by Newton iteration. Findings 17 to
+22 come from those runs. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - The stops named at node ibias (finding 12) are Newton divergence in the comparator, not a
+       fault of the bias. Each began with a step of 110 to 540 ps taken while the StrongARM and
+       its SR latch regenerated. The kit's PSP103 has no voltage limiting, so outp, outn or q left
+       the rails by volts to megavolts, the next evaluation was NaN, and every shorter retry
+       started from it. ibias is only the first node of the matrix. The three attempts of finding
+       12 changed the bias and could not cure it.
+     - high
+     - Every deck that clocks the comparator forces short steps through each decision with a
+       breakpoint source: corners every 200 ps from 0.2 to 14 ns after each rising comparator
+       clock in the trim and range decks, every 125 ps from 0.2 to 11 ns in the duty, power and
+       macro decks. The duty bench also limits its step to 0.5 ns, because two of its transients
+       at fast stopped the same way behind an input edge in mid-window.
+     - every trim and range sample runs to its end in CI (in design runs of the CI seeds on the
+       extracted path, 40 of 40 trim and 40 of 40 range samples did); the duty bench at four
+       corners; the cause in ``doc/design_notes.rst``
+   * - 18
+     - On the extracted duty path the trim and range benches found no trip: the TRIM1 lines
+       couple about 0.9 fF into each integrating node in opposite senses, so a code change after
+       the window moves the held V1 - V2 by 0.36 to 0.62 mV, and the short pump pulses of the
+       probe staircase are no longer symmetric.
+     - high
+     - The benches plan each probe from the level measured after each code change and from the
+       moves measured in the same sample. The trim lines are not rerouted: TRIM is static in the
+       product and the tester changes it only while the pumps are held in reset, so the coupling
+       moves no figure of the macro (``trim_line_routing`` in ``signoff/pending``).
+     - ``duty_offset_trimmed`` at four corners and ``duty_trim_range`` on the extracted duty path
+       in ``signoff/viora.toml`` (design runs: all 40 trim samples met, the worst 0.135% at typ,
+       and 39 of 40 range samples in range)
+   * - 19
+     - The extracted duty path cost 1.55 times its schematic, about half of the extra in 38
+       shorted dummies with all four terminals on VSS.
+     - medium
+     - The benches simulate Magic's extraction less every device whose terminals sit on one net
+       (``layout/drop_dummies.py``, run by ``make`` and given to signoff through its
+       ``extracted`` key). Fingers stay as drawn.
+     - ``tests/test_drop_dummies.py``; the gain deck at typ reads 9.169 mV/% and a pump offset of
+       -4.487 mV on both netlists, in 3.7 minutes against 4.3 (``signoff sim
+       signoff/viora_duty.toml duty --corner typ``, with ``-D extracted=`` for Magic's own)
+   * - 20
+     - signoff starts its runs in the order of the locked rows, not of the configuration's
+       benches, so the macro runs started 26 minutes into CI and power 37 minutes in.
+     - medium
+     - The locked limits now list the longest runs first, and the project's copy follows them.
+     - CI wall time printed by ``.ci/run``; the README's table of minutes
+   * - 21
+     - A pair's duty difference inside the window is not its standalone difference. One ring on
+       both paths read up to 0.35% apart on OUT1 and OUT2, and a pair moved by up to 0.21% from
+       its standalone difference, against the model row's 0.2%.
+     - medium
+     - The macro deck saves the nodes of the selected rings, and the design notes split the shift
+       between the selector and the coupling of the two running rings. The model
+       carries the path offset and the in-window shift from its own block runs.
+     - the split in ``doc/design_notes.rst``; ``model_agreement``, which stands in
+       ``signoff/pending`` until the model is built
+   * - 22
+     - IBIAS was an ideal 10 uA source in the macro, trim and duty benches.
+     - low
+     - One bias source in every bench: 10 uA from its own rail with 10 Mohm of output resistance
+       and the pin's capacitance.
+     - the decks and command benches in ``benches/``
+
+Review of the model, logic and flow plan
+----------------------------------------
+
+The part not built yet (model, logic bench, flow and the last faults) and the revised CPU budget
+were worked by hand by one reviewer with no part in the plan. No circuit was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - A model pair drawn from the sigmas lands within 0.2% of one given transistor pair in only
+       about one case in five, because the path offset and the in-window shift belong to the seed
+       and the pair, not to the spread.
+     - high
+     - The instance that ``model_agreement`` compares is built from the same mismatch sample's
+       block runs: each ring's own frequency and duty, each path's duty offset, and a coupling
+       term fitted on other pairs and judged on a pair left out. The sigmas serve the 40-instance
+       statistics only.
+     - ``model_agreement`` at every corner with two samples (not built yet,
+       ``signoff/pending``)
+   * - 24
+     - The agreement row named no samples, so the rings would all have been identical, and the
+       uniqueness and phi rows would have had no sigma to draw from.
+     - high
+     - The locked rows now give ``model_agreement`` two samples at each corner and ``uniqueness``
+       and ``phi`` two at typical.
+     - the locked limits; the model bench's printed seeds (not built yet)
+   * - 25
+     - A circuit slip moves the block runs and the transistors alike, so ``model_agreement``
+       cannot catch the planted fault that must move a model figure.
+     - high
+     - The model's parameter step checks that what it measured lies where the model is valid
+       (gain, path offset inside the trim range, ring frequency) and refuses to run otherwise.
+       The planted circuit fault is a command fault that runs that step alone at typical.
+     - the fault entry and the check's tests (not built yet, ``signoff/pending``)
+   * - 26
+     - The CPU table did not close on measured figures. At 2.2 CPU minutes a trim sample, times
+       1.3 for extraction and 1.22 for pacing, the 80 trim and range samples alone came to about
+       228 CPU minutes against 88.
+     - high
+     - A sample is budgeted in time points: about 4,000 for the window and 200 a paced decision.
+       The tester's code takes its five decisions at the held level, each trip that a row reads is
+       bracketed around its predicted value and resolved only as finely as the row reads it, and
+       the duty bench runs seven transients in place of nine.
+     - the README's table of minutes from the CI run; ``trim_speed`` and ``ci_time`` in
+       ``signoff/pending`` while a sample costs more than its budget
+   * - 27
+     - Constraints on the oscillator clocks alone leave the ripple counter stages unclocked, and
+       timing them as synchronous to CLK gives a false negative slack of about 1 ns.
+     - medium
+     - Each ripple stage is a generated clock, and CLK and the two oscillator families are
+       asynchronous groups, because the window enters each path through its synchroniser and the
+       counts are read long after it closes.
+     - ``flow.setup_slack_ns`` and ``flow.hold_slack_ns`` over both corners, and the unclocked
+       check in the flow's log (not built yet, ``signoff/pending``)

@@ -66,7 +66,7 @@ sigma of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corner
 
 | Command | What it does |
 |---|---|
-| `make check` | Builds everything (logic, synthesised netlist, the duty path's GDS), runs the unit tests and our own LU.b and wide-metal measure, prints `signoff/pending`, and runs `signoff run` on `signoff/viora_duty.toml` (DRC, LVS and the gain row of the drawn duty path) beside `signoff/viora.toml` (every other row) |
+| `make check` | Builds everything (logic, synthesised netlist, the duty path's GDS and the extracted netlist that the benches simulate), runs the unit tests and our own LU.b and wide-metal measure, prints `signoff/pending`, and runs `signoff run` on `signoff/viora_duty.toml` (DRC, LVS and the gain row of the drawn duty path) beside `signoff/viora.toml` (every other row) |
 | `make response` | One whole response (challenge 0x3a, trim code 16) on transistors at typical for two mismatch seeds, with the bits and counts that the tester read (about 10 minutes) |
 | `make replay` | Two identical responses of ring 1 on both paths at every corner at reltol 1e-4, which must last 64 CLK cycles and count alike (about 2 CPU hours) |
 | `make survey` | The oscillator survey that chooses the macro bench's challenges, then the tester's own search at slow, slow_cold and fast, into `tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv` |
@@ -93,7 +93,7 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 |---|---|
 | `spice/` | One hand-written subcircuit a block, the generated top `viora.spice` and the logic wrapper |
 | `rtl/` | The sequencer and counters in SystemVerilog |
-| `layout/` | The klayout.db script that draws `viora_duty`, its plot, and our own LU.b and wide-metal measure |
+| `layout/` | The klayout.db script that draws `viora_duty`, its plot, our own LU.b and wide-metal measure, and the script that drops the shorted dummies from its extracted netlist |
 | `benches/` | ngspice decks, the command benches, their shared measurement module `measure.py`, the SystemVerilog production tester and the crossing configuration |
 | `scripts/` | Generators: the top netlist, the oscillator survey and its challenge plan, and the response runner |
 | `synth/` | Yosys script for the sg13g2 netlist that the power bench runs |
