@@ -293,22 +293,29 @@ Whole macro
   ring within 0.04 counts and 0.015% duty. The codes were searched again after the fix.
 - The macro deck saves the node of every selected ring, and the bench prints for each response
   the duty of both rings on their own nodes and at OUT1 and OUT2 inside the gated window. In the
-  typical run of seeds 1 and 2 (reltol 1e-3, extracted duty path, made while the pin capacitor
-  still redrew the rings, so its pairs are not the survey's) a judged pair's difference moved by
-  -0.17 to +0.09% duty from its standalone value. The selector's part (OUT against the ring's
-  node in the window) was -0.10 to +0.16% and the coupling part (the node in the window against
-  the ring alone) -0.33 to +0.18%, of opposite signs in every pair: a second running ring moves
-  a node's duty at VDD/2 by 0.1 to 0.5%, and the buffered OUT follows only part of that. One ring
-  on both paths read 0.014 to 0.024% apart, all of it in the selectors.
+  CI run of commit 848be48 (extracted duty path, survey's draws) the twelve challenges over the
+  four corners moved a pair's difference by -0.17 to +0.19% duty from its standalone value. The
+  selector's part (OUT against the ring's node in the window) was -0.19 to +0.24% and the
+  coupling part (the node in the window against the ring alone) -0.10 to +0.17%. One ring on
+  both paths read -0.25 to +0.27% apart at OUT1 and OUT2, all of it in the selectors, which is
+  the path offset that the trim cancels at the trim ring.
 
-  ==== ===== ============ ================== ======== =========== ===========
-  Seed Pair  Alone (%)    OUT1 - OUT2 (%)    Shift    Selector    Coupling
-  ==== ===== ============ ================== ======== =========== ===========
-  1    01    +1.611       +1.579             -0.031   +0.051      -0.082
-  1    14    -1.931       -1.855             +0.075   -0.073      +0.148
-  2    13    -2.203       -2.117             +0.085   -0.099      +0.184
-  2    3b    +1.974       +1.807             -0.167   +0.164      -0.331
-  ==== ===== ============ ================== ======== =========== ===========
+  ========== ==== ===== ========= =============== ======== ======== ========
+  Corner     Seed Pair  Alone (%) OUT1 - OUT2 (%) Shift    Selector Coupling
+  ========== ==== ===== ========= =============== ======== ======== ========
+  typ        1    01    +1.186    +1.012          -0.174   -0.146   -0.028
+  typ        1    14    -2.172    -2.339          -0.167   -0.123   -0.044
+  typ        1    40    +0.986    +0.864          -0.122   -0.185   +0.063
+  typ        2    13    +3.442    +3.403          -0.039   +0.064   -0.103
+  typ        2    3b    -2.102    -1.997          +0.105   -0.061   +0.166
+  typ        2    b1    -1.340    -1.149          +0.191   +0.240   -0.048
+  slow       1    01    +1.333    +1.213          -0.121   -0.026   -0.095
+  slow       2    31    -3.858    -3.758          +0.100   +0.084   +0.016
+  slow_cold  1    01    +1.379    +1.299          -0.079   -0.007   -0.072
+  slow_cold  2    35    -3.501    -3.503          -0.001   -0.053   +0.052
+  fast       1    12    -2.652    -2.765          -0.114   -0.177   +0.063
+  fast       2    5d    +2.762    +2.857          +0.096   +0.132   -0.035
+  ========== ==== ===== ========= =============== ======== ======== ========
 - In the first landing, 7 of 84 responses run at typical, slow_cold and fast lasted 65 CLK
   cycles, and at fast with reltol 1e-4 a ring selected on both paths counted 197 and 205. Two
   faults of the co-simulation met here. The tester made CLK inside its own co-simulation, and d_cosim cannot take back a time

@@ -19,43 +19,51 @@ cycles at 50 MHz.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
-HOME, commit c82dff4, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF PASS for the
-drawn duty path), in ngspice with the kit's corner models, and with its mismatch models where
-a row has samples. The Netlist column says what was simulated: the schematic of every block, or
-the extracted layout of the drawn duty path (capacitance only, `signoff/viora_duty.toml`). No
-figure comes from the real-number model, which is not built yet. Rows marked pending are listed
-with their reasons in `signoff/pending`.
+The figures below come from the CI run of 2026-12-26 on commit 848be48 (`.ci/run` on a clean
+clone with an empty HOME), in ngspice with the kit's corner models, and with its mismatch models
+where a row has samples. That run had not ended when this README was written: its drawn duty
+path's configuration had ended with SIGNOFF PASS, and its eight macro runs and four duty corners
+had ended, with the figures below. The trim, range and power rows come from design runs of the
+same benches and seeds on the same day (`signoff sim`, marked design run), and the oscillator rows from
+the CI run of commit c82dff4, whose oscillator bench and rings are unchanged. The Netlist column
+says what was simulated. Every bench that includes the duty path (duty, trim, range, macro,
+power) simulates its extracted layout (capacitance only, Magic's netlist less its shorted
+dummies), with the bias, rings, selectors and logic on their schematics. signoff labels these
+rows "on the schematic", because `viora_bias` has no layout. No figure comes from the real-number
+model, which is not built yet. Rows marked pending are listed with their reasons in
+`signoff/pending`.
 
 | Row | Figure | typ | slow | slow_cold | fast | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | schematic |
-| osc_startup | EN edge to a steady period (ns) | 4.2 | 8.3 | 7.9 | 2.5 | at most 80 | schematic |
-| duty_gain | duty-path gain (mV per % duty) | 9.79 | 9.19 | 9.54 | 10.36 | at least 8 | schematic |
-| duty_gain (drawn path) | the same, two crossed transients (mV per % duty) | 9.17 | | 8.96 | 9.47 | at least 8 | extracted |
-| duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | schematic |
-| duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.168 | 0.153 | 0.046 | 0.181 | reported | schematic |
-| duty_frequency | 50 against 250 MHz inputs (% duty) | 0.053 | 0.148 | 0.253 | -0.037 | reported | schematic |
-| duty_offset_trimmed | offset after trim, worst of the samples that ran (% duty) | 0.152 (8 of 10) | 0.122 (8 of 10) | 0.091 (8 of 10) | 0.148 (9 of 10) | at most 0.25, all 10 | schematic; pending: 6 samples stopped with timestep too small and one failed the bench's confirmation |
-| trim.max_step_pct | largest single-code step (% duty) | 0.177 | 0.171 | 0.114 | 0.176 | budget 0.20 | schematic |
-| duty_offset_untrimmed | offset before trim, worst that ran (% duty) | 0.924 | 1.262 | 1.239 | 0.741 | reported | schematic |
-| duty_offset_drift | offset at the 27 C code, worst that ran (% duty) | 0.152 | 0.320 | 0.206 | 0.339 | reported | schematic |
-| duty_trim_range | samples whose offset the codes cancel with 5% margin each side | | | 34 of 34 that ran | | 39 of 40 | schematic; pending: 6 of 40 stopped |
-| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 11 and 11) | 0 and 0 | | | | 0 | schematic |
-| macro_typ_checked | judged bits, three challenges | 6 and 6 | | | | at least 2 | schematic |
-| macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 14 and 12, slow_cold 13 and 13, fast 13 and 14) | | 0 and 0 | 0 and 0 | 0 and 0 | 0 | schematic |
-| macro_corners_checked | judged bits, one challenge | | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | schematic |
-| power | supply power during a response, synthesised logic on transistors (mW) | 0.248 | | | | at most 0.4 | schematic |
+| osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | schematic; CI of c82dff4 |
+| osc_startup | EN edge to a steady period (ns) | 4.2 | 8.3 | 7.9 | 2.5 | at most 80 | schematic; CI of c82dff4 |
+| duty_gain | duty-path gain (mV per % duty) | 9.01 | 8.71 | 8.99 | 9.26 | at least 8 | extracted duty path |
+| duty_gain (drawn path) | the same, two crossed transients (mV per % duty) | 9.23 |  | 9.01 | 9.55 | at least 8 | extracted duty path alone |
+| duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | extracted duty path |
+| duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.228 | 0.270 | 0.273 | 0.210 | reported | extracted duty path |
+| duty_frequency | 50 against 250 MHz inputs (% duty) | -1.013 | -0.740 | -0.860 | -1.311 | reported | extracted duty path |
+| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.135 | 0.124 | 0.099 | 0.121 | at most 0.25 | extracted duty path; design run |
+| trim.max_step_pct | largest single-code step (% duty) | 0.160 | 0.149 | 0.125 | 0.162 | budget 0.20 | extracted duty path; design run |
+| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.733 | 1.310 | 1.349 | 0.423 | reported | extracted duty path; design run |
+| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.135 | 0.385 | 0.240 | 0.231 | reported | extracted duty path; design run |
+| duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 39 of 40 |  | 39 of 40 | extracted duty path; design run |
+| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 13 and 12) | 0 and 0 |  |  |  | 0 | extracted duty path |
+| macro_typ_checked | judged bits, three challenges | 6 and 6 |  |  |  | at least 2 | extracted duty path |
+| macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 13 and 13, slow_cold 16 and 14, fast 11 and 12) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
+| macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
+| power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path; design run |
 
 Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
-ring was selected on both, opened and closed each gate once, and counted on its ring nodes under
-the gates what the tester read (the macro bench's own checks). Each code away from typical was
+ring was selected on both, opened and closed each gate once, counted on its ring nodes under
+the gates what the tester read, and clocked the comparator inside the deck's pacing corners (the
+macro bench's own checks). Each code away from typical was
 confirmed (DUTY_BIT 1 one code below it, 0 two codes above). The drawn duty path measures
 101.9 by 261.2 um (26,616 um2) and passes the kit's DRC deck, signoff's LVS and our own LU.b and
 wide-metal measure (`layout/check_rules.py`, zero findings).
 
 Runs outside CI, recorded in `doc/design_notes.rst`: the duty bench with IBIAS at 9 and 11 uA at
-every corner (every figure met; at fast with 11 uA two of nine transients stopped), the shortest
+every corner on the unpaced schematic duty path (every figure met; at fast with 11 uA two of nine
+transients stopped; not run again since), the shortest
 bench of each block and one macro response at four crossings of supply, temperature and
 passives (every figure met), the replay of identical responses at reltol 1e-4, the decks that
 found the dropped gate output of fast seed 2, the tester's searches of `make codes` on 2026-12-26,
@@ -103,55 +111,13 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 
 ## Simulation time
 
-Minutes of each run in the CI run above, from its run folders (`scripts/run_times.py`, which
-`make check` prints). Each run is one ngspice thread. For most of the run every core was busy,
-and in its first minutes there were more runs than cores, so a run's minutes are close to, or a
-little above, its CPU minutes.
+The CI run above had not ended when this README was written, so its table of minutes is not
+here. In design runs of the same code a trim sample took 1.9 to 3.1 CPU minutes, a range sample
+1.4, a duty corner about 15, a macro run about 15 at slow, 17 at slow_cold and 35 at typical,
+and power about 35 (`trim_speed` and `ci_time` in `signoff/pending`).
 
-| Bench | Corner | Runs | Minutes in all | Median | Longest |
-|---|---|---|---|---|---|
-| duty | typ | 1 | 15.3 | 15.3 | 15.3 |
-| duty | slow | 1 | 13.8 | 13.8 | 13.8 |
-| duty | slow_cold | 1 | 16.0 | 16.0 | 16.0 |
-| duty | fast | 1 | 15.8 | 15.8 | 15.8 |
-| macro | typ | 2 | 53.4 | 26.7 | 26.8 |
-| macro | slow | 2 | 22.3 | 11.1 | 11.3 |
-| macro | slow_cold | 2 | 26.2 | 13.1 | 13.4 |
-| macro | fast | 2 | 67.9 | 34.0 | 34.4 |
-| osc | typ | 1 | 2.4 | 2.4 | 2.4 |
-| osc | slow | 1 | 2.2 | 2.2 | 2.2 |
-| osc | slow_cold | 1 | 2.3 | 2.3 | 2.3 |
-| osc | fast | 1 | 2.7 | 2.7 | 2.7 |
-| power | typ | 1 | 32.0 | 32.0 | 32.0 |
-| range | slow_cold | 40 | 55.8 | 1.4 | 1.8 |
-| trim | typ | 10 | 19.1 | 1.8 | 2.6 |
-| trim | slow | 10 | 21.1 | 2.2 | 2.8 |
-| trim | slow_cold | 10 | 22.1 | 2.2 | 2.7 |
-| trim | fast | 10 | 22.1 | 2.2 | 3.0 |
-| all (`signoff/viora.toml`) | | 97 | 412.4 | | |
-| duty, drawn path extracted | typ | 1 | 5.9 | 5.9 | 5.9 |
-| duty, drawn path extracted | slow_cold | 1 | 6.7 | 6.7 | 6.7 |
-| duty, drawn path extracted | fast | 1 | 6.9 | 6.9 | 6.9 |
-| all (`signoff/viora_duty.toml`) | | 3 | 19.6 | | |
-
-No other simulation ran on the machine during this CI run (the unit tests ran once, for a few
-seconds).
-
-The whole CI took 71 minutes on this machine's eight cores (83 in the run before it), against the
-60 asked for and the 120 allowed, for about 432 CPU minutes, about 54 if packed perfectly
-(`ci_time` in `signoff/pending`). signoff starts its runs in the order of the locked rows (osc,
-duty, trim, range, macro, power), so the macro runs started only after the 80 trim and range
-samples, 26 minutes in, and power only when the first macro run ended, 37 minutes in; its 32
-minutes ended the run (`ci_order`).
-
-The whole macro runs at about 145 s of CPU per simulated microsecond at typical (reltol 1e-3), and
-at reltol 1e-4 at about 150 at slow, 175 at slow_cold and 450 at fast, with two rings running and
-the sequencer and tester co-simulated (225, 230, 275 and 680 in the run before, when 48 kit
-buffers drove EN and SEL). A typical run has eight responses (five for the tester's trim search,
-three challenges) at reltol 1e-3, and a run at another corner three at 1e-4 (two to confirm the
-surveyed code, one challenge), each after a short run that measures the chosen rings alone.
-`doc/design_notes.rst` records what was tried for speed: a stand-in sequencer for the survey,
-`xtrtol` and reltol 1e-3 for the macro deck (kept at typical only, since at fast a search at 1e-3
-ended six and two codes from the one at 1e-4), resistors in place of the static EN and SEL
-buffers, a 100 ps step for the power deck, one held integration for the trim and range benches,
-and looser probes (reltol 1e-3), which lost the trips and were not kept.
+In this CI run the whole macro took about 190 s of CPU per simulated microsecond at typical
+(reltol 1e-3), and at reltol 1e-4 about 230 at slow, 250 at slow_cold and 600 at fast, with two
+rings running, the extracted duty path, the sequencer and tester co-simulated and every
+comparator decision paced. In the CI run of commit c82dff4, on the schematic duty path, it took
+about 145, 150, 175 and 450. `doc/design_notes.rst` records what was tried for speed.
