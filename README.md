@@ -22,9 +22,10 @@ cycles at 50 MHz.
 The figures below come from the CI run of 2026-12-26 on commit 848be48 (`.ci/run` on a clean
 clone with an empty HOME), in ngspice with the kit's corner models, and with its mismatch models
 where a row has samples. That run had not ended when this README was written: its drawn duty
-path's configuration had ended with SIGNOFF PASS, and its eight macro runs and four duty corners
-had ended, with the figures below. The trim, range and power rows come from design runs of the
-same benches and seeds on the same day (`signoff sim`, marked design run), and the oscillator rows from
+path's configuration had ended with SIGNOFF PASS, and its eight macro runs, four duty corners and
+power deck had ended, with the figures below. The trim and range rows come from design runs
+of the same code and seeds on the same day (`signoff sim`, marked design run; the 36 trim samples
+that the CI run had finished gave the same figures to the last digit), and the oscillator rows from
 the CI run of commit c82dff4, whose oscillator bench and rings are unchanged. The Netlist column
 says what was simulated. Every bench that includes the duty path (duty, trim, range, macro,
 power) simulates its extracted layout (capacitance only, Magic's netlist less its shorted
@@ -51,7 +52,7 @@ model, which is not built yet. Rows marked pending are listed with their reasons
 | macro_typ_checked | judged bits, three challenges | 6 and 6 |  |  |  | at least 2 | extracted duty path |
 | macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 13 and 13, slow_cold 16 and 14, fast 11 and 12) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
 | macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
-| power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path; design run |
+| power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path |
 
 Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
 ring was selected on both, opened and closed each gate once, counted on its ring nodes under
@@ -111,10 +112,24 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 
 ## Simulation time
 
-The CI run above had not ended when this README was written, so its table of minutes is not
-here. In design runs of the same code a trim sample took 1.9 to 3.1 CPU minutes, a range sample
-1.4, a duty corner about 15, a macro run about 15 at slow, 17 at slow_cold and 35 at typical,
-and power about 35 (`trim_speed` and `ci_time` in `signoff/pending`).
+Minutes of each run that had ended in the CI run above when this README was written, from its run
+folders (`scripts/run_times.py`). Each run is one ngspice thread, and every core was busy, so a
+run's minutes are close to its CPU minutes.
+
+| Bench | Corner | Runs | Minutes in all | Median | Longest |
+|---|---|---|---|---|---|
+| duty | typ | 1 | 13.7 | 13.7 | 13.7 |
+| duty | slow | 1 | 13.1 | 13.1 | 13.1 |
+| duty | slow_cold | 1 | 15.1 | 15.1 | 15.1 |
+| duty | fast | 1 | 14.3 | 14.3 | 14.3 |
+| macro | typ | 2 | 75.4 | 37.7 | 37.9 |
+| macro | slow | 2 | 36.3 | 18.2 | 18.2 |
+| macro | slow_cold | 2 | 40.0 | 20.0 | 20.0 |
+| macro | fast | 2 | 95.1 | 47.6 | 48.2 |
+| power | typ | 1 | 33.7 | 33.7 | 33.7 |
+
+In design runs of the same code a trim sample took 1.9 to 3.1 CPU minutes and a range sample 1.4.
+The CI run passes the 60 minutes asked for (`ci_time` and `trim_speed` in `signoff/pending`).
 
 In this CI run the whole macro took about 190 s of CPU per simulated microsecond at typical
 (reltol 1e-3), and at reltol 1e-4 about 230 at slow, 250 at slow_cold and 600 at fast, with two
