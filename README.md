@@ -19,14 +19,11 @@ cycles at 50 MHz.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 on commit 848be48 (`.ci/run` on a clean
-clone with an empty HOME), in ngspice with the kit's corner models, and with its mismatch models
-where a row has samples. That run had not ended when this README was written: its drawn duty
-path's configuration had ended with SIGNOFF PASS, and its eight macro runs, four duty corners and
-power deck had ended, with the figures below. The trim and range rows come from design runs
-of the same code and seeds on the same day (`signoff sim`, marked design run; the 36 trim samples
-that the CI run had finished gave the same figures to the last digit), and the oscillator rows from
-the CI run of commit c82dff4, whose oscillator bench and rings are unchanged. The Netlist column
+Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
+HOME, commit 848be48, 65 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
+PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch
+models where a row has samples. Its trim and range figures equal those of the design runs of the
+same code to the last digit. The Netlist column
 says what was simulated. Every bench that includes the duty path (duty, trim, range, macro,
 power) simulates its extracted layout (capacitance only, Magic's netlist less its shorted
 dummies), with the bias, rings, selectors and logic on their schematics. signoff labels these
@@ -36,23 +33,23 @@ model, which is not built yet. Rows marked pending are listed with their reasons
 
 | Row | Figure | typ | slow | slow_cold | fast | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | schematic; CI of c82dff4 |
-| osc_startup | EN edge to a steady period (ns) | 4.2 | 8.3 | 7.9 | 2.5 | at most 80 | schematic; CI of c82dff4 |
+| osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | schematic |
+| osc_startup | EN edge to a steady period (ns) | 4.2 | 8.3 | 7.9 | 2.5 | at most 80 | schematic |
 | duty_gain | duty-path gain (mV per % duty) | 9.01 | 8.71 | 8.99 | 9.26 | at least 8 | extracted duty path |
 | duty_gain (drawn path) | the same, two crossed transients (mV per % duty) | 9.23 |  | 9.01 | 9.55 | at least 8 | extracted duty path alone |
 | duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | extracted duty path |
 | duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.228 | 0.270 | 0.273 | 0.210 | reported | extracted duty path |
 | duty_frequency | 50 against 250 MHz inputs (% duty) | -1.013 | -0.740 | -0.860 | -1.311 | reported | extracted duty path |
-| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.135 | 0.124 | 0.099 | 0.121 | at most 0.25 | extracted duty path; design run |
-| trim.max_step_pct | largest single-code step (% duty) | 0.160 | 0.149 | 0.125 | 0.162 | budget 0.20 | extracted duty path; design run |
-| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.733 | 1.310 | 1.349 | 0.423 | reported | extracted duty path; design run |
-| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.135 | 0.385 | 0.240 | 0.231 | reported | extracted duty path; design run |
-| duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 39 of 40 |  | 39 of 40 | extracted duty path; design run |
+| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.135 | 0.124 | 0.099 | 0.121 | at most 0.25 | extracted duty path |
+| trim.max_step_pct | largest single-code step (% duty) | 0.160 | 0.149 | 0.125 | 0.162 | budget 0.20 | extracted duty path |
+| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.733 | 1.310 | 1.349 | 0.423 | reported | extracted duty path |
+| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.135 | 0.385 | 0.240 | 0.231 | reported | extracted duty path |
+| duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 39 of 40 |  | 39 of 40 | extracted duty path |
 | macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 13 and 12) | 0 and 0 |  |  |  | 0 | extracted duty path |
 | macro_typ_checked | judged bits, three challenges | 6 and 6 |  |  |  | at least 2 | extracted duty path |
 | macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 13 and 13, slow_cold 16 and 14, fast 11 and 12) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
 | macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
-| power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path |
+| power | supply power during a response, synthesised logic on transistors (mW) | missing |  |  |  | at most 0.4 | extracted duty path |
 
 Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
 ring was selected on both, opened and closed each gate once, counted on its ring nodes under
@@ -112,9 +109,9 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 
 ## Simulation time
 
-Minutes of each run that had ended in the CI run above when this README was written, from its run
-folders (`scripts/run_times.py`). Each run is one ngspice thread, and every core was busy, so a
-run's minutes are close to its CPU minutes.
+Minutes of each run in the CI run above, from its run folders (`scripts/run_times.py`, which
+`make check` prints). Each run is one ngspice thread, and every core was busy for most of the run,
+so a run's minutes are close to, or a little above, its CPU minutes.
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
@@ -126,10 +123,30 @@ run's minutes are close to its CPU minutes.
 | macro | slow | 2 | 36.3 | 18.2 | 18.2 |
 | macro | slow_cold | 2 | 40.0 | 20.0 | 20.0 |
 | macro | fast | 2 | 95.1 | 47.6 | 48.2 |
+| osc | typ | 1 | 1.7 | 1.7 | 1.7 |
+| osc | slow | 1 | 1.3 | 1.3 | 1.3 |
+| osc | slow_cold | 1 | 1.5 | 1.5 | 1.5 |
+| osc | fast | 1 | 1.9 | 1.9 | 1.9 |
 | power | typ | 1 | 33.7 | 33.7 | 33.7 |
+| range | slow_cold | 40 | 59.3 | 1.5 | 1.9 |
+| trim | typ | 10 | 19.1 | 1.9 | 2.4 |
+| trim | slow | 10 | 25.3 | 2.5 | 3.0 |
+| trim | slow_cold | 10 | 27.3 | 2.7 | 3.3 |
+| trim | fast | 10 | 25.4 | 2.6 | 2.7 |
+| all | | 97 | 499.4 | | |
 
-In design runs of the same code a trim sample took 1.9 to 3.1 CPU minutes and a range sample 1.4.
-The CI run passes the 60 minutes asked for (`ci_time` and `trim_speed` in `signoff/pending`).
+The drawn duty path's own configuration, run beside it:
+
+| Bench | Corner | Runs | Minutes in all | Median | Longest |
+|---|---|---|---|---|---|
+| duty | typ | 1 | 6.4 | 6.4 | 6.4 |
+| duty | slow_cold | 1 | 7.0 | 7.0 | 7.0 |
+| duty | fast | 1 | 7.6 | 7.6 | 7.6 |
+| all | | 3 | 21.0 | | |
+
+The whole CI took 65 minutes on this machine's eight cores against the 60 asked for and the 120
+allowed, for about 520 CPU minutes (`ci_time` in `signoff/pending`). A trim sample took 1.9 to 2.7
+minutes and a range sample 1.5, against budgets of 1.2 and 1 (`trim_speed`).
 
 In this CI run the whole macro took about 190 s of CPU per simulated microsecond at typical
 (reltol 1e-3), and at reltol 1e-4 about 230 at slow, 250 at slow_cold and 600 at fast, with two
