@@ -624,6 +624,28 @@ if node_caps:
     plate_pair(INTEGRATING, node_caps[0][1], node_caps[0][2], node_cap_y, node_y)
 spine_span["VSS", "all"] = (ring_y, cap_y + plate / 2 + 1.0)
 vss_x = spine["VSS"]
+
+# SHIELDS
+# The trim code changes while the pumps hold their levels, so each long pump-output spine runs
+# between two VSS lines that take the sidewall coupling of the trim spines beside it. A Metal5
+# strap below the spines ties the four lines to the VSS spine. The lines stand three pitches off
+# the spine, not two, which halves the load that they add to the plates.
+shield_low = snap(min(spine_span[LEAD[net]][0] for net in ("v1", "v2")) - 2 * TRACK)
+shield_high = max(spine_span[LEAD[net]][1] for net in ("v1", "v2"))
+shield_x = []
+for net in ("v1", "v2"):
+    for side in (-1, 1):
+        x = snap(spine_x[LEAD[net]][0] + side * 3 * TRACK)
+        for other, places in spine_x.items():
+            low, high = spine_span[other]
+            if low < shield_high + 1.0 and shield_low < high + 1.0 and any(abs(place - x) < TRACK - 0.001 for place in places):
+                fail(f"the shield beside {net} meets the spine of {other[0]}")
+        shield_x.append(x)
+for x in shield_x:
+    vertical(4, x, shield_low, shield_high)
+    via(top, 4, x, shield_low)
+via(top, 4, vss_x, shield_low)
+horizontal(5, shield_low, min(shield_x), max(shield_x))
 spines_left = min(min(sum(spine_x.values(), [])), rows_left) - 1.0
 spines_right = max(max(sum(spine_x.values(), [])), rows_right) + 1.0
 
