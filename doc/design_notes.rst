@@ -211,6 +211,17 @@ Drawn duty path
   for the range's end codes. In design runs of the CI seeds every sample ran to its end and gave
   its figures: trimmed offset at most 0.126% at typ, 0.118% at slow, 0.097% at slow_cold and
   0.114% at fast, largest single step at most 0.157%, and 39 of 40 range samples in range.
+- The trim lines themselves are now shielded from the integrating nodes. Magic counts sidewall
+  coupling on one metal out to 8 um, and the spine of ``xcmp_trim1_b`` ran 3.1 um from the v1
+  spine for 48 um with nothing between them, as ``xcmp_trim1_n`` did beside v2. Each pump-output
+  spine now runs between two Metal4 VSS lines three pitches away, tied by a Metal5 strap to the
+  VSS spine. Every net that switches with the code (the TRIM pins and the ``xcmp_trim*`` driver
+  nets) now couples at most 0.23 fF to either node, and its couplings to v1 and v2 differ by at
+  most 0.052 fF, against 0.82 fF before. The shields add 6.3 and 6.5 fF to v1 and v2, and at two
+  pitches they would have added about 14 fF. The device lines of the extracted netlist are
+  unchanged, so every mismatch draw stays the same. The gain deck at typ reads 9.224 mV/% and a
+  pump offset of -4.378 mV (``signoff sim signoff/viora_duty.toml duty --corner typ``), and the
+  codes away from typical were searched again on the shielded path (below).
 - A sample still costs more than the budget: 1.9 CPU minutes at typ and 2.5 to 2.7 at the other
   corners, whose sample also runs the tester at 27 C in a window of its own, and 1.4 minutes a
   range sample (``trim_speed`` in ``signoff/pending``). A paced decision costs about 390 time

@@ -264,9 +264,9 @@ used, and the stops at node ibias were traced Newton iteration by Newton iterati
        probe staircase are no longer symmetric.
      - high
      - The benches plan each probe from the level measured after each code change and from the
-       moves measured in the same sample. The trim lines are not rerouted: TRIM is static in the
-       product and the tester changes it only while the pumps are held in reset, so the coupling
-       moves no figure of the macro (``trim_line_routing`` in ``signoff/pending``).
+       moves measured in the same sample. Each pump-output spine now runs between two VSS shield
+       lines, so every net that switches with the code couples at most 0.23 fF to either
+       integrating node and its two couplings differ by at most 0.052 fF (0.82 fF before).
      - ``duty_offset_trimmed`` at four corners and ``duty_trim_range`` on the extracted duty path
        in ``signoff/viora.toml`` (design runs: all 40 trim samples met, the worst 0.135% at typ,
        and 39 of 40 range samples in range)
