@@ -5,7 +5,7 @@ import measure
 import trim
 
 # The range row reads the trips at codes 0 and 31 against a 5% margin, so they are bracketed to
-# 0.1% duty. The middle trip gets a staircase at half that step for the lag.
+# 0.1% duty, and the middle trip to half that.
 WIDTH_PCT = 0.1
 MIDDLE_STEP_PCT = 0.05
 
@@ -36,7 +36,6 @@ def main():
     trim.figure("range_lo_pct", low)
     trim.figure("range_hi_pct", high)
     trim.figure("step_pct", measure.step_pct(trips[0], trips[31], gain))
-    trim.figure("lag_pct", measure.worst([trip.lag for trip in work.trips.values() if trip.fine]) / gain)
     trim.figure("resolution_pct", max(trip.width for trip in work.trips.values()) / gain)
     print(f"in_range = {measure.in_range(untrimmed, low, high)}")
 

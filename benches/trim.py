@@ -429,9 +429,9 @@ class Run:
 
 class Trip:
     """Trip of one code, bracketed by successive approximation between the highest level read
-    as 0 and the lowest read as 1. A trip that the offset row reads then gets a fine staircase
-    through it, up and back down, so that the comparator's lag cancels. resolution is the
-    staircase step, or else the bracket width that closes the trip, in % duty."""
+    as 0 and the lowest read as 1, until the bracket is as narrow as resolution (% duty). A
+    fine trip whose bracket late decisions turned inside out gets a staircase through it, up and
+    back down, and resolution is then the staircase step."""
 
     def __init__(self, code, centre, span, fine, resolution=None):
         self.code = code
@@ -617,7 +617,7 @@ class Characterisation:
         gain = self.scale()
         for trip in self.trips.values():
             inside_out = trip.bracketed() and trip.high < trip.low
-            if trip.value is None and not trip.fine and (trip.narrow(trip.resolution * gain) or inside_out):
+            if trip.value is None and (trip.narrow(trip.resolution * gain) or inside_out and not trip.fine):
                 trip.value = 0.5 * (trip.low + trip.high)
                 trip.width = abs(trip.high - trip.low)
         for trip in self.trips.values():
@@ -638,10 +638,11 @@ class Characterisation:
         for trip in open_trips:
             resolution = trip.resolution * gain
             inside_out = trip.bracketed() and trip.high < trip.low
-            if trip.fine and (trip.narrow(1.5 * resolution) or inside_out):
-                # A bracket turned inside out by the comparator's lag still centres the staircase.
-                # The staircase reaches past the bracket by twice the recent planning error, so
-                # that it crosses the trip although its first level lands off the plan.
+            if trip.fine and inside_out:
+                # Late decisions near the trip turned the bracket inside out, so a staircase up and
+                # back down through it resolves the trip. It reaches past the bracket by twice the
+                # recent planning error, so that it crosses the trip although its first level lands
+                # off the plan.
                 reach = abs(trip.high - trip.low) + 2 * self.margin(resolution)
                 count = max(FINE_COUNT, math.ceil(reach / resolution) + 1) + 2 * (trip.attempts + inside_out)
                 plan.append((staircase(0.5 * (trip.low + trip.high), resolution, count), trip))
@@ -888,7 +889,6 @@ def main():
     figure("min_step_pct", min(single) / gain)
     figure("range_lo_pct", measure.offset_pct(equal, model_trip(0, trips), gain))
     figure("range_hi_pct", measure.offset_pct(equal, model_trip(31, trips), gain))
-    figure("lag_pct", measure.worst([trip.lag for trip in fine]) / gain)
     figure("resolution_pct", max(trip.width for trip in fine) / gain)
     if confirm != 1 or above != 0:
         raise BenchError(f"the window at code {code} decided {confirm} there and {above} one code above")

@@ -389,18 +389,34 @@ def test_the_staircase_widens_with_the_planning_error():
     work.trips[14] = trim.Trip(14, 0.0, 1e-3, fine=True)
     work.trips[16] = trim.Trip(16, 0.0, 1e-3, fine=False)
     work.trips[16].value, work.trips[16].width = 0.5e-3, 0.1e-3
-    work.trips[14].observe(-0.1e-3, 0)
-    work.trips[14].observe(0.1e-3, 1)
+    work.trips[14].observe(0.1e-3, 0)
+    work.trips[14].observe(-0.1e-3, 1)
     step = trim.FINE_STEP_PCT * 10e-3
-    # too few errors yet: one step past each side of the 0.2 mV bracket
-    assert len(work.plan()[0][0]) == math.ceil((0.2e-3 + 2 * step) / step) + 1
+    # too few errors yet: one step past each side of the 0.2 mV bracket turned inside out, and
+    # one more level each way for the turn
+    assert len(work.plan()[0][0]) == math.ceil((0.2e-3 + 2 * step) / step) + 1 + 2
     # an RMS error of 50 uV reaches 100 uV past each side
     work.errors = [50e-6, -50e-6] * 6
     assert work.margin(step) == pytest.approx(100e-6)
-    assert len(work.plan()[0][0]) == math.ceil((0.2e-3 + 200e-6) / step) + 1
+    assert len(work.plan()[0][0]) == math.ceil((0.2e-3 + 200e-6) / step) + 1 + 2
     # small errors keep the three levels
     work.errors = [1e-6] * 12
-    assert len(work.plan()[0][0]) == trim.FINE_COUNT
+    assert len(work.plan()[0][0]) == trim.FINE_COUNT + 2
+
+
+def test_a_fine_trip_closes_on_a_bracket_within_the_fine_step_and_bisects_a_wider_one():
+    work = planner((14,))
+    work.trips[14] = trim.Trip(14, 0.0, 1e-3, fine=True)
+    step = trim.FINE_STEP_PCT * 10e-3
+    work.trips[14].observe(-0.5e-3, 0)
+    work.trips[14].observe(0.3e-3, 1)
+    plan = work.plan()
+    assert [levels for levels, _ in plan] == [[pytest.approx(-0.1e-3)]]
+    assert work.trips[14].value is None
+    work.trips[14].observe(0.9 * step - 0.5e-3, 1)
+    assert work.plan() == []
+    assert work.trips[14].value == pytest.approx(0.45 * step - 0.5e-3)
+    assert work.trips[14].width == pytest.approx(0.9 * step)
 
 
 def test_far_trips_wait_while_nearer_ones_are_narrowed():
