@@ -244,6 +244,35 @@ def in_range(untrimmed, offset_at_zero, offset_at_top, share=0.9):
     return int(abs(untrimmed - centre) <= 0.5 * share * (high - low))
 
 
+def _range_weights(share):
+    if not 0 < share < 1:
+        raise TrimError(f"share {share} must lie between 0 and 1")
+    return 0.5 * (1 + share), 0.5 * (1 - share)
+
+
+def range_margin(equal, zero, top, share=0.9):
+    """Distance of the level at equal duty inside the middle share of the end trips, negative outside."""
+    near, far = _range_weights(share)
+    return min(equal - (near * zero + far * top), (near * top + far * zero) - equal)
+
+
+def range_verdict(equal, zero, top, share=0.9):
+    """in_range from brackets (low, high) of the trips at codes 0 and 31, or None while they leave it open.
+
+    The untrimmed offset cancels out of in_range, which holds exactly when the level at equal duty
+    lies between (1 + share) / 2 of the way from either end trip towards the other.
+    """
+    near, far = _range_weights(share)
+    for low, high in (zero, top):
+        if not all(math.isfinite(value) for value in (equal, low, high)) or high < low:
+            raise TrimError(f"bracket ({low}, {high}) or level {equal} is not usable")
+    if near * zero[1] + far * top[1] <= equal <= near * top[0] + far * zero[0]:
+        return 1
+    if equal < near * zero[0] + far * top[0] or equal > near * top[1] + far * zero[1]:
+        return 0
+    return None
+
+
 def largest(values):
     """The largest value, sign kept, so that a negative step is never taken for a large one."""
     values = list(values)

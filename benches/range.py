@@ -4,10 +4,16 @@ import sys
 import measure
 import trim
 
-# The range row reads the trips at codes 0 and 31 against a 5% margin, so they are bracketed to
-# 0.1% duty, and the middle trip to half that.
-WIDTH_PCT = 0.1
-MIDDLE_STEP_PCT = 0.05
+# The row asks only whether the level at equal duty lies in the middle 90% of the trips at codes 0
+# and 31. Both are bracketed coarsely first and narrowed only while the brackets leave the answer
+# open, down to FLOOR_PCT.
+START_PCT = 0.4
+FLOOR_PCT = 0.02
+ENDS = (0, measure.TOP_CODE)
+
+
+def brackets(work):
+    return [(work.trips[code].low, work.trips[code].high) for code in ENDS]
 
 
 def main():
@@ -15,29 +21,34 @@ def main():
     header = env["SIGNOFF_HEADER"]
     start = trim.cpu_seconds()
     window = trim.window_run(header, env, "window")
-    work = trim.Characterisation(header, env, window, search=False, width_pct=WIDTH_PCT,
+    work = trim.Characterisation(header, env, window, search=False, width_pct=START_PCT,
                                  calibration=trim.COARSE_CALIBRATION)
-    work.add(16, fine=True, resolution=MIDDLE_STEP_PCT)
-    for code in (0, 15, 31):
+    for code in ENDS:
         work.add(code, fine=False)
-    work.until_done()
-    trips = {code: trip.value for code, trip in work.trips.items()}
-    gain, equal = work.gain, work.equal
+
+    # NARROWING
+    while True:
+        work.until_done()
+        verdict = measure.range_verdict(work.equal, *brackets(work))
+        if verdict is not None:
+            break
+        open_trips = [trip for trip in (work.trips[code] for code in ENDS) if trip.resolution > FLOOR_PCT]
+        if not open_trips:
+            raise trim.BenchError(f"the trips at codes 0 and 31 leave in_range open at {FLOOR_PCT}% duty")
+        for trip in open_trips:
+            trip.resolution, trip.value = max(0.5 * trip.resolution, FLOOR_PCT), None
     trim.report("range", [work], start)
 
-    # The untrimmed path sits between codes 15 and 16, the middle of the offset-binary range.
-    untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)
-    low = measure.offset_pct(equal, trips[0], gain)
-    high = measure.offset_pct(equal, trips[31], gain)
-
+    gain, equal = work.gain, work.equal
+    zero, top = (work.trips[code].value for code in ENDS)
+    margin = measure.range_margin(equal, zero, top) / gain
     trim.figure("gain_mv_per_pct", 1000 * gain)
-    trim.figure("untrimmed_signed_pct", untrimmed)
-    trim.figure("untrimmed_pct", abs(untrimmed))
-    trim.figure("range_lo_pct", low)
-    trim.figure("range_hi_pct", high)
-    trim.figure("step_pct", measure.step_pct(trips[0], trips[31], gain))
-    trim.figure("resolution_pct", max(trip.width for trip in work.trips.values()) / gain)
-    print(f"in_range = {measure.in_range(untrimmed, low, high)}")
+    trim.figure("range_lo_pct", measure.offset_pct(equal, zero, gain))
+    trim.figure("range_hi_pct", measure.offset_pct(equal, top, gain))
+    trim.figure("step_pct", measure.step_pct(zero, top, gain))
+    trim.figure("margin_pct", margin)
+    trim.figure("resolution_pct", max(work.trips[code].width for code in ENDS) / gain)
+    print(f"in_range = {verdict}")
 
 
 if __name__ == "__main__":

@@ -517,6 +517,43 @@ def test_in_range_refuses_an_empty_span():
         measure.in_range(float("nan"), -1.0, 1.0)
 
 
+def test_range_verdict_on_exact_trips_agrees_with_in_range():
+    # trips in volts with the level at 0: offset(c) = -trip(c) / gain
+    gain = 10e-3
+    for zero, top in ((-30e-3, 34e-3), (-60e-3, 2e-3), (-62e-3, 2.5e-3), (-4e-3, 60e-3), (-3e-3, 61e-3)):
+        expected = measure.in_range(0.0, -zero / gain, -top / gain)
+        assert measure.range_verdict(0.0, (zero, zero), (top, top)) == expected
+        assert (measure.range_margin(0.0, zero, top) >= 0) == bool(expected)
+
+
+def test_range_verdict_waits_while_a_bracket_straddles_the_bound():
+    # with code 31 at 31 mV the level at 0 is inside when the trip at code 0 lies below -1.63 mV
+    top = (31e-3, 31e-3)
+    assert measure.range_verdict(0.0, (-33e-3, -32e-3), top) == 1
+    assert measure.range_verdict(0.0, (-33e-3, 0.0), top) is None
+    assert measure.range_verdict(0.0, (-2e-3, 0.0), top) is None
+    assert measure.range_verdict(0.0, (-1e-3, 0.0), top) == 0
+    # and with code 0 at -31 mV, when the trip at code 31 lies above +1.63 mV
+    assert measure.range_verdict(0.0, (-31e-3, -31e-3), (0.0, 1e-3)) == 0
+    assert measure.range_verdict(0.0, (-31e-3, -31e-3), (2e-3, 40e-3)) == 1
+
+
+def test_range_margin_is_the_distance_inside_the_middle_share():
+    # ends at -10 and +10 mV: the middle 90% reaches +/-9 mV, so 3 mV up leaves 6 mV
+    assert measure.range_margin(3e-3, -10e-3, 10e-3) == pytest.approx(6e-3)
+    assert measure.range_margin(-3e-3, -10e-3, 10e-3) == pytest.approx(6e-3)
+    assert measure.range_margin(9.5e-3, -10e-3, 10e-3) == pytest.approx(-0.5e-3)
+
+
+def test_range_verdict_refuses_garbled_brackets():
+    with pytest.raises(TrimError):
+        measure.range_verdict(0.0, (1e-3, -1e-3), (5e-3, 6e-3))
+    with pytest.raises(TrimError):
+        measure.range_verdict(float("nan"), (-1e-3, 0.0), (5e-3, 6e-3))
+    with pytest.raises(TrimError):
+        measure.range_verdict(0.0, (-1e-3, 0.0), (5e-3, 6e-3), share=1.5)
+
+
 def test_worst_keeps_the_sign_of_the_largest_magnitude_in_either_order():
     assert measure.worst([0.1, -0.3]) == -0.3
     assert measure.worst([-0.3, 0.1]) == -0.3
@@ -583,6 +620,11 @@ def test_the_deck_biases_from_a_resistive_source_and_keeps_the_pin_load():
     assert "xw_ibias IBIAS 0 cap_cmim" in text
     assert "ibias VDD" not in text
     assert "vpace PACE 0 PWL(" in text and "rpace PACE 0 1k" in text
+
+
+def test_the_deck_takes_trapezoidal_integration_after_the_header():
+    text = trim.deck(trim.Sequence(code=16), "h.spice", "n.spice", "cells.spice", 1.2, "out.raw")
+    assert text.index(".option method=trap") > text.index(".include h.spice")
 
 
 # TRANSITION MODEL
