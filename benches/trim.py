@@ -448,7 +448,6 @@ class Trip:
         self.probes = 0
         self.reach = 1
         self.value = None
-        self.lag = None
         self.width = None
 
     def observe(self, level, decision):
@@ -728,7 +727,7 @@ class Characterisation:
                 trip.observe(level, decision)
             if ups:
                 try:
-                    trip.value, trip.lag, trip.width = fine_trip(ups, downs)
+                    trip.value, _, trip.width = fine_trip(ups, downs)
                 except measure.TrimError:
                     trip.attempts += 1
                     if trip.attempts > 3:

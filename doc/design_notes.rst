@@ -222,10 +222,32 @@ Drawn duty path
   unchanged, so every mismatch draw stays the same. The gain deck at typ reads 9.224 mV/% and a
   pump offset of -4.378 mV (``signoff sim signoff/viora_duty.toml duty --corner typ``), and the
   codes away from typical were searched again on the shielded path (below).
-- A sample still costs more than the budget: 1.9 CPU minutes at typ and 2.5 to 2.7 at the other
-  corners, whose sample also runs the tester at 27 C in a window of its own, and 1.4 minutes a
-  range sample (``trim_speed`` in ``signoff/pending``). A paced decision costs about 390 time
-  points, four source events and the pacing corners, against the 200 planned.
+- A sample still cost more than the budget in the CI run of commit 848be48: 1.9 CPU minutes at
+  typ and 2.5 to 2.7 at the other corners, whose sample also runs the tester at 27 C in a window
+  of its own, and 1.5 minutes a range sample (``trim_speed`` in ``signoff/pending``). A paced
+  decision cost about 500 time points (about 320 of them the pacing corners, the rest the pump
+  pulse, the code change and the clock edges) against the 200 planned, and a typical sample took
+  34 decisions.
+- Three changes since. Fine trips close by bisection as soon as their bracket is within 0.016%
+  duty, and the staircase up and down only resolves a bracket that late decisions turned inside
+  out: the lag that the staircase cancelled had been at most 0.015% duty, and in typ sample 1 the
+  bisection had bracketed the code's trip to 0.015% before its staircase took five more
+  decisions. The range bench
+  reads only the trips of codes 0 and 31, because ``in_range`` depends on them and the held level
+  alone (the untrimmed offset cancels out of it), brackets both to 0.4% duty first and narrows them
+  only while the brackets leave the answer open, down to 0.02%; the untrimmed offset at slow_cold
+  comes from the trim bench. Trim and range decks take the trapezoidal rule: a window run of typ
+  sample 1 took 15,605 Newton iterations against 20,037 with gear and ended 0.013% duty apart
+  (V1 - V2 of -2.438 against -2.574 mV), and a one-decision probe run 1,550 against 1,759.
+- Tried for the same end and dropped: pacing by a sine and a cosine of 2 ns on two 1 pF
+  capacitors in place of breakpoint corners (ngspice starts again at a tenth of the last step
+  after every breakpoint) gave fewer time points in a one-decision run (511 against 553) but 155
+  rejected steps against 57 and more iterations (1,892 against 1,759). In an offline model of the
+  planner (the bench's own planning code against a synthetic duty path with the measured step,
+  offset sigma and pulse response), narrower or wider priors, a slower widening of one-sided
+  probes and an anchor that waits for the tester's code each moved the mean decisions of a
+  sample by less than two. A 0.5 ns step limit in the drawn path's gain deck took the same time
+  and read 9.230 against 9.224 mV/% at typ, so that deck keeps its 1 ns.
 - The trim step at slow_cold is 0.090 to 0.096% on the extracted path, so the codes reach about
   1.4% each way against the 1.5% budgeted, while the untrimmed offset has a sigma of 0.63% there.
   ``duty_trim_range`` holds at its limit: 39 of 40 samples, and sample 10 sits at -1.36% with code
