@@ -75,9 +75,10 @@ CLOCK = ["* CLOCK", f"vclk clk_source 0 PULSE(0 {{vdd}} {CLOCK_NS / 2:g}n 100p 1
 
 # ngspice drops trtol from 7 to 1 in any deck with XSPICE devices, which halves every step while
 # the rings run, and xtrtol restores it. The typical runs take reltol 1e-3, which moves V1 - V2 by
-# about 1 mV (0.09% duty) over a window and every ring alike by about 0.6%. Their trim code is the
+# about 1 mV (0.09% duty) over a window and every ring alike by about 0.6%, and the trapezoidal
+# rule, which needs about 40% fewer Newton iterations there than gear. Their trim code is the
 # tester's own search in the same deck, so its decisions agree with themselves.
-OPTIONS = os.environ.get("VIORA_MACRO_OPTIONS", "xtrtol=7 reltol=1e-3")
+OPTIONS = os.environ.get("VIORA_MACRO_OPTIONS", "xtrtol=7 reltol=1e-3 method=trap")
 # A run that confirms a stored code and asks its challenge there, and the search that stores the
 # code, take reltol 1e-4. At 1e-3 the comparator's decision moved by more than one trim code
 # between two decks with V1 - V2 alike within 0.1 mV, and the searched code itself moved by up to
