@@ -207,8 +207,8 @@ Drawn duty path
   measured in that sample, and plan each probe from the level expected after its own code
   change. After a few runs the planned level is within 10 to 60 uV of the measured one. Trips are
   bracketed by bisection from the code-16 trip outward and resolved as finely as their rows read
-  them: 0.016% duty at the trimmed code and at codes 15 and 16, 0.03% for the weight trips, 0.1%
-  for the range's end codes. In design runs of the CI seeds every sample ran to its end and gave
+  them: 0.016% duty at the trimmed code, 0.03% at the weight codes 15 to 24 (the untrimmed
+  offset reads the middle of codes 15 and 16), 0.1% for the range's end codes then. In design runs of the CI seeds every sample ran to its end and gave
   its figures: trimmed offset at most 0.126% at typ, 0.118% at slow, 0.097% at slow_cold and
   0.114% at fast, largest single step at most 0.157%, and 39 of 40 range samples in range.
 - The trim lines themselves are now shielded from the integrating nodes. Magic counts sidewall
@@ -480,6 +480,20 @@ Whole macro
   before the OSC2 bridge above, about six runs on the eight cores) took 142 and 138 s per
   simulated microsecond, and with the bridge too (ten runs on the cores) 164 and 156, against
   about 225 in the CI run of commit 4ea2abe.
+- The typical runs now integrate by the trapezoidal rule. A 900 ns typical deck of seed 1
+  (reltol 1e-3, both rings of the first response running from 210 ns) took 33,620 Newton
+  iterations and 144 s of CPU with gear, 20,129 and 92 s with ``method=trap`` and 27,852 and
+  126 s with ``xtrtol=10``, the three run side by side. The typical runs search their own code in
+  the same deck, so no stored code depends on the method: ``signoff sim signoff/viora.toml macro
+  --corner typ`` (one challenge a seed, shielded duty path) then searched codes 14 and 11 and
+  judged both bits of both challenges right. The runs away from typical keep gear, the method
+  that ``make codes`` searched their codes with. The same 900 ns deck at slow took 28,294
+  iterations with trap against 35,788 with gear, so moving them too would pay only after every
+  code was searched again.
+- The power deck takes the trapezoidal rule as well (0.2671 mW against 0.2670 mW with gear).
+  Longer steps than 100 ps still stop it. With gear, 500 ps stopped at 661 ns at
+  ``xviora.en0`` and 200 ps at 1,013 ns at ``xviora.xduty.xcmp_q_s2``, the comparator's latch in
+  mid-window, where the same deck on the unshielded path had run through at 0.2654 mW.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%
