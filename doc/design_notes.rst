@@ -490,7 +490,8 @@ Whole macro
   that ``make codes`` searched their codes with. The same 900 ns deck at slow took 28,294
   iterations with trap against 35,788 with gear, so moving them too would pay only after every
   code was searched again.
-- The power deck takes the trapezoidal rule as well (0.2671 mW against 0.2670 mW with gear).
+- The power deck takes the trapezoidal rule as well: 0.2671 mW at typ (``signoff sim``, shielded
+  path), against 0.267 mW with gear in the CI run of commit 848be48.
   Longer steps than 100 ps still stop it. With gear, 500 ps stopped at 661 ns at
   ``xviora.en0`` and 200 ps at 1,013 ns at ``xviora.xduty.xcmp_q_s2``, the comparator's latch in
   mid-window, where the same deck on the unshielded path had run through at 0.2654 mW.
