@@ -6,7 +6,8 @@ import trim
 
 # The row asks only whether the level at equal duty lies in the middle 90% of the trips at codes 0
 # and 31. Both are bracketed coarsely first and narrowed only while the brackets leave the answer
-# open, down to FLOOR_PCT.
+# open. A sample still open at FLOOR_PCT sits on the bound, and the middles of its brackets
+# decide it.
 START_PCT = 0.4
 FLOOR_PCT = 0.02
 ENDS = (0, measure.TOP_CODE)
@@ -30,11 +31,9 @@ def main():
     while True:
         work.until_done()
         verdict = measure.range_verdict(work.equal, *brackets(work))
-        if verdict is not None:
-            break
         open_trips = [trip for trip in (work.trips[code] for code in ENDS) if trip.resolution > FLOOR_PCT]
-        if not open_trips:
-            raise trim.BenchError(f"the trips at codes 0 and 31 leave in_range open at {FLOOR_PCT}% duty")
+        if verdict is not None or not open_trips:
+            break
         for trip in open_trips:
             trip.resolution, trip.value = max(0.5 * trip.resolution, FLOOR_PCT), None
     trim.report("range", [work], start)
@@ -42,6 +41,8 @@ def main():
     gain, equal = work.gain, work.equal
     zero, top = (work.trips[code].value for code in ENDS)
     margin = measure.range_margin(equal, zero, top) / gain
+    if verdict is None:
+        verdict = int(margin >= 0)
     trim.figure("gain_mv_per_pct", 1000 * gain)
     trim.figure("range_lo_pct", measure.offset_pct(equal, zero, gain))
     trim.figure("range_hi_pct", measure.offset_pct(equal, top, gain))
