@@ -239,6 +239,17 @@ Drawn duty path
   comes from the trim bench. Trim and range decks take the trapezoidal rule: a window run of typ
   sample 1 took 15,605 Newton iterations against 20,037 with gear and ended 0.013% duty apart
   (V1 - V2 of -2.438 against -2.574 mV), and a one-decision probe run 1,550 against 1,759.
+- With its end trips narrowed until the verdict is certain, the range bench finds 36 of 40
+  samples at slow_cold in range (``signoff sim signoff/viora.toml range``, shielded path,
+  trapezoidal rule), where the CI runs had found 39 with the end trips read to 0.1%. Samples 14,
+  15 and 30 sit 0.008 to 0.024% duty outside the middle 90% at the top of the range, and sample
+  10 0.26% below it. Sample 15 run again with gear reads 0.005% inside with the old bench and
+  stays open at 0.02% with the new one, so these three samples lie on the bound within the
+  numerical spread of the two rules (0.013% in a window). The design itself is short: the step at
+  slow_cold is 0.082 to 0.095% duty, so the codes reach about 1.3 to 1.45% each way against the
+  1.5% that the architecture budgets. A trim unit about 12% heavier would reach 1.5% with the
+  largest step at fast near 0.18%, but it moves every stored code, so it waits for the next change
+  of the duty path (``duty_trim_range`` in ``signoff/pending``).
 - Tried for the same end and dropped: pacing by a sine and a cosine of 2 ns on two 1 pF
   capacitors in place of breakpoint corners (ngspice starts again at a tenth of the last step
   after every breakpoint) gave fewer time points in a one-decision run (511 against 553) but 155
