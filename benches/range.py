@@ -14,7 +14,9 @@ ENDS = (0, measure.TOP_CODE)
 
 
 def brackets(work):
-    return [(work.trips[code].low, work.trips[code].high) for code in ENDS]
+    """Brackets of the end trips, low to high. Late decisions can turn one inside out, and its two
+    ends then still bound the trip."""
+    return [tuple(sorted((work.trips[code].low, work.trips[code].high))) for code in ENDS]
 
 
 def main():
