@@ -14,8 +14,8 @@ ENDS = (0, measure.TOP_CODE)
 
 
 def brackets(work):
-    """Brackets of the end trips, low to high. Late decisions can turn one inside out, and its two
-    ends then still bound the trip."""
+    """Brackets of the end trips, low to high. Late decisions near a trip can turn one inside out,
+    and its two ends, both within that band of the trip, are then taken as its bracket."""
     return [tuple(sorted((work.trips[code].low, work.trips[code].high))) for code in ENDS]
 
 
