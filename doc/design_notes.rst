@@ -155,6 +155,25 @@ Duty path
   fast       11 uA   stopped          stopped           stopped         stopped
   ========== ======= ================ ================= =============== ================
 
+- The sweep ran again on the paced, extracted duty path (``signoff sim signoff/viora.toml duty
+  --corner typ,slow,slow_cold,fast --at ibias_ua=9,11`` on commit dd7a23c, before the shields,
+  with the 0.5 ns step limit and gear). All 56 transients ran to their ends, none decided wrong,
+  and the gain follows the bias current. At 9 uA the gain at slow is 7.86 mV/%, under the 8 mV/%
+  that the specification asks at the nominal 10 uA.
+
+  ========== ======= ================ ================= =============== ================
+  Corner     IBIAS   Gain (mV/%)      Wrong decisions   Linearity (%)   50 vs 250 MHz (%)
+  ========== ======= ================ ================= =============== ================
+  typ        9 uA    8.07             0                 0.239           -1.080
+  typ        11 uA   9.94             0                 0.220           -0.948
+  slow       9 uA    7.86             0                 0.260           -0.788
+  slow       11 uA   9.52             0                 0.297           -0.663
+  slow_cold  9 uA    8.10             0                 0.281           -0.903
+  slow_cold  11 uA   9.88             0                 0.268           -0.778
+  fast       9 uA    8.28             0                 0.229           -1.396
+  fast       11 uA   10.24            0                 0.195           -1.234
+  ========== ======= ================ ================= =============== ================
+
 - One typical trim sample ended on the bench's own check (sample 9 in the design runs, sample 3
   in a later run of 10 samples at typ, slow_cold and fast): the chosen code 19 decided 0 at the
   held level, and so did code 20. The tester's rule and the weight model disagree there, and the sample
