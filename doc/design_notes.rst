@@ -347,6 +347,13 @@ divider's rppd (``xbias.xrv3``), and gmin stepping then finds it.
 Whole macro
 -----------
 
+- After the shields went in, ``make codes`` ran again at slow, slow_cold and fast (2026-12-26,
+  reltol 1e-4, gear, both seeds, beside about ten other runs). Slow found 13 and 13 and slow_cold
+  16 and 14, the stored codes. At fast signoff's 100-minute limit of the macro bench ended both
+  searches after four of their five responses. Their decisions (seed 1: 0 at 16, 1 at 8, 0 at 12,
+  1 at 10; seed 2: 0 at 16, 1 at 8, 1 at 12, 0 at 14) put the codes at 10 or 11 and at 12 or 13,
+  so the stored 11 and 12 stand, and the decisions that the macro bench asks for them (1 one code
+  below, 0 two codes above) are those of these searches.
 - The kit's cap_cmim takes an area mismatch draw (``agauss``) in the mismatch library, and draws
   are taken in netlist order. With the IBIAS pin capacitor placed ahead of the macro in the macro
   decks, every ring and the duty path were redrawn, so the typical runs' challenges no longer
