@@ -353,7 +353,7 @@ Whole macro
   searches after four of their five responses. Their decisions (seed 1: 0 at 16, 1 at 8, 0 at 12,
   1 at 10; seed 2: 0 at 16, 1 at 8, 1 at 12, 0 at 14) put the codes at 10 or 11 and at 12 or 13,
   so the stored 11 and 12 stand, and the decisions that the macro bench asks for them (1 one code
-  below, 0 two codes above) are those of these searches.
+  below, 0 two codes above) follow from these searches' decisions.
 - The kit's cap_cmim takes an area mismatch draw (``agauss``) in the mismatch library, and draws
   are taken in netlist order. With the IBIAS pin capacitor placed ahead of the macro in the macro
   decks, every ring and the duty path were redrawn, so the typical runs' challenges no longer
