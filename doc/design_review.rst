@@ -184,7 +184,8 @@ reviewer's arithmetic. No requirement was eased.
        but not a run of many samples (``doc/design_notes.rst``). The cause lay in the comparator
        and is cured by pacing its decisions (row 17).
      - ``duty_trim_range`` with all 40 samples; the duty bench at 9 and 11 uA at every corner,
-       outside CI, in the notes
+       outside CI, in the notes (on the paced, extracted path all 56 transients ran to their ends
+       with no wrong decision)
    * - 13
      - With a 1.5% frequency sigma floor, the best of 120 pairs at 58 counts differs by about 3.1
        counts, so in 11% of seeds no pair passes both thresholds at the slow corner.
