@@ -60,13 +60,15 @@ confirmed (DUTY_BIT 1 one code below it, 0 two codes above). The drawn duty path
 wide-metal measure (`layout/check_rules.py`, zero findings).
 
 Runs outside CI, recorded in `doc/design_notes.rst`: the duty bench with IBIAS at 9 and 11 uA at
-every corner on the unpaced schematic duty path (every figure met; at fast with 11 uA two of nine
-transients stopped; not run again since), the shortest
-bench of each block and one macro response at four crossings of supply, temperature and
-passives (every figure met), the replay of identical responses at reltol 1e-4, the decks that
-found the dropped gate output of fast seed 2, the tester's searches of `make codes` on 2026-12-26,
-and the oscillator survey (`make survey`, seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty
-sigma of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corners).
+every corner on the paced, extracted duty path (all 56 transients ran to their ends with no wrong
+decision, and the gain follows the bias current, 7.86 mV/% at slow with 9 uA), the tester's searches
+of `make codes` on the shielded duty path (the stored codes stand; at fast both searches were ended
+by signoff's time limit after four of five responses, which bound the codes to 10 or 11 and 12 or
+13), the shortest bench of each block and one macro response at four crossings of supply,
+temperature and passives (every figure met), the replay of identical responses at reltol 1e-4, the
+decks that found the dropped gate output of fast seed 2, and the oscillator survey (`make survey`,
+seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty sigma of 0.9 to 1.3% at typical, 1.6 to
+2.5% and 0.9 to 1.5% at the other corners).
 
 ## Using it
 
