@@ -20,36 +20,35 @@ cycles at 50 MHz.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
-HOME, commit 848be48, 65 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
+HOME, commit ae56fe7, 76 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
 PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch
 models where a row has samples. Its trim and range figures equal those of the design runs of the
-same code to the last digit. The Netlist column
-says what was simulated. Every bench that includes the duty path (duty, trim, range, macro,
-power) simulates its extracted layout (capacitance only, Magic's netlist less its shorted
-dummies), with the bias, rings, selectors and logic on their schematics. signoff labels these
-rows "on the schematic", because `viora_bias` has no layout. No figure comes from the real-number
-model, which is not built yet. Rows marked pending are listed with their reasons in
-`signoff/pending`.
+same benches and seeds. The Netlist column says what was simulated. Every bench that includes the
+duty path (duty, trim, range, macro, power) simulates its extracted layout (capacitance only,
+Magic's netlist less its shorted dummies), with the bias, rings, selectors and logic on their
+schematics. signoff labels these rows "on the schematic", because `viora_bias` has no layout. No
+figure comes from the real-number model, which is not built yet. Rows marked pending are listed
+with their reasons in `signoff/pending`.
 
 | Row | Figure | typ | slow | slow_cold | fast | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
 | osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | schematic |
 | osc_startup | EN edge to a steady period (ns) | 4.2 | 8.3 | 7.9 | 2.5 | at most 80 | schematic |
-| duty_gain | duty-path gain (mV per % duty) | 9.01 | 8.71 | 8.99 | 9.26 | at least 8 | extracted duty path |
+| duty_gain | duty-path gain (mV per % duty) | 8.99 | 8.71 | 8.99 | 9.23 | at least 8 | extracted duty path |
 | duty_gain (drawn path) | the same, two crossed transients (mV per % duty) | 9.23 |  | 9.01 | 9.55 | at least 8 | extracted duty path alone |
 | duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | extracted duty path |
-| duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.228 | 0.270 | 0.273 | 0.210 | reported | extracted duty path |
-| duty_frequency | 50 against 250 MHz inputs (% duty) | -1.013 | -0.740 | -0.860 | -1.311 | reported | extracted duty path |
-| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.135 | 0.124 | 0.099 | 0.121 | at most 0.25 | extracted duty path |
-| trim.max_step_pct | largest single-code step (% duty) | 0.160 | 0.149 | 0.125 | 0.162 | budget 0.20 | extracted duty path |
-| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.733 | 1.310 | 1.349 | 0.423 | reported | extracted duty path |
-| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.135 | 0.385 | 0.240 | 0.231 | reported | extracted duty path |
-| duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 39 of 40 |  | 39 of 40 | extracted duty path |
-| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 13 and 12) | 0 and 0 |  |  |  | 0 | extracted duty path |
+| duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.210 | 0.258 | 0.258 | 0.202 | reported | extracted duty path |
+| duty_frequency | 50 against 250 MHz inputs (% duty) | -0.983 | -0.821 | -1.024 | -1.306 | reported | extracted duty path |
+| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.098 | 0.081 | 0.086 | 0.105 | at most 0.25 | extracted duty path |
+| trim.max_step_pct | largest single-code step (% duty) | 0.170 | 0.151 | 0.122 | 0.161 | budget 0.20 | extracted duty path |
+| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.735 | 1.311 | 1.384 | 0.424 | reported | extracted duty path |
+| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.098 | 0.322 | 0.264 | 0.241 | reported | extracted duty path |
+| duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 36 of 40 (pending) |  | 39 of 40 | extracted duty path |
+| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 14 and 11) | 0 and 0 |  |  |  | 0 | extracted duty path |
 | macro_typ_checked | judged bits, three challenges | 6 and 6 |  |  |  | at least 2 | extracted duty path |
 | macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 13 and 13, slow_cold 16 and 14, fast 11 and 12) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
 | macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
-| power | supply power during a response, synthesised logic on transistors (mW) | missing |  |  |  | at most 0.4 | extracted duty path |
+| power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path |
 
 Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
 ring was selected on both, opened and closed each gate once, counted on its ring nodes under
@@ -58,6 +57,12 @@ macro bench's own checks). Each code away from typical was
 confirmed (DUTY_BIT 1 one code below it, 0 two codes above). The drawn duty path measures
 101.9 by 261.2 um (26,616 um2) and passes the kit's DRC deck, signoff's LVS and our own LU.b and
 wide-metal measure (`layout/check_rules.py`, zero findings).
+
+The range bench narrows the trips of codes 0 and 31 until `in_range` is certain, down to 0.02%
+duty. It finds 36 of 40 samples in range, where the CI run of commit 848be48 read the end trips to
+0.1% and found 39. Three of the four sit less than 0.025% duty outside the bound, because the trim
+step at slow_cold (0.082 to 0.095%) leaves the codes short of the 1.5% that the architecture
+budgets (`duty_trim_range` in `signoff/pending`).
 
 Runs outside CI, recorded in `doc/design_notes.rst`: the duty bench with IBIAS at 9 and 11 uA at
 every corner on the paced, extracted duty path (all 56 transients ran to their ends with no wrong
@@ -117,41 +122,47 @@ so a run's minutes are close to, or a little above, its CPU minutes.
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
-| duty | typ | 1 | 13.7 | 13.7 | 13.7 |
-| duty | slow | 1 | 13.1 | 13.1 | 13.1 |
-| duty | slow_cold | 1 | 15.1 | 15.1 | 15.1 |
-| duty | fast | 1 | 14.3 | 14.3 | 14.3 |
-| macro | typ | 2 | 75.4 | 37.7 | 37.9 |
-| macro | slow | 2 | 36.3 | 18.2 | 18.2 |
-| macro | slow_cold | 2 | 40.0 | 20.0 | 20.0 |
-| macro | fast | 2 | 95.1 | 47.6 | 48.2 |
-| osc | typ | 1 | 1.7 | 1.7 | 1.7 |
-| osc | slow | 1 | 1.3 | 1.3 | 1.3 |
-| osc | slow_cold | 1 | 1.5 | 1.5 | 1.5 |
-| osc | fast | 1 | 1.9 | 1.9 | 1.9 |
-| power | typ | 1 | 33.7 | 33.7 | 33.7 |
-| range | slow_cold | 40 | 59.3 | 1.5 | 1.9 |
-| trim | typ | 10 | 19.1 | 1.9 | 2.4 |
-| trim | slow | 10 | 25.3 | 2.5 | 3.0 |
-| trim | slow_cold | 10 | 27.3 | 2.7 | 3.3 |
-| trim | fast | 10 | 25.4 | 2.6 | 2.7 |
-| all | | 97 | 499.4 | | |
+| duty | typ | 1 | 16.0 | 16.0 | 16.0 |
+| duty | slow | 1 | 15.9 | 15.9 | 15.9 |
+| duty | slow_cold | 1 | 17.3 | 17.3 | 17.3 |
+| duty | fast | 1 | 17.9 | 17.9 | 17.9 |
+| macro | typ | 2 | 53.5 | 26.7 | 27.5 |
+| macro | slow | 2 | 40.2 | 20.1 | 20.1 |
+| macro | slow_cold | 2 | 45.1 | 22.5 | 22.6 |
+| macro | fast | 2 | 123.7 | 61.8 | 64.2 |
+| osc | typ | 1 | 2.6 | 2.6 | 2.6 |
+| osc | slow | 1 | 2.1 | 2.1 | 2.1 |
+| osc | slow_cold | 1 | 2.6 | 2.6 | 2.6 |
+| osc | fast | 1 | 2.8 | 2.8 | 2.8 |
+| power | typ | 1 | 40.5 | 40.5 | 40.5 |
+| range | slow_cold | 40 | 58.7 | 1.4 | 2.4 |
+| trim | typ | 10 | 24.4 | 2.4 | 3.0 |
+| trim | slow | 10 | 34.5 | 3.3 | 4.2 |
+| trim | slow_cold | 10 | 33.9 | 3.4 | 3.8 |
+| trim | fast | 10 | 31.0 | 3.1 | 3.6 |
+| all | | 97 | 562.8 | | |
 
 The drawn duty path's own configuration, run beside it:
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
-| duty | typ | 1 | 6.4 | 6.4 | 6.4 |
-| duty | slow_cold | 1 | 7.0 | 7.0 | 7.0 |
-| duty | fast | 1 | 7.6 | 7.6 | 7.6 |
-| all | | 3 | 21.0 | | |
+| duty | typ | 1 | 6.2 | 6.2 | 6.2 |
+| duty | slow_cold | 1 | 6.1 | 6.1 | 6.1 |
+| duty | fast | 1 | 6.0 | 6.0 | 6.0 |
+| all | | 3 | 18.3 | | |
 
-The whole CI took 65 minutes on this machine's eight cores against the 60 asked for and the 120
-allowed, for about 520 CPU minutes (`ci_time` in `signoff/pending`). A trim sample took 1.9 to 2.7
-minutes and a range sample 1.5, against budgets of 1.2 and 1 (`trim_speed`).
+The whole CI took 76 minutes on this machine's eight cores against the 60 asked for and the 120
+allowed (`ci_time` in `signoff/pending`). The machine itself ran slower than in the CI run of
+commit 848be48 (65 minutes): the oscillator bench, unchanged since, took 2.1 to 2.8 minutes a
+corner against 1.3 to 1.9 there, and one fixed trim deck took 4.4 to 4.6 s on the idle machine
+after this run against 2.3 s the same morning. Against that, the typical macro runs took 27
+minutes against 38, because they now integrate by the trapezoidal rule, and a range sample took
+1.4 minutes against 1.5 with 40% fewer time points. A trim sample took 2.4 minutes (median) at
+typ and 3.1 to 3.4 at the other corners, whose sample also runs the tester at 27 C, against
+budgets of 1.2 and 1 (`trim_speed`).
 
-In this CI run the whole macro took about 190 s of CPU per simulated microsecond at typical
-(reltol 1e-3), and at reltol 1e-4 about 230 at slow, 250 at slow_cold and 600 at fast, with two
+In this CI run the whole macro took about 140 s of CPU per simulated microsecond at typical
+(reltol 1e-3, trapezoidal rule), and at reltol 1e-4 with gear about 780 to 850 at fast, with two
 rings running, the extracted duty path, the sequencer and tester co-simulated and every
-comparator decision paced. In the CI run of commit c82dff4, on the schematic duty path, it took
-about 145, 150, 175 and 450. `doc/design_notes.rst` records what was tried for speed.
+comparator decision paced. In the CI run of commit 848be48 it took about 190 at typical and 600
+at fast. `doc/design_notes.rst` records what was tried for speed.
