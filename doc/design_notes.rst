@@ -258,6 +258,15 @@ Drawn duty path
   comes from the trim bench. Trim and range decks take the trapezoidal rule: a window run of typ
   sample 1 took 15,605 Newton iterations against 20,037 with gear and ended 0.013% duty apart
   (V1 - V2 of -2.438 against -2.574 mV), and a one-decision probe run 1,550 against 1,759.
+- In the CI run of commit ae56fe7 a trim sample took a median of 20,900 time points and 34.5
+  decisions at typ and 26,700 to 28,500 points and 38 to 42 decisions at the other corners, and a
+  range sample 9,800 points and 11 decisions, against about 23,400 points for the first typical
+  sample and 1.5 minutes a range sample before. The machine ran slower that afternoon (a fixed
+  one-decision trim deck took 4.4 to 4.6 s idle against 2.3 s in the morning), so the minutes of
+  that run (2.4 at typ, 3.1 to 3.4 elsewhere, 1.4 a range sample) compare badly with earlier runs;
+  the time points do not depend on the machine. Most decisions go to the anchor trip and to
+  one-sided probes that overshoot: in typ sample 6 of a design run the code-16 trip took nine
+  probes, three of them to come back from a probe 10 mV past it.
 - With its end trips narrowed until the verdict is certain, the range bench finds 36 of 40
   samples at slow_cold in range (``signoff sim signoff/viora.toml range``, shielded path,
   trapezoidal rule), where the CI runs had found 39 with the end trips read to 0.1%. Samples 14,
