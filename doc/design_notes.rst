@@ -266,7 +266,7 @@ Drawn duty path
   that run (2.4 at typ, 3.1 to 3.4 elsewhere, 1.4 a range sample) compare badly with earlier runs;
   the time points do not depend on the machine. Most decisions go to the anchor trip and to
   one-sided probes that overshoot: in typ sample 6 of a design run the code-16 trip took nine
-  probes, three of them to come back from a probe 10 mV past it.
+  probes, after its third had gone 10 mV past it.
 - With its end trips narrowed until the verdict is certain, the range bench finds 36 of 40
   samples at slow_cold in range (``signoff sim signoff/viora.toml range``, shielded path,
   trapezoidal rule), where the CI runs had found 39 with the end trips read to 0.1%. Samples 14,
