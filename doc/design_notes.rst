@@ -219,17 +219,18 @@ Drawn duty path
   extracted=`` for Magic's own).
 - On the extracted path the trim and range benches found no trip at first. The TRIM1 lines couple
   about 0.9 fF into each integrating node in opposite senses, so a code change after the window
-  moved the held V1 - V2 by 0.36 to 0.62 mV, and the short pump pulses of the probe staircase
-  lost their symmetry, so a falling staircase could miss the trip. The benches now set each code
-  on the falling comparator clock and start the next pump pulse only once the kick has settled.
-  After every run they fit the kick of each trim bit and a table of pulse lengths to every move
-  measured in that sample, and plan each probe from the level expected after its own code
-  change. After a few runs the planned level is within 10 to 60 uV of the measured one. Trips are
-  bracketed by bisection from the code-16 trip outward and resolved as finely as their rows read
-  them: 0.016% duty at the trimmed code, 0.03% at the weight codes 15 to 24 (the untrimmed
-  offset reads the middle of codes 15 and 16), 0.1% for the range's end codes then. In design runs of the CI seeds every sample ran to its end and gave
-  its figures: trimmed offset at most 0.126% at typ, 0.118% at slow, 0.097% at slow_cold and
-  0.114% at fast, largest single step at most 0.157%, and 39 of 40 range samples in range.
+  moved the held V1 - V2 by 0.36 to 0.62 mV, and the short pump pulses of the probe staircase lost
+  their symmetry, so a falling staircase could miss the trip. The benches now set each code on the
+  falling comparator clock and start the next pump pulse only once the kick has settled. After
+  every run they fit the kick of each trim bit and a table of pulse lengths to every move measured
+  in that sample, and plan each probe from the level expected after its own code change. After a
+  few runs the planned level is within 10 to 60 uV of the measured one. Trips are bracketed by
+  bisection from the code-16 trip outward and resolved as finely as their rows read them: 0.016%
+  duty at the trimmed code, 0.03% at the weight codes 15 to 24 (the untrimmed offset reads the
+  middle of codes 15 and 16), 0.1% for the range's end codes then. In design runs of the CI seeds
+  every sample ran to its end and gave its figures: trimmed offset at most 0.126% at typ, 0.118%
+  at slow, 0.097% at slow_cold and 0.114% at fast, largest single step at most 0.157%, and 39 of
+  40 range samples in range.
 - The trim lines themselves are now shielded from the integrating nodes. Magic counts sidewall
   coupling on one metal out to 8 um, and the spine of ``xcmp_trim1_b`` ran 3.1 um from the v1
   spine for 48 um with nothing between them, as ``xcmp_trim1_n`` did beside v2. Each pump-output
@@ -250,14 +251,14 @@ Drawn duty path
 - Three changes since. Fine trips close by bisection as soon as their bracket is within 0.016%
   duty, and the staircase up and down only resolves a bracket that late decisions turned inside
   out: the lag that the staircase cancelled had been at most 0.015% duty, and in typ sample 1 the
-  bisection had bracketed the code's trip to 0.015% before its staircase took five more
-  decisions. The range bench
-  reads only the trips of codes 0 and 31, because ``in_range`` depends on them and the held level
-  alone (the untrimmed offset cancels out of it), brackets both to 0.4% duty first and narrows them
-  only while the brackets leave the answer open, down to 0.02%; the untrimmed offset at slow_cold
-  comes from the trim bench. Trim and range decks take the trapezoidal rule: a window run of typ
-  sample 1 took 15,605 Newton iterations against 20,037 with gear and ended 0.013% duty apart
-  (V1 - V2 of -2.438 against -2.574 mV), and a one-decision probe run 1,550 against 1,759.
+  bisection had bracketed the code's trip to 0.015% before its staircase took five more decisions.
+  The range bench reads only the trips of codes 0 and 31, because ``in_range`` depends on them and
+  the held level alone (the untrimmed offset cancels out of it), brackets both to 0.4% duty first
+  and narrows them only while the brackets leave the answer open, down to 0.02%; the untrimmed
+  offset at slow_cold comes from the trim bench. Trim and range decks take the trapezoidal rule: a
+  window run of typ sample 1 took 15,605 Newton iterations against 20,037 with gear and ended
+  0.013% duty apart (V1 - V2 of -2.438 against -2.574 mV), and a one-decision probe run 1,550
+  against 1,759.
 - In the CI run of commit ae56fe7 a trim sample took a median of 20,900 time points and 34.5
   decisions at typ and 26,700 to 28,500 points and 38 to 42 decisions at the other corners, and a
   range sample 9,800 points and 11 decisions, against about 23,400 points for the first typical
@@ -538,9 +539,9 @@ Whole macro
   code was searched again.
 - The power deck takes the trapezoidal rule as well: 0.2671 mW at typ (``signoff sim``, shielded
   path), against 0.267 mW with gear in the CI run of commit 848be48.
-  Longer steps than 100 ps still stop it. With gear, 500 ps stopped at 661 ns at
-  ``xviora.en0`` and 200 ps at 1,013 ns at ``xviora.xduty.xcmp_q_s2``, the comparator's latch in
-  mid-window, where the same deck on the unshielded path had run through at 0.2654 mW.
+  Longer steps than 100 ps still stop it. With gear on the unshielded path, 500 ps stopped at
+  661 ns at ``xviora.en0`` while 200 ps ran through (0.2654 mW), and on the shielded path 200 ps
+  stopped at 1,013 ns at ``xviora.xduty.xcmp_q_s2``, the comparator's latch in mid-window.
 - The first whole-macro run took about 600 s of CPU per simulated microsecond at typical, six times
   the architecture's estimate. Runs of 500 ns with ``.options acct`` split the cost. The analog
   blocks alone need about 8,400 time points while two rings run, the 53 kit buffers add about 70%
