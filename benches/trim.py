@@ -644,9 +644,10 @@ class Characterisation:
                 # Late decisions near the trip turned the bracket inside out, so a staircase up and
                 # back down through it resolves the trip. It reaches past the bracket by twice the
                 # recent planning error, so that it crosses the trip although its first level lands
-                # off the plan.
+                # off the plan, and by one more level each way, and one more for every attempt that
+                # found no clean crossing.
                 reach = abs(trip.high - trip.low) + 2 * self.margin(resolution)
-                count = max(FINE_COUNT, math.ceil(reach / resolution) + 1) + 2 * (trip.attempts + inside_out)
+                count = max(FINE_COUNT, math.ceil(reach / resolution) + 1) + 2 * (trip.attempts + 1)
                 plan.append((staircase(0.5 * (trip.low + trip.high), resolution, count), trip))
             else:
                 plan.append(([trip.target()], trip))
