@@ -279,6 +279,11 @@ Drawn duty path
   1.5% that the architecture budgets. A trim unit about 12% heavier would reach 1.5% with the
   largest step at fast near 0.18%, but it moves every stored code, so it waits for the next change
   of the duty path (``duty_trim_range`` in ``signoff/pending``).
+- The first narrowed range bench stopped a sample whose verdict was still open at 0.02% duty, as
+  sample 15 was with gear, and the range sample then failed. Such a sample sits on the bound, so
+  the middles of its brackets now decide it. An end bracket that late decisions turn inside out
+  is taken low to high, where ``range_verdict`` had refused it. Neither case came up in the CI run
+  of commit ae56fe7.
 - Tried for the same end and dropped: pacing by a sine and a cosine of 2 ns on two 1 pF
   capacitors in place of breakpoint corners (ngspice starts again at a tenth of the last step
   after every breakpoint) gave fewer time points in a one-decision run (511 against 553) but 155
