@@ -74,16 +74,17 @@ CLOCK = ["* CLOCK", f"vclk clk_source 0 PULSE(0 {{vdd}} {CLOCK_NS / 2:g}n 100p 1
          "rsource_clk clk_source CLK 1k"]
 
 # ngspice drops trtol from 7 to 1 in any deck with XSPICE devices, which halves every step while
-# the rings run, and xtrtol restores it. The typical runs take reltol 1e-3, which moves V1 - V2 by
-# about 1 mV (0.09% duty) over a window and every ring alike by about 0.6%, and the trapezoidal
-# rule, which needs about 40% fewer Newton iterations there than gear. Their trim code is the
-# tester's own search in the same deck, so its decisions agree with themselves.
+# the rings run, and xtrtol restores it. Every run takes reltol 1e-3 and the trapezoidal rule,
+# which needs about 40% fewer Newton iterations than gear at typical and ran the tester's search
+# at fast 3.7 times faster than gear at reltol 1e-4. reltol 1e-3 moves V1 - V2 by about 1 mV (0.09%
+# duty) over a window and every ring alike by about 0.6%. Typical trims as the tester does in the
+# same deck as its challenges; at the other corners the stored code comes from the tester's search
+# under these same options (make codes), and its confirmation allows one code either way.
 OPTIONS = os.environ.get("VIORA_MACRO_OPTIONS", "xtrtol=7 reltol=1e-3 method=trap")
-# A run that confirms a stored code and asks its challenge there, and the search that stores the
-# code, take reltol 1e-4. At 1e-3 the comparator's decision moved by more than one trim code
-# between two decks with V1 - V2 alike within 0.1 mV, and the searched code itself moved by up to
-# nine codes at fast (design notes), so a code from one deck held in no other.
-CONFIRM_OPTIONS = os.environ.get("VIORA_CONFIRM_OPTIONS", "xtrtol=7 reltol=1e-4")
+# The search that stores a code and the run that confirms it. Gear at reltol 1e-4 and these options
+# gave codes at most two apart on the same netlist (design notes); before the comparator's decisions
+# were paced, gear at reltol 1e-3 had moved a searched code by up to nine at fast.
+CONFIRM_OPTIONS = os.environ.get("VIORA_CONFIRM_OPTIONS", OPTIONS)
 
 
 # TESTER SCHEDULE
@@ -395,7 +396,7 @@ def run(directory, corner, seed, challenges):
 
     # Typical trims as the tester does at 27 C, in the same deck as its challenges, so the numerical
     # offset of reltol 1e-3 is trimmed out with the circuit's own. The other corners confirm the
-    # surveyed code and ask their challenge at reltol 1e-4, the tolerance of the search that stored it.
+    # surveyed code and ask their challenge under the options of the search that stored it.
     options = OPTIONS if plan.code is None else CONFIRM_OPTIONS
     print(f"macro: options {options}")
 

@@ -303,6 +303,38 @@ Drawn duty path
   in mid-window on a rising input edge and 208 ns before the comparator clock, with timestep too
   small at node ibias. The comparator's pacing does not reach there. The deck now limits the step
   to 0.5 ns, and run 0 of that deck then ran through with a limit of 0.25 ns and of 0.5 ns.
+- The untrimmed offset at slow_cold has a sigma of about 0.63%, against the 0.3% that the
+  architecture planned, so 90% of the trim range is only about 1.9 sigma and ``duty_trim_range``
+  rests on which draws the seeds make. The pumps give nearly all of it: in the ten trim samples at
+  slow_cold of the CI run of commit ae56fe7 the held V1 - V2 spread with a sigma of 6.5 mV (sample
+  10: -13.8 mV, an untrimmed offset of -1.38%), while the comparator's own trip sat within about
+  0.5 mV. To split the pumps' part, the window deck of sample 10 (extracted path, slow_cold) ran
+  with the kit's mismatch turned off (``mm_ok=0``) in every device but one group, over seeds 21 to
+  26. Against the same seed with no mismatch at all, the pump switches alone moved V1 - V2 by
+  -15.2 to +5.0 mV, the mirrors by -2.2 to +5.9 mV, the steering gates and the cascodes by less
+  than 1.3 mV, and the reset switches and the comparator by less than 0.02 mV. Turning the mismatch
+  off in one group of one seed instead moved V1 - V2 in ways that no group explains (the bias
+  devices, which both pumps share, moved it by 24 mV), as if the draws of the devices that follow
+  changed with it, so groups are compared by their spread over seeds.
+- Cause: at slow_cold the 0.3 um switches carry 0.18 V (source) and 0.20 V (sink) at 2 uA with only
+  0.1 to 0.2 V of overdrive, so they sit in saturation, and their threshold mismatch (20 mV sigma
+  for the NMOS) sets the cascode's drain and with it the current. Widening them works on the offset:
+  with the widths edited in that extracted netlist, 18 seeds (1 to 10 and 21 to 28) gave a V1 - V2
+  sigma of 5.2 mV at 0.3 um, 3.1 mV at 1 um and 2.4 mV at 2 um, with the mean near -2.5 mV in all
+  three. It costs gain that the path does not have to spare: drawn at 2 um the gain fell to 8.04,
+  8.48 and 8.53 mV/% at typ, slow_cold and fast (``signoff run signoff/viora_duty.toml``, against
+  9.23, 9.01 and 9.55), and drawn at 1 um to 8.07 at typ and 7.88 at slow (``signoff sim
+  signoff/viora.toml duty``, against 8.99 and 8.71), under the specification's 8. The window deck
+  with only the widths edited lost 2 to 4%, so most of the loss comes with the drawn devices; it was
+  not split further. The switches stay at 0.3 um. Taking them wider needs the pump's gain back
+  first, for example a cascode drain with less capacitance, a change of the pump left for later.
+- Range widened instead: the comparator's plates on the integrating nodes went from 10 by 10 um
+  (150 fF) to 9 by 9 um (122 fF), so one trim unit weighs about 9% more (step 0.094 to 0.107% at
+  slow_cold in the range bench, 0.082 to 0.095% before). The range bench then found 39 of 40
+  samples in range (``signoff sim signoff/viora.toml range --corner slow_cold --samples 40``):
+  sample 14 is 0.18% outside and sample 5 0.07% inside, so the row holds with little to spare.
+  Magic lists the devices of the new layout in another order, so each seed now draws other
+  mismatch than before, and the 36 of 40 of the earlier layout do not compare sample by sample.
 
 Crossings
 ---------
@@ -538,10 +570,21 @@ Whole macro
   126 s with ``xtrtol=10``, the three run side by side. The typical runs search their own code in
   the same deck, so no stored code depends on the method: ``signoff sim signoff/viora.toml macro
   --corner typ`` (one challenge a seed, shielded duty path) then searched codes 14 and 11 and
-  judged both bits of both challenges right. The runs away from typical keep gear, the method
+  judged both bits of both challenges right. The runs away from typical kept gear then, the method
   that ``make codes`` searched their codes with. The same 900 ns deck at slow took 28,294
   iterations with trap against 35,788 with gear, so moving them too would pay only after every
   code was searched again.
+- The runs away from typical now take the same options as the typical ones (``xtrtol=7
+  reltol=1e-3 method=trap``), for the search that stores their code and for the run that confirms
+  it, because the fast runs alone (62 and 64 minutes in the CI run of commit ae56fe7, about 890 s
+  per simulated microsecond) took longer than the hour of the whole CI. On the shielded path of
+  commit 53933d2 the tester's search under these options (``VIORA_CONFIRM_OPTIONS``, as ``make
+  codes`` runs it, both seeds) ended at slow 13 and 13, slow_cold 16 and 12 and fast 11 and 13,
+  against 13 and 13, 16 and 14 and 11 and 12 with gear at reltol 1e-4, so the two methods put a
+  code at most two apart (about 0.2% duty, against the 0.5% threshold of a judged duty bit). It
+  took 620 to 750 s at slow and slow_cold and 1,530 and 1,550 s at fast, about 240 s per simulated
+  microsecond at fast. Before the comparator's decisions were paced, gear at reltol 1e-3 had put
+  fast's codes at 19 and 16 (above).
 - The power deck takes the trapezoidal rule as well: 0.2671 mW at typ (``signoff sim``, shielded
   path), against 0.267 mW with gear in the CI run of commit 848be48.
   Longer steps than 100 ps still stop it. With gear on the unshielded path, 500 ps stopped at

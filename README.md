@@ -83,7 +83,7 @@ seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty sigma of 0.9 to 1.3% 
 | `make response` | One whole response (challenge 0x3a, trim code 16) on transistors at typical for two mismatch seeds, with the bits and counts that the tester read (about 10 minutes) |
 | `make replay` | Two identical responses of ring 1 on both paths at every corner at reltol 1e-4, which must last 64 CLK cycles and count alike (about 2 CPU hours) |
 | `make survey` | The oscillator survey that chooses the macro bench's challenges, then the tester's own search at slow, slow_cold and fast, into `tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv` |
-| `make codes` | Only the tester's searches (at reltol 1e-4, about 45 minutes a seed at fast), after a change of the duty path or the macro deck that leaves the rings alone |
+| `make codes` | Only the tester's searches (under the macro bench's own options, about 25 to 35 minutes a seed at fast), after a change of the duty path or the macro deck that leaves the rings alone |
 | `make crossings` | The shortest bench of each block at the four crossings of supply, temperature and passives (`benches/crossings.toml`) |
 | `make layout` | The duty path's GDS and `doc/viora_duty_layout.png` |
 
