@@ -585,6 +585,13 @@ Whole macro
   took 620 to 750 s at slow and slow_cold and 1,530 and 1,550 s at fast, about 240 s per simulated
   microsecond at fast. Before the comparator's decisions were paced, gear at reltol 1e-3 had put
   fast's codes at 19 and 16 (above).
+- With the 9 um plates every code moved, and ``make codes``'s searches under these options found
+  slow 18 and 12, slow_cold 18 and 10 and fast 13 and 10, in 830 to 960 s at slow and slow_cold and
+  1,940 and 2,030 s at fast, with the eight cores full. ``signoff sim signoff/viora.toml macro`` at
+  each of the three corners then confirmed all six codes and judged both bits of every challenge
+  right, with no response or gate fault; a run took about 10 minutes at slow and slow_cold (131 to
+  147 s per simulated microsecond) and 25 at fast (337 and 360), against 20 to 22 and 62 to 64
+  minutes with gear at reltol 1e-4 in the CI run of commit ae56fe7.
 - The power deck takes the trapezoidal rule as well: 0.2671 mW at typ (``signoff sim``, shielded
   path), against 0.267 mW with gear in the CI run of commit 848be48.
   Longer steps than 100 ps still stop it. With gear on the unshielded path, 500 ps stopped at
