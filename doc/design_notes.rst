@@ -335,8 +335,7 @@ Drawn duty path
   sample 14 is 0.18% outside and sample 5 0.07% inside, so the row holds with little to spare.
   The trim bench (10 samples at each corner) met ``duty_offset_trimmed`` with worst residuals of
   0.124, 0.123, 0.092 and 0.142% at typ, slow, slow_cold and fast, and its largest single steps
-  were 0.163, 0.164, 0.132 and 0.185%, inside the 0.20% budget, which the heavier unit leaves
-  little room above fast's step.
+  were 0.163, 0.164, 0.132 and 0.185%, inside the 0.20% budget with 0.015% to spare at fast.
   Magic lists the devices of the new layout in another order, so each seed now draws other
   mismatch than before, and the 36 of 40 of the earlier layout do not compare sample by sample.
 
