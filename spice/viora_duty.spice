@@ -56,7 +56,7 @@ xmp_preip intp CLK VDD VDD sg13_lv_pmos w=2u l=0.13u          $ restores the 250
 xmp_prein intn CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * INTEGRATING NODE LOAD
-* With the trim units and about 70 fF of drawn wiring the integrating nodes carry about 250 fF
+* With the trim units and about 70 fF of drawn wiring the integrating nodes carry about 220 fF
 * each, so that one 0.5 by 0.5 um unit moves the trip by about 0.1% duty at slow_cold, where the
 * step is smallest. The wide pair keeps the 0.32 V decision within 10 ns.
 xcf_p intp VSS cap_cmim w=9u l=9u                           $ 122 fF; 150 fF left the range at slow_cold short
