@@ -338,6 +338,8 @@ Drawn duty path
   were 0.163, 0.164, 0.132 and 0.185%, inside the 0.20% budget with 0.015% to spare at fast.
   Magic lists the devices of the new layout in another order, so each seed now draws other
   mismatch than before, and the 36 of 40 of the earlier layout do not compare sample by sample.
+  The CI run of commit 1c5f4cc gave the same figures to the last digit: 39 of 40 in range, and the
+  trim residuals and steps above.
 
 Crossings
 ---------

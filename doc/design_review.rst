@@ -269,9 +269,9 @@ used, and the stops at node ibias were traced Newton iteration by Newton iterati
        lines, so every net that switches with the code couples at most 0.23 fF to either
        integrating node and its two couplings differ by at most 0.052 fF (0.82 fF before).
      - ``duty_offset_trimmed`` at four corners and ``duty_trim_range`` on the extracted duty path
-       in ``signoff/viora.toml`` (design runs of 2026-12-26 on the shielded path: every trim and
-       range sample gave its figures, all 40 trim samples met with the worst at 0.105%, and 36 of
-       40 range samples were in range, so ``duty_trim_range`` stands in ``signoff/pending``)
+       in ``signoff/viora.toml`` (CI run of 2026-12-26 at commit 1c5f4cc, shielded path with the
+       comparator's 9 um plates: every trim and range sample gave its figures, all 40 trim samples
+       met with the worst at 0.142%, and 39 of 40 range samples were in range, the row's limit)
    * - 19
      - The extracted duty path cost 1.55 times its schematic, about half of the extra in 38
        shorted dummies with all four terminals on VSS.

@@ -20,10 +20,10 @@ cycles at 50 MHz.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
-HOME, commit ae56fe7, 76 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
+HOME, commit 1c5f4cc, 64 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
 PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch
-models where a row has samples. Its trim and range figures equal those of the design runs of the
-same benches and seeds. The Netlist column says what was simulated. Every bench that includes the
+models where a row has samples. Its trim, range and macro figures away from typical equal those of
+the design runs of the same benches and seeds. The Netlist column says what was simulated. Every bench that includes the
 duty path (duty, trim, range, macro, power) simulates its extracted layout (capacitance only,
 Magic's netlist less its shorted dummies), with the bias, rings, selectors and logic on their
 schematics. signoff labels these rows "on the schematic", because `viora_bias` has no layout. No
@@ -39,14 +39,14 @@ with their reasons in `signoff/pending`.
 | duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | extracted duty path |
 | duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.210 | 0.258 | 0.258 | 0.202 | reported | extracted duty path |
 | duty_frequency | 50 against 250 MHz inputs (% duty) | -0.983 | -0.821 | -1.024 | -1.306 | reported | extracted duty path |
-| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.098 | 0.081 | 0.086 | 0.105 | at most 0.25 | extracted duty path |
-| trim.max_step_pct | largest single-code step (% duty) | 0.170 | 0.151 | 0.122 | 0.161 | budget 0.20 | extracted duty path |
-| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.735 | 1.311 | 1.384 | 0.424 | reported | extracted duty path |
-| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.098 | 0.322 | 0.264 | 0.241 | reported | extracted duty path |
-| duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 36 of 40 (pending) |  | 39 of 40 | extracted duty path |
-| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 14 and 11) | 0 and 0 |  |  |  | 0 | extracted duty path |
+| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.124 | 0.123 | 0.092 | 0.142 | at most 0.25 | extracted duty path |
+| trim.max_step_pct | largest single-code step (% duty) | 0.163 | 0.164 | 0.132 | 0.185 | budget 0.20 | extracted duty path |
+| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.870 | 1.080 | 1.260 | 0.637 | reported | extracted duty path |
+| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.124 | 0.458 | 0.256 | 0.212 | reported | extracted duty path |
+| duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 39 of 40 |  | 39 of 40 | extracted duty path |
+| macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 17 and 9) | 0 and 0 |  |  |  | 0 | extracted duty path |
 | macro_typ_checked | judged bits, three challenges | 6 and 6 |  |  |  | at least 2 | extracted duty path |
-| macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes searched at reltol 1e-4: slow 13 and 13, slow_cold 16 and 14, fast 11 and 12) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
+| macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes of `make codes`: slow 18 and 12, slow_cold 18 and 10, fast 13 and 10) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
 | macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
 | power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path |
 
@@ -55,25 +55,27 @@ ring was selected on both, opened and closed each gate once, counted on its ring
 the gates what the tester read, and clocked the comparator inside the deck's pacing corners (the
 macro bench's own checks). Each code away from typical was
 confirmed (DUTY_BIT 1 one code below it, 0 two codes above). The drawn duty path measures
-101.9 by 261.2 um (26,616 um2) and passes the kit's DRC deck, signoff's LVS and our own LU.b and
+101.9 by 260.2 um (26,514 um2) and passes the kit's DRC deck, signoff's LVS and our own LU.b and
 wide-metal measure (`layout/check_rules.py`, zero findings).
 
 The range bench narrows the trips of codes 0 and 31 until `in_range` is certain, down to 0.02%
-duty. It finds 36 of 40 samples in range, where the CI run of commit 848be48 read the end trips to
-0.1% and found 39. Three of the four sit less than 0.025% duty outside the bound, because the trim
-step at slow_cold (0.082 to 0.095%) leaves the codes short of the 1.5% that the architecture
-budgets (`duty_trim_range` in `signoff/pending`).
+duty. With the comparator's integrating nodes lightened (9 um plates in place of 10 um, a trim
+step of 0.094 to 0.107% at slow_cold) it finds 39 of 40 samples in range, at the row's limit:
+sample 14 sits 0.18% outside and sample 5 0.07% inside. The untrimmed offset at slow_cold has a
+sigma near 0.6% against the 0.3% planned; `doc/design_notes.rst` traces most of it to the pumps'
+0.3 um switches and records why they were not widened.
 
 Runs outside CI, recorded in `doc/design_notes.rst`: the duty bench with IBIAS at 9 and 11 uA at
 every corner on the paced, extracted duty path (all 56 transients ran to their ends with no wrong
-decision, and the gain follows the bias current, 7.86 mV/% at slow with 9 uA), the tester's searches
-of `make codes` on the shielded duty path (the stored codes stand; at fast both searches were ended
-by signoff's time limit after four of five responses, which bound the codes to 10 or 11 and 12 or
-13), the shortest bench of each block and one macro response at four crossings of supply,
-temperature and passives (every figure met), the replay of identical responses at reltol 1e-4, the
-decks that found the dropped gate output of fast seed 2, and the oscillator survey (`make survey`,
-seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty sigma of 0.9 to 1.3% at typical, 1.6 to
-2.5% and 0.9 to 1.5% at the other corners).
+decision, and the gain follows the bias current, 7.86 mV/% at slow with 9 uA), the tester's
+searches of `make codes` for the 9 um plates under the macro bench's own options, the same searches
+on the earlier path under those options and under gear at reltol 1e-4 (codes at most two apart),
+window runs that split the untrimmed offset between the pump's devices, the shortest bench of each
+block and one macro response at four crossings of supply, temperature and passives (every figure
+met, on the duty path before the 9 um plates; not run again since), the replay of identical
+responses at reltol 1e-4, the decks that found the dropped gate output of fast seed 2, and the
+oscillator survey (`make survey`, seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty sigma
+of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corners).
 
 ## Using it
 
@@ -122,47 +124,49 @@ so a run's minutes are close to, or a little above, its CPU minutes.
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
-| duty | typ | 1 | 16.0 | 16.0 | 16.0 |
-| duty | slow | 1 | 15.9 | 15.9 | 15.9 |
-| duty | slow_cold | 1 | 17.3 | 17.3 | 17.3 |
+| duty | typ | 1 | 17.2 | 17.2 | 17.2 |
+| duty | slow | 1 | 14.7 | 14.7 | 14.7 |
+| duty | slow_cold | 1 | 17.8 | 17.8 | 17.8 |
 | duty | fast | 1 | 17.9 | 17.9 | 17.9 |
-| macro | typ | 2 | 53.5 | 26.7 | 27.5 |
-| macro | slow | 2 | 40.2 | 20.1 | 20.1 |
-| macro | slow_cold | 2 | 45.1 | 22.5 | 22.6 |
-| macro | fast | 2 | 123.7 | 61.8 | 64.2 |
-| osc | typ | 1 | 2.6 | 2.6 | 2.6 |
-| osc | slow | 1 | 2.1 | 2.1 | 2.1 |
-| osc | slow_cold | 1 | 2.6 | 2.6 | 2.6 |
-| osc | fast | 1 | 2.8 | 2.8 | 2.8 |
-| power | typ | 1 | 40.5 | 40.5 | 40.5 |
-| range | slow_cold | 40 | 58.7 | 1.4 | 2.4 |
-| trim | typ | 10 | 24.4 | 2.4 | 3.0 |
-| trim | slow | 10 | 34.5 | 3.3 | 4.2 |
-| trim | slow_cold | 10 | 33.9 | 3.4 | 3.8 |
-| trim | fast | 10 | 31.0 | 3.1 | 3.6 |
-| all | | 97 | 562.8 | | |
+| macro | typ | 2 | 68.6 | 34.3 | 34.9 |
+| macro | slow | 2 | 25.9 | 12.9 | 13.0 |
+| macro | slow_cold | 2 | 27.0 | 13.5 | 13.6 |
+| macro | fast | 2 | 47.8 | 23.9 | 23.9 |
+| osc | typ | 1 | 2.9 | 2.9 | 2.9 |
+| osc | slow | 1 | 2.7 | 2.7 | 2.7 |
+| osc | slow_cold | 1 | 2.5 | 2.5 | 2.5 |
+| osc | fast | 1 | 3.4 | 3.4 | 3.4 |
+| power | typ | 1 | 41.3 | 41.3 | 41.3 |
+| range | slow_cold | 40 | 54.6 | 1.4 | 1.6 |
+| trim | typ | 10 | 22.0 | 2.2 | 2.5 |
+| trim | slow | 10 | 31.4 | 3.1 | 3.8 |
+| trim | slow_cold | 10 | 33.1 | 3.3 | 3.8 |
+| trim | fast | 10 | 33.4 | 3.3 | 3.9 |
+| all | | 97 | 464.2 | | |
 
 The drawn duty path's own configuration, run beside it:
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
-| duty | typ | 1 | 6.2 | 6.2 | 6.2 |
-| duty | slow_cold | 1 | 6.1 | 6.1 | 6.1 |
-| duty | fast | 1 | 6.0 | 6.0 | 6.0 |
-| all | | 3 | 18.3 | | |
+| duty | typ | 1 | 10.2 | 10.2 | 10.2 |
+| duty | slow_cold | 1 | 11.0 | 11.0 | 11.0 |
+| duty | fast | 1 | 10.9 | 10.9 | 10.9 |
+| all | | 3 | 32.1 | | |
 
-The whole CI took 76 minutes on this machine's eight cores against the 60 asked for and the 120
-allowed (`ci_time` in `signoff/pending`). The machine itself ran slower than in the CI run of
-commit 848be48 (65 minutes): the oscillator bench, unchanged since, took 2.1 to 2.8 minutes a
-corner against 1.3 to 1.9 there, and one fixed trim deck took 4.4 to 4.6 s on the idle machine
-after this run against 2.3 s the same morning. Against that, the typical macro runs took 27
-minutes against 38, because they now integrate by the trapezoidal rule, and a range sample took
-1.4 minutes against 1.5 with 40% fewer time points. A trim sample took 2.4 minutes (median) at
-typ and 3.1 to 3.4 at the other corners, whose sample also runs the tester at 27 C, against
-budgets of 1.2 and 1 (`trim_speed`).
+The whole CI took 64 minutes on this machine's eight cores against the 60 asked for and the 120
+allowed (`ci_time` in `signoff/pending`), for about 496 minutes of runs, so even a perfect packing
+on eight cores would need 62. The macro runs away from typical now take the trapezoidal rule at
+reltol 1e-3, as the typical ones do, with their codes searched again under the same options: fast
+took 24 minutes a run against 62 to 64 in the CI run of commit ae56fe7, slow and slow_cold 13
+against 20 to 23. The typical macro runs took 34 minutes, as in a second CI run of commit
+53933d2 (35 minutes, same decks as ae56fe7), against 27 in the run of ae56fe7, so that figure
+moves with the machine by about a quarter. A trim sample took 2.2 minutes (median, 18,800 time points and 30 decisions) at typ and
+3.1 to 3.3 at the other corners (about 27,000 points and 36 to 40 decisions), whose sample also
+runs the tester at 27 C, and a range sample 1.4 minutes (9,800 points, 11 decisions), against
+budgets of 1.2 and 1 minutes (`trim_speed`).
 
-In this CI run the whole macro took about 140 s of CPU per simulated microsecond at typical
-(reltol 1e-3, trapezoidal rule), and at reltol 1e-4 with gear about 780 to 850 at fast, with two
-rings running, the extracted duty path, the sequencer and tester co-simulated and every
-comparator decision paced. In the CI run of commit 848be48 it took about 190 at typical and 600
-at fast. `doc/design_notes.rst` records what was tried for speed.
+In this CI run the whole macro took about 170 s of CPU per simulated microsecond at typical and
+about 290 at fast (reltol 1e-3, trapezoidal rule), with two rings running, the extracted
+duty path, the sequencer and tester co-simulated and every comparator decision paced. In the CI
+run of commit ae56fe7 fast took about 890 with gear at reltol 1e-4. `doc/design_notes.rst` records
+what was tried for speed.
