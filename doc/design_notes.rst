@@ -278,7 +278,7 @@ Drawn duty path
   slow_cold is 0.082 to 0.095% duty, so the codes reach about 1.3 to 1.45% each way against the
   1.5% that the architecture budgets. A trim unit about 12% heavier would reach 1.5% with the
   largest step at fast near 0.18%, but it moves every stored code, so it waits for the next change
-  of the duty path (``duty_trim_range`` in ``signoff/pending``).
+  of the duty path (made below, with the 9 um plates).
 - The first narrowed range bench stopped a sample whose verdict was still open at 0.02% duty, as
   sample 15 was with gear, and the range sample then failed. Such a sample sits on the bound, so
   the middles of its brackets now decide it. An end bracket that late decisions turn inside out
