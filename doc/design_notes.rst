@@ -392,7 +392,11 @@ cap_cmim the rest.
      - 0
      - 64 cycles, 139 and 139
 
-The limits are 50 to 250 MHz, 80 ns, 150 ps, 8 mV/% and no wrong decision. At the slow-cold
+The limits are 50 to 250 MHz, 80 ns, 150 ps, 8 mV/% and no wrong decision. With the comparator's
+9 um plates the duty bench ran again at the four crossings (``signoff sim benches/crossings.toml
+duty``, schematic, seed 1): gains of 11.56, 9.43, 11.22 and 8.72 mV/% in the order of the table,
+and no wrong decision. The other benches and the macro response were not run again, since the
+plates are inside the comparator alone. At the slow-cold
 crossing each operating point starts with a singular matrix at the internal node of the VREF
 divider's rppd (``xbias.xrv3``), and gmin stepping then finds it.
 

@@ -72,7 +72,7 @@ searches of `make codes` for the 9 um plates under the macro bench's own options
 on the earlier path under those options and under gear at reltol 1e-4 (codes at most two apart),
 window runs that split the untrimmed offset between the pump's devices, the shortest bench of each
 block and one macro response at four crossings of supply, temperature and passives (every figure
-met, on the duty path before the 9 um plates; not run again since), the replay of identical
+met, on the duty path before the 9 um plates, and the duty bench again with them), the replay of identical
 responses at reltol 1e-4, the decks that found the dropped gate output of fast seed 2, and the
 oscillator survey (`make survey`, seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty sigma
 of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corners).
