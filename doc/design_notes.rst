@@ -307,8 +307,8 @@ Drawn duty path
   architecture planned, so 90% of the trim range is only about 1.9 sigma and ``duty_trim_range``
   rests on which draws the seeds make. The pumps give nearly all of it: in the ten trim samples at
   slow_cold of the CI run of commit ae56fe7 the held V1 - V2 spread with a sigma of 6.5 mV (sample
-  10: -13.8 mV, an untrimmed offset of -1.38%), while the comparator's own trip sat within about
-  0.5 mV. To split the pumps' part, the window deck of sample 10 (extracted path, slow_cold) ran
+  10: -13.8 mV, an untrimmed offset of -1.38%), while in sample 10 the comparator's own trip at
+  code 16 sat near -0.5 mV. To split the pumps' part, the window deck of sample 10 (extracted path, slow_cold) ran
   with the kit's mismatch turned off (``mm_ok=0``) in every device but one group, over seeds 21 to
   26. Against the same seed with no mismatch at all, the pump switches alone moved V1 - V2 by
   -15.2 to +5.0 mV, the mirrors by -2.2 to +5.9 mV, the steering gates and the cascodes by less
@@ -317,17 +317,18 @@ Drawn duty path
   devices, which both pumps share, moved it by 24 mV), as if the draws of the devices that follow
   changed with it, so groups are compared by their spread over seeds.
 - Cause: at slow_cold the 0.3 um switches carry 0.18 V (source) and 0.20 V (sink) at 2 uA with only
-  0.1 to 0.2 V of overdrive, so they sit in saturation, and their threshold mismatch (20 mV sigma
-  for the NMOS) sets the cascode's drain and with it the current. Widening them works on the offset:
-  with the widths edited in that extracted netlist, 18 seeds (1 to 10 and 21 to 28) gave a V1 - V2
-  sigma of 5.2 mV at 0.3 um, 3.1 mV at 1 um and 2.4 mV at 2 um, with the mean near -2.5 mV in all
-  three. It costs gain that the path does not have to spare: drawn at 2 um the gain fell to 8.04,
-  8.48 and 8.53 mV/% at typ, slow_cold and fast (``signoff run signoff/viora_duty.toml``, against
-  9.23, 9.01 and 9.55), and drawn at 1 um to 8.07 at typ and 7.88 at slow (``signoff sim
-  signoff/viora.toml duty``, against 8.99 and 8.71), under the specification's 8. The window deck
-  with only the widths edited lost 2 to 4%, so most of the loss comes with the drawn devices; it was
-  not split further. The switches stay at 0.3 um. Taking them wider needs the pump's gain back
-  first, for example a cascode drain with less capacitance, a change of the pump left for later.
+  an estimated 0.1 to 0.2 V of overdrive, so they sit in saturation, and their threshold mismatch
+  (20 mV sigma for the NMOS) sets the cascode's drain and with it the current. Widening them works
+  on the offset: with the widths edited in that extracted netlist, 18 seeds (1 to 10 and 21 to 28)
+  gave a V1 - V2 sigma of 5.2 mV at 0.3 um, 3.1 mV at 1 um and 2.4 mV at 2 um, with the mean near
+  -2.5 mV in all three. It costs gain that the path does not have to spare: drawn at 2 um the gain
+  fell to 8.04, 8.48 and 8.53 mV/% at typ, slow_cold and fast (``signoff run
+  signoff/viora_duty.toml``, against 9.23, 9.01 and 9.55), and drawn at 1 um to 8.07 at typ and 7.88
+  at slow (``signoff sim signoff/viora.toml duty``, against 8.99 and 8.71), under the
+  specification's 8. The window deck with only the widths edited lost 2% at slow_cold and 4% at typ
+  at 1 um, so most of the loss comes with the drawn devices; it was not split further. The switches
+  stay at 0.3 um. Taking them wider needs the pump's gain back first, for example a cascode drain
+  with less capacitance, a change of the pump left for later.
 - Range widened instead: the comparator's plates on the integrating nodes went from 10 by 10 um
   (150 fF) to 9 by 9 um (122 fF), so one trim unit weighs about 9% more (step 0.094 to 0.107% at
   slow_cold in the range bench, 0.082 to 0.095% before). The range bench then found 39 of 40
@@ -591,7 +592,7 @@ Whole macro
   codes`` runs it, both seeds) ended at slow 13 and 13, slow_cold 16 and 12 and fast 11 and 13,
   against 13 and 13, 16 and 14 and 11 and 12 with gear at reltol 1e-4, so the two methods put a
   code at most two apart (about 0.2% duty, against the 0.5% threshold of a judged duty bit). It
-  took 620 to 750 s at slow and slow_cold and 1,530 and 1,550 s at fast, about 240 s per simulated
+  took 620 to 680 s at slow and slow_cold and 1,530 and 1,550 s at fast, about 240 s per simulated
   microsecond at fast. Before the comparator's decisions were paced, gear at reltol 1e-3 had put
   fast's codes at 19 and 16 (above).
 - With the 9 um plates every code moved, and ``make codes``'s searches under these options found
