@@ -52,7 +52,7 @@ xmp_latp outn outp VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmp_latn outp outn VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmp_prep outn CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xmp_pren outp CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xmp_preip intp CLK VDD VDD sg13_lv_pmos w=2u l=0.13u          $ restores the 250 fF node between decisions
+xmp_preip intp CLK VDD VDD sg13_lv_pmos w=2u l=0.13u          $ restores the 220 fF node between decisions
 xmp_prein intn CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * INTEGRATING NODE LOAD
