@@ -155,7 +155,9 @@ The drawn duty path's own configuration, run beside it:
 
 The whole CI took 64 minutes on this machine's eight cores against the 60 asked for and the 120
 allowed (`ci_time` in `signoff/pending`), for about 496 minutes of runs, so even a perfect packing
-on eight cores would need 62. The macro runs away from typical now take the trapezoidal rule at
+on eight cores would need 62. A second CI run on a clean clone of commit cb9e4f2 (same benches,
+every figure equal to the last digit, SIGNOFF OPEN and PASS) took 57 minutes for about 429
+minutes of runs, so the bar holds only when the machine runs fast. The macro runs away from typical now take the trapezoidal rule at
 reltol 1e-3, as the typical ones do, with their codes searched again under the same options: fast
 took 24 minutes a run against 62 to 64 in the CI run of commit ae56fe7, slow and slow_cold 13
 against 20 to 23. The typical macro runs took 34 minutes, as in a second CI run of commit
