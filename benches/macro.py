@@ -6,12 +6,14 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 from challenge_plan import read_plan  # noqa: E402
-from measure import (JudgeError, Reference, WaveformError, compare_faults, duty_split, gate_faults,  # noqa: E402
-                     judge, parse_tester, read_raw, response_faults, square_wave, trim_search, window_duty)
+from measure import (JudgeError, Reference, WaveformError, compare_faults, crossings, duty_split,  # noqa: E402
+                     gate_faults, judge, parse_tester, read_raw, response_faults, reversal_places, square_wave,
+                     time_reversals, trim_search, window_duty)
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN = ROOT / "tests" / "cases" / "macro_challenges.csv"
@@ -209,8 +211,41 @@ def tester_faults(directory, deck, responses, count):
     return response_faults(responses) + lost_edges(directory, deck, responses, waves) + unpaced(deck, count, waves)
 
 
+# TIME REVERSALS
+# The logic cannot follow ngspice back after a rejected step, so near a gate edge it could open or
+# close a gate up to one step off, or see a ring edge twice. Every response's gates and counts are
+# checked against the ring nodes and gates saved in the deck (tester_faults), and any fault fails
+# the run, so a response that holds a reversal has its counts proven by those checks.
+REVERSAL_NEAR_S = 2e-9
+
+
+def report_reversals(errors, responses, waves):
+    """Lists each time reversal of a run with its response and its distance to a gate edge."""
+    try:
+        level = float(setting("SIGNOFF_VDD")) / 2
+        edges = [edge for _, gate in GATE_PATHS for rising in (True, False)
+                 for edge in crossings(waves["time"], waves[f"v({gate})"], level, rising)]
+    except KeyError as error:
+        raise JudgeError(f"the gates were not saved, so time reversals cannot be placed: {error}") from error
+    places = reversal_places(time_reversals(errors), responses, edges, CLOCK_NS * 1e-9)
+    for place in places:
+        if place.response is None:
+            where = "between responses"
+        else:
+            response = responses[place.response]
+            distance = "at a gate edge" if place.at_edge(REVERSAL_NEAR_S) else f"{place.edge_s * 1e9:.1f} ns from a gate edge"
+            where = f"in response {place.response + 1} ({response.kind} {response.path1:x}{response.path2:x}), {distance}"
+        print(f"macro: time reversal from {place.reversal.logic_s * 1e9:.3f} ns back to "
+              f"{place.reversal.spice_s * 1e9:.3f} ns {where}")
+    return places
+
+
 def simulate(directory, deck, tester=True):
-    """Runs a deck into STEM.raw and STEM.log; a tester deck must also see the tester finish."""
+    """Runs a deck into STEM.raw and STEM.log; a tester deck must also see the tester finish.
+
+    Returns the log, the seconds taken and what the run wrote to stderr, where the Icarus shim
+    reports its time reversals.
+    """
     stem = deck.stem
     started = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "-r", f"{stem}.raw", "-o", f"{stem}.log", deck.name],
@@ -222,7 +257,7 @@ def simulate(directory, deck, tester=True):
         sys.stdout.write(log[-4000:] + result.stderr[-2000:])
         raise JudgeError(f"ngspice stopped (exit {result.returncode}) in {deck.name}"
                          + (" before the tester finished" if tester else ""))
-    return log, seconds
+    return log, seconds, result.stderr
 
 
 def ring(waves, oscillator):
@@ -254,18 +289,54 @@ def logic_ports():
     return words[2:]
 
 
-def slot_sequencer(oscillators):
-    """A stand-in for viora_logic that enables each listed ring alone on both paths, one slot each."""
+class Slot(NamedTuple):
+    """One ring running alone: selected on path 1, path 2 or both (BOTH), the other selector parked
+    on a stopped ring."""
+    oscillator: int
+    path: int = 0
+    parked: int | None = None
+
+
+BOTH = 0
+
+
+def reference_slots(trim_oscillator, challenges):
+    """The trimmed ring on both paths, as the tester's trim responses run it, and each ring of a
+    challenge on the path that it takes, the other selector on its stopped partner."""
+    slots = [Slot(trim_oscillator)]
+    for first, second in challenges:
+        slots += [Slot(first, 1, second), Slot(second, 2, first)]
+    return list(dict.fromkeys(slots))
+
+
+def slot_levels(slots, net):
+    """The PWL level of one enable or select line that is high during the listed slots."""
+    high = []
+    for index, slot in enumerate(slots):
+        kind, _, ring_text = net.partition("_") if net.startswith("SEL") else ("EN", "", net[2:])
+        k = int(ring_text)
+        if kind == "EN":
+            on = slot.oscillator == k
+        else:
+            path = int(kind[3])
+            on = (slot.oscillator == k and slot.path in (BOTH, path)) or (slot.parked == k and slot.path not in (BOTH, path))
+        if on:
+            high.append(index)
+    if not high:
+        return "0"
+    points = ["0 0"]
+    for index in high:
+        on, off = 20.0 + SLOT_NS * index, 20.0 + SLOT_NS * index + SLOT_NS - 10.0
+        points += [f"{on}n 0", f"{on + 0.1:.1f}n {{vdd}}", f"{off}n {{vdd}}", f"{off + 0.1:.1f}n 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def slot_sequencer(slots):
+    """A stand-in for viora_logic that runs the ring of each slot alone, one slot after another."""
     lines = [f".subckt viora_logic {' '.join(logic_ports())}"]
     for k in range(16):
-        if k in oscillators:
-            slot = oscillators.index(k)
-            on, off = 20.0 + SLOT_NS * slot, 20.0 + SLOT_NS * slot + SLOT_NS - 10.0
-            level = f"pwl(0 0 {on}n 0 {on + 0.1:.1f}n {{vdd}} {off}n {{vdd}} {off + 0.1:.1f}n 0)"
-        else:
-            level = "0"
         for net in (f"EN{k}", f"SEL1_{k}", f"SEL2_{k}"):
-            lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",
+            lines += [f"v{net.lower()} drive_{net.lower()} VSS {slot_levels(slots, net)}",
                       f"xbuf_{net.lower()} {net} drive_{net.lower()} VDD VSS sg13g2_buf_1"]
     for net, level in (("GATE1", "0"), ("GATE2", "0"), ("PUMP_RST", "{vdd}"), ("CMP_CLK", "0"), ("CMP_CLR", "{vdd}")):
         lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",
@@ -276,33 +347,34 @@ def slot_sequencer(oscillators):
     return lines
 
 
-def measure_alone(directory, oscillators, name, options=None):
-    """Count in the window and duty of each listed ring, each running alone for one slot."""
+def measure_alone(directory, slots, name, options=None):
+    """Count in the window and duty of the ring of each slot, keyed by (oscillator, path)."""
     quiet = ["CLK", "RST_N", "START"] + [f"CH{i}" for i in range(8)] + [f"TRIM{i}" for i in range(5)] + ["TEST"]
     pins = " ".join("0" if pin in quiet else pin for pin in PINS.split())
-    stop_ns = 20.0 + SLOT_NS * len(oscillators)
-    lines = [*deck_head(f"* VIORA rings alone: {' '.join(map(str, oscillators))}"), "", *SUPPLY,
+    stop_ns = 20.0 + SLOT_NS * len(slots)
+    rings = sorted({slot.oscillator for slot in slots})
+    lines = [*deck_head(f"* VIORA rings alone: {' '.join(map(str, rings))}"), "", *SUPPLY,
              f"xdut VDD VSS IBIAS {pins} viora", *BIAS_PIN, *RSHUNT, *([f".option {options}"] if options else []), "",
-             *slot_sequencer(oscillators), "",
-             ".save " + " ".join(f"v(xdut.osc{k})" for k in oscillators),
+             *slot_sequencer(slots), "",
+             ".save " + " ".join(f"v(xdut.osc{k})" for k in rings),
              f".tran 1n {stop_ns:.0f}n", ".end"]
     deck = directory / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    _, seconds = simulate(directory, deck, tester=False)
+    _, seconds, _ = simulate(directory, deck, tester=False)
     waves = read_raw(directory / f"{name}.raw")
     level = float(setting("SIGNOFF_VDD")) / 2
     table = {}
-    for slot, k in enumerate(oscillators):
-        begin = (20.0 + SLOT_NS * slot) * 1e-9
-        frequency, duty = square_wave(waves["time"], ring(waves, k), level,
+    for index, slot in enumerate(slots):
+        begin = (20.0 + SLOT_NS * index) * 1e-9
+        frequency, duty = square_wave(waves["time"], ring(waves, slot.oscillator), level,
                                       begin + SLOT_FROM_NS * 1e-9, begin + SLOT_TO_NS * 1e-9)
-        table[k] = Reference(k, frequency * WINDOW_US * 1e-6, duty)
+        table[slot.oscillator, slot.path] = Reference(slot.oscillator, frequency * WINDOW_US * 1e-6, duty)
     return table, seconds
 
 
 def survey(directory, corner, seed):
-    table, seconds = measure_alone(directory, list(range(16)), "survey")
-    for k, ref in table.items():
+    table, seconds = measure_alone(directory, [Slot(k) for k in range(16)], "survey")
+    for (k, _), ref in table.items():
         print(f"survey: corner={corner} seed={seed} oscillator={k} count={ref.count:.2f} "
               f"duty_pct={ref.duty_pct:.4f} freq_mhz={ref.count / WINDOW_US:.3f}")
     print(f"macro: survey took {seconds:.0f} s")
@@ -313,7 +385,7 @@ def search(directory, corner, seed):
     plan = read_plan(PLAN, corner, seed, 0)
     (directory / "sequence.txt").write_text(sequence(f"trim {plan.trim_oscillator}", []))
     deck = write_deck(directory, 5, CONFIRM_OPTIONS)
-    log, seconds = simulate(directory, deck)
+    log, seconds, _ = simulate(directory, deck)
     responses, code = parse_tester(log)
     faults = tester_faults(directory, deck, responses, 5)
     if faults:
@@ -334,7 +406,7 @@ def replay(directory, text):
     rings = [int(first[1])] if first[0] != "fixed" else []
     rings += [int(digit, 16) for line in lines[1:] for digit in line.strip()[:2]]
     deck = write_deck(directory, responses_run, rings=rings)
-    log, seconds = simulate(directory, deck)
+    log, seconds, errors = simulate(directory, deck)
     responses, _ = parse_tester(log)
     for line in log.splitlines():
         index = line.find("tester:")
@@ -342,6 +414,11 @@ def replay(directory, text):
             print(line[index:])
     for fault in tester_faults(directory, deck, responses, responses_run):
         print(f"macro: fault: {fault}")
+    waves = deck_waves(directory, deck)
+    report_reversals(errors, responses, waves)
+    for response, (outputs, nodes) in zip(responses, window_duties(waves, responses)):
+        print(f"macro: duty {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
+              f"OUT {outputs[0]:.4f} {outputs[1]:.4f}%, ring nodes {nodes[0]:.4f} {nodes[1]:.4f}%")
     print(f"macro: ngspice took {seconds:.0f} s for {responses_run * 1.28:.2f} us simulated")
 
 
@@ -359,7 +436,7 @@ def respond(directory, first, challenges, count, options, rings):
     """One deck of responses under the tester: its responses, the tester's code and the seconds."""
     (directory / "sequence.txt").write_text(sequence(first, challenges))
     deck = write_deck(directory, count, options, rings)
-    log, seconds = simulate(directory, deck)
+    log, seconds, errors = simulate(directory, deck)
     responses, code = parse_tester(log)
     if len(responses) != count:
         raise JudgeError(f"{len(responses)} responses, {count} expected")
@@ -370,7 +447,8 @@ def respond(directory, first, challenges, count, options, rings):
     faults = tester_faults(directory, deck, responses, count)
     if faults:
         raise JudgeError("; ".join(faults))
-    return responses, code, seconds
+    reversals = report_reversals(errors, responses, deck_waves(directory, deck))
+    return responses, code, seconds, reversals
 
 
 def window_duties(waves, responses):
@@ -390,6 +468,23 @@ def window_duties(waves, responses):
     return duties
 
 
+# The references give each ring's standalone figures, which judge the bits, at settings whose
+# figures converge (design notes): the configuration's gear at reltol 1e-4 unless a run names others.
+REFERENCE_OPTIONS = os.environ.get("VIORA_REFERENCE_OPTIONS")
+
+
+def references(directory, plan):
+    """The standalone references of a run's rings, each on the path that it takes."""
+    slots = reference_slots(plan.trim_oscillator, plan.challenges)
+    table, seconds = measure_alone(directory, slots, "alone", REFERENCE_OPTIONS)
+    for slot in slots:
+        ref = table[slot.oscillator, slot.path]
+        where = "both paths" if slot.path == BOTH else f"path {slot.path} (path {3 - slot.path} on {slot.parked})"
+        print(f"macro: oscillator {slot.oscillator} alone on {where}: count {ref.count:.3f}, "
+              f"duty {ref.duty_pct:.4f}%")
+    return table, seconds
+
+
 def run(directory, corner, seed, challenges):
     plan = read_plan(PLAN, corner, seed, challenges)
     rings = sorted({plan.trim_oscillator, *(o for pair in plan.challenges for o in pair)})
@@ -401,9 +496,7 @@ def run(directory, corner, seed, challenges):
     print(f"macro: options {options}")
 
     # STANDALONE REFERENCES
-    table, reference_seconds = measure_alone(directory, rings, "alone", options)
-    for oscillator, ref in sorted(table.items()):
-        print(f"macro: oscillator {oscillator} alone: count {ref.count:.2f}, duty {ref.duty_pct:.3f}%")
+    table, reference_seconds = references(directory, plan)
 
     # RESPONSES
     if plan.code is None:
@@ -412,7 +505,7 @@ def run(directory, corner, seed, challenges):
         first, expected = f"confirm {plan.trim_oscillator} {plan.code}", confirmations(plan.code)
     trims = 5 if plan.code is None else len(expected)
     responses_run = trims + len(plan.challenges)
-    responses, code, seconds = respond(directory, first, list(plan.challenges), responses_run, options, rings)
+    responses, code, seconds, reversals = respond(directory, first, list(plan.challenges), responses_run, options, rings)
 
     # TRIM
     trimming, asked = responses[:trims], responses[trims:]
@@ -432,7 +525,7 @@ def run(directory, corner, seed, challenges):
     wrong = checked = 0
     off_plan = []
     for response, first, second, freq, duty in zip(asked, *zip(*plan.challenges), plan.freq_bits, plan.duty_bits):
-        verdicts = judge(response, table[first], table[second])
+        verdicts = judge(response, table[first, 1], table[second, 2])
         for verdict, planned in zip(verdicts, (freq, duty)):
             checked += verdict.checked
             wrong += verdict.wrong
@@ -441,12 +534,15 @@ def run(directory, corner, seed, challenges):
                   f"{verdict.difference:+.3f}, expected {verdict.expected}: {status}")
             if not verdict.checked or verdict.expected != planned:
                 off_plan.append(f"{first:x}{second:x} {verdict.bit}")
+
     # DUTY IN THE WINDOW
     # The shift of a response is its in-window duty difference at OUT less the rings' standalone
-    # difference, split into the selectors' part and what each ring's neighbour does to it.
+    # difference, split into the selectors' part and what each ring's neighbour does to it. The
+    # responses run at the looser options, so the split holds their numerical error as well.
     waves = deck_waves(directory, directory / "macro.sp")
     for response, (outputs, nodes) in zip(responses, window_duties(waves, responses)):
-        alone = [table[response.path1].duty_pct, table[response.path2].duty_pct]
+        paths = (BOTH, BOTH) if response.path1 == response.path2 else (1, 2)
+        alone = [table[response.path1, paths[0]].duty_pct, table[response.path2, paths[1]].duty_pct]
         part = duty_split(outputs, nodes, alone)
         print(f"macro: duty {response.kind} {response.path1:x}{response.path2:x} code {response.trim}: "
               f"OUT {outputs[0]:.3f} {outputs[1]:.3f}%, ring nodes {nodes[0]:.3f} {nodes[1]:.3f}%, "
@@ -457,8 +553,9 @@ def run(directory, corner, seed, challenges):
     print(f"macro: references took {reference_seconds:.0f} s, responses {seconds:.0f} s for "
           f"{simulated_us:.2f} us ({seconds / simulated_us:.0f} s per us)")
     # Counts can agree between seeds, so the trimmed ring's own figures show that mismatch acts.
-    trimmed = table[plan.trim_oscillator]
+    trimmed = table[plan.trim_oscillator, BOTH]
     print(f"trim_code = {code}")
+    print(f"time_reversals = {len(reversals)}")
     print(f"trim_ring_duty_pct = {trimmed.duty_pct:.4f}")
     print(f"wrong_bits = {wrong}")
     print(f"checked_bits = {checked}")

@@ -518,3 +518,69 @@ def duty_split(outputs, nodes, alone):
     selector = (outputs[0] - nodes[0]) - (outputs[1] - nodes[1])
     coupling = (nodes[0] - alone[0]) - (nodes[1] - alone[1])
     return Split(selector + coupling, selector, coupling)
+
+
+# TIME REVERSALS
+# When ngspice rejects a step and backs up, the Icarus shim has already run the logic to the
+# rejected time and cannot follow it back. It says so on stderr with both times in seconds.
+
+_REVERSAL = re.compile(r"Error: time reversal \(([^>]*)->([^)]*)\) in Icarus Shim VPI")
+
+
+@dataclass(frozen=True)
+class Reversal:
+    logic_s: float       # where the logic had run to
+    spice_s: float       # where ngspice went back to
+
+
+def time_reversals(text):
+    """Every time reversal that the Icarus shim reported in a run's output, in order."""
+    found = []
+    for line in text.splitlines():
+        if "time reversal" not in line:
+            continue
+        match = _REVERSAL.search(line)
+        if not match:
+            raise JudgeError(f"garbled time reversal line: {line.strip()}")
+        try:
+            reversal = Reversal(float(match[1]), float(match[2]))
+        except ValueError as error:
+            raise JudgeError(f"garbled time reversal line: {line.strip()}") from error
+        if not (math.isfinite(reversal.logic_s) and math.isfinite(reversal.spice_s)) or reversal.spice_s > reversal.logic_s:
+            raise JudgeError(f"a time reversal that goes forward: {line.strip()}")
+        found.append(reversal)
+    return found
+
+
+@dataclass(frozen=True)
+class ReversalPlace:
+    reversal: Reversal
+    response: int | None        # index of the response whose span holds it, None between responses
+    edge_s: float               # distance to the nearest gate edge of that response (inf if none)
+
+    def at_edge(self, near_s):
+        return self.response is not None and self.edge_s <= near_s
+
+
+def reversal_places(reversals, responses, edges, clock_s):
+    """Where each reversal falls: its response and its distance to the nearest gate edge there.
+
+    A response spans the CLK cycles before its DONE and one more, as in gate_faults. edges holds
+    the times of every rise and fall of GATE1 and GATE2 in the run, in seconds.
+    """
+    spans = [(r.done_ns * 1e-9 - (r.cycles + 1) * clock_s, r.done_ns * 1e-9) for r in responses]
+    edges = np.asarray(edges, dtype=float)
+    places = []
+    for reversal in reversals:
+        index = next((k for k, (start, stop) in enumerate(spans)
+                      if start <= reversal.spice_s <= stop or start <= reversal.logic_s <= stop), None)
+        distance = math.inf
+        if index is not None:
+            start, stop = spans[index]
+            inside = edges[(edges >= start) & (edges <= stop)]
+            if inside.size:
+                # the logic ran over the whole interval from spice_s to logic_s twice
+                low, high = reversal.spice_s, reversal.logic_s
+                distance = float(np.min(np.where(inside < low, low - inside, np.where(inside > high, inside - high, 0.0))))
+        places.append(ReversalPlace(reversal, index, distance))
+    return places

@@ -12,7 +12,7 @@ def test_sequence_text():
 
 
 def test_slot_sequencer_runs_each_listed_ring_in_its_own_slot():
-    lines = macro.slot_sequencer([9, 2])
+    lines = macro.slot_sequencer([macro.Slot(9), macro.Slot(2)])
     sources = {line.split()[0]: line for line in lines if line.startswith("v")}
     # Ring 9 takes the first slot and ring 2 the second, on its enable and both selects.
     for net in ("ven9", "vsel1_9", "vsel2_9"):
@@ -21,6 +21,27 @@ def test_slot_sequencer_runs_each_listed_ring_in_its_own_slot():
         assert "pwl(0 0 340.0n 0 340.1n {vdd} 650.0n" in sources[net]
     assert sources["ven5"].split()[-1] == "0"
     assert sources["vpump_rst"].split()[-1] == "{vdd}"
+
+
+def test_a_ring_on_one_path_parks_the_other_selector_on_its_stopped_partner():
+    lines = macro.slot_sequencer([macro.Slot(9, 1, 2), macro.Slot(2, 2, 9)])
+    sources = {line.split()[0]: line.split(maxsplit=3)[3] for line in lines if line.startswith("v")}
+    first = "pwl(0 0 20.0n 0 20.1n {vdd} 330.0n {vdd} 330.1n 0)"
+    second = "pwl(0 0 340.0n 0 340.1n {vdd} 650.0n {vdd} 650.1n 0)"
+    both = "pwl(0 0 20.0n 0 20.1n {vdd} 330.0n {vdd} 330.1n 0 340.0n 0 340.1n {vdd} 650.0n {vdd} 650.1n 0)"
+    # Ring 9 runs on path 1 in the first slot while selector 2 sits on ring 2, which is stopped,
+    # and ring 2 runs on path 2 in the second while selector 1 sits on the stopped ring 9.
+    assert (sources["ven9"], sources["ven2"]) == (first, second)
+    assert (sources["vsel1_9"], sources["vsel2_2"]) == (both, both)
+    assert (sources["vsel2_9"], sources["vsel1_2"]) == ("0", "0")
+
+
+def test_reference_slots_put_each_challenge_ring_on_its_own_path():
+    slots = macro.reference_slots(3, [(3, 10), (10, 5)])
+    assert slots == [macro.Slot(3), macro.Slot(3, 1, 10), macro.Slot(10, 2, 3), macro.Slot(10, 1, 5),
+                     macro.Slot(5, 2, 10)]
+    # a slot asked twice runs once
+    assert macro.reference_slots(1, [(1, 2), (1, 2)]) == [macro.Slot(1), macro.Slot(1, 1, 2), macro.Slot(2, 2, 1)]
 
 
 @pytest.mark.parametrize("code, expected", [(14, {13: 1, 16: 0}), (0, {2: 0}), (1, {0: 1, 3: 0}),
