@@ -4,10 +4,11 @@ export TMPDIR ?= /tmp
 
 .PHONY: all check test rules signoff survey codes response replay crossings clean
 
-all: spice/viora.spice logic synth build/gds/viora_duty.gds build/pex/viora_duty.spice
+all: spice/viora.spice logic synth model build/gds/viora_duty.gds build/pex/viora_duty.spice
 
 include synth/rules.mk
 include layout/rules.mk
+include model/rules.mk
 
 spice/viora.spice: scripts/gen_top.py
 	$(PYTHON) scripts/gen_top.py $@

@@ -1,0 +1,40 @@
+// Real-number model of one ring oscillator of the VIORA macro.
+
+`timescale 1ns / 1fs
+
+module viora_osc_model #(
+    parameter real StartNs = 2.0           // EN rise to the first rising edge
+) (
+    input  logic en,
+    input  real  freq_mhz,
+    input  real  duty1_pct,                // at OUT1, selected on path 1 alone
+    input  real  duty2_pct,                // at OUT2, selected on path 2 alone
+    output logic out1,
+    output logic out2
+);
+
+  // The duties are measured at the selector outputs, so the ring gives one waveform a path.
+  // Both share the ring's rising edges.
+  real period_ns;
+
+  // RUNNING
+  always @(posedge en) begin : running
+    #(StartNs);
+    forever begin
+      period_ns = 1000.0 / freq_mhz;
+      out1 = 1'b1;
+      out2 = 1'b1;
+      out1 <= #(period_ns * duty1_pct / 100.0) 1'b0;
+      out2 <= #(period_ns * duty2_pct / 100.0) 1'b0;
+      #(period_ns);
+    end
+  end
+
+  // STOPPED
+  always @(negedge en) begin
+    disable running;
+    out1 = 1'b0;
+    out2 = 1'b0;
+  end
+
+endmodule
