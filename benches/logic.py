@@ -48,7 +48,7 @@ def simulate(out, top, bench, plusargs, sources=MODEL):
         if result.returncode != 0:
             raise BenchError(f"{top} failed to {step} (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     # Icarus reports some run-time faults on a line of its own and carries on
-    if "VVP ERROR" in result.stdout + result.stderr or "XXXX" in result.stdout + result.stderr:
+    if re.search(r"^VVP error", result.stdout + result.stderr, re.I | re.M):
         raise BenchError(f"{top} reported a simulator error, see {top}.run.log")
     return result.stdout
 

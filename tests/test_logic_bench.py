@@ -51,3 +51,10 @@ def test_a_bench_that_stops_with_fatal_fails(tmp_path):
                   'module stopped; initial begin $display("failures = 0"); $fatal(1, "no file"); end endmodule\n')
     with pytest.raises(BenchError, match="run"):
         simulate(tmp_path, "stopped", bench, [], sources=[])
+
+
+def test_a_simulator_error_line_fails(tmp_path):
+    bench = write(tmp_path, "faulty.sv",
+                  'module faulty; initial begin $display("VVP error: size mismatch"); $display("failures = 0"); end endmodule\n')
+    with pytest.raises(BenchError, match="simulator error"):
+        simulate(tmp_path, "faulty", bench, [], sources=[])

@@ -67,6 +67,51 @@ def test_a_pump_integrates_its_duty_over_the_gated_cycles(runner, tmp_path):
     assert duty1 == pytest.approx(55.0, abs=0.001)
 
 
+def one_ring(duty1, freq=100.0, pump1="10 0 0 0", cmp="0 1 2 4 8 16"):
+    # Every ring at 50% on both paths but ring 1, and pump 2 with gain alone
+    lines = [f"ring {k} {freq} 50.0 50.0" for k in range(16)]
+    lines[1] = f"ring 1 {freq} {duty1} 50.0"
+    lines += ["coupling 0 0", f"pump 1 {pump1}", "pump 2 10 0 0 0", f"cmp {cmp}"]
+    return "\n".join(lines) + "\n"
+
+
+def respond_once(runner, tmp_path, params, sequence):
+    path = tmp_path / "sequence.txt"
+    path.write_text(sequence)
+    result = run(runner, variant(tmp_path, params), f"+sequence={path}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_the_linearity_frequency_and_offset_terms_add_to_the_level(runner, tmp_path):
+    # Ring 1 on both paths at 120 MHz, 55% on path 1: V1 - VREF = 3 + 10 x 5 x T + 0.5 x 5^2 + 0.2 x 20
+    text = respond_once(runner, tmp_path, one_ring(55.0, freq=120.0, pump1="10 0.5 0.2 3"), "fixed 16\n11\n")
+    (response,) = RESPONSE.findall(text)
+    count1, v1, v2 = int(response[6]), float(response[8]), float(response[9])
+    assert count1 == 120
+    assert v1 - 600.0 == pytest.approx(3.0 + 50.0 * count1 / 120.0 + 12.5 + 4.0, abs=0.01)
+    assert v2 == pytest.approx(600.0, abs=0.01)
+
+
+TRIM_WEIGHTS = "0.25 1.1 2.2 4.3 8.4 16.5"
+
+
+@pytest.mark.parametrize("code, trip", [(0, -16.25), (5, -10.85), (16, 0.25), (20, 4.55), (31, 16.25)])
+def test_the_trip_follows_the_code_bit_by_bit(runner, tmp_path, code, trip):
+    text = respond_once(runner, tmp_path, one_ring(50.0, cmp=TRIM_WEIGHTS), f"fixed {code}\n11\n")
+    (response,) = RESPONSE.findall(text)
+    assert float(response[10]) == pytest.approx(trip, abs=1e-6)
+
+
+def test_the_trim_search_keeps_the_largest_code_under_the_difference(runner, tmp_path):
+    # V1 - V2 = 10 mV/% x 0.55% x 1 us = 5.5 mV, between the trips of codes 20 (4.55) and 21 (5.65)
+    text = respond_once(runner, tmp_path, one_ring(50.55, cmp=TRIM_WEIGHTS), "trim 1\n")
+    searched = RESPONSE.findall(text)
+    assert [int(r[2]) for r in searched] == [16, 24, 20, 22, 21]
+    assert [r[5] for r in searched] == ["1", "0", "1", "0", "0"]
+    assert re.search(r"^model: trim_code = 20$", text, re.M)
+
+
 def test_a_drawn_instance_repeats_with_its_seed(runner, tmp_path):
     first = rings(run(runner, CASES / "model_drawn.params", "+response", "+code=16").stdout)
     again = rings(run(runner, CASES / "model_drawn.params", "+response", "+code=16").stdout)
