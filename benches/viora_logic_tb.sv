@@ -20,6 +20,10 @@ module viora_logic_tb;
 
   always #(ClockNs / 2) clk = ~clk;
 
+  // SUPPLY AND BIAS
+  real vdd   = 1.2;                       // V
+  real ibias = 10.0;                      // uA
+
   // MODELS
   // The second instance shares every input and differs from the first in ring 5 alone,
   // which runs at the frequency of ring 3 for the count tie.
@@ -29,6 +33,9 @@ module viora_logic_tb;
   logic [9:0] tie_count1, tie_count2;
 
   viora_model dut (
+      .VDD     (vdd),
+      .VSS     (0.0),
+      .IBIAS   (ibias),
       .CLK     (clk),
       .RST_N   (rst_n),
       .START   (start),
@@ -43,6 +50,9 @@ module viora_logic_tb;
   );
 
   viora_model #(.ParamsPlusarg("tie_params")) tie (
+      .VDD     (vdd),
+      .VSS     (0.0),
+      .IBIAS   (ibias),
       .CLK     (clk),
       .RST_N   (rst_n),
       .START   (start),

@@ -15,7 +15,14 @@ module viora_reset_tb;
 
   always #(ClockNs / 2) clk = ~clk;
 
+  // SUPPLY AND BIAS
+  real vdd   = 1.2;                       // V
+  real ibias = 10.0;                      // uA
+
   viora_model dut (
+      .VDD     (vdd),
+      .VSS     (0.0),
+      .IBIAS   (ibias),
       .CLK     (clk),
       .RST_N   (rst_n),
       .START   (start),

@@ -5,6 +5,9 @@
 module viora_model #(
     parameter string ParamsPlusarg = "params"   // +params=FILE names the parameter file
 ) (
+    input  real        VDD,                // V
+    input  real        VSS,                // V
+    input  real        IBIAS,              // uA sunk from the bench
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       START,
@@ -29,7 +32,16 @@ module viora_model #(
   real offset_mv             [1:2];
   real trip16_mv;
   real weight_mv [5];
-  real vref_mv = 600.0;
+
+  // BIAS
+  // The pump currents mirror IBIAS, and the gains are measured at the nominal 10 uA.
+  localparam real NominalBiasUa = 10.0;
+
+  real vref_mv;
+  real current_ratio;
+
+  assign vref_mv       = 1000.0 * (VSS + VDD) / 2.0;
+  assign current_ratio = IBIAS / NominalBiasUa;
 
   // RINGS
   logic [15:0] en;
@@ -81,6 +93,7 @@ module viora_model #(
       .gate                 (gate1),
       .rst                  (pump_rst),
       .vref_mv              (vref_mv),
+      .current_ratio        (current_ratio),
       .gain_mv_per_pct      (gain_mv_per_pct[1]),
       .curvature_mv_per_pct2(curvature_mv_per_pct2[1]),
       .freq_mv_per_mhz      (freq_mv_per_mhz[1]),
@@ -96,6 +109,7 @@ module viora_model #(
       .gate                 (gate2),
       .rst                  (pump_rst),
       .vref_mv              (vref_mv),
+      .current_ratio        (current_ratio),
       .gain_mv_per_pct      (gain_mv_per_pct[2]),
       .curvature_mv_per_pct2(curvature_mv_per_pct2[2]),
       .freq_mv_per_mhz      (freq_mv_per_mhz[2]),
@@ -201,7 +215,7 @@ module viora_model #(
     int    index;
     real   numbers [MaxWords];
     bit    ring_seen [16];
-    int    rings_given, drawn_given, seed_given, coupling_given, cmp_given, vref_given;
+    int    rings_given, drawn_given, seed_given, coupling_given, cmp_given;
     int    pump_given [1:2];
     real   freq_mean, freq_sigma, duty_mean, duty_sigma, correlation, path_sigma;
     int    seed;
@@ -209,7 +223,7 @@ module viora_model #(
     file = $fopen(file_name, "r");
     if (file == 0) $fatal(1, "viora_model: cannot open the parameter file %s", file_name);
 
-    {rings_given, drawn_given, seed_given, coupling_given, cmp_given, vref_given} = '0;
+    {rings_given, drawn_given, seed_given, coupling_given, cmp_given} = '0;
     pump_given = '{0, 0};
     foreach (ring_seen[k]) ring_seen[k] = 1'b0;
     line_number = 0;
@@ -276,11 +290,6 @@ module viora_model #(
         cmp_given = 1;
         trip16_mv = numbers[1];
         for (int k = 0; k < 5; k++) weight_mv[k] = numbers[k + 2];
-      end else if (keyword == "vref") begin
-        if (count != 2 || vref_given || numbers[1] <= 0.0)
-          $fatal(1, "viora_model: %s line %0d: want one 'vref MV' above zero", file_name, line_number);
-        vref_given = 1;
-        vref_mv = numbers[1];
       end else begin
         $fatal(1, "viora_model: %s line %0d: unknown record '%s'", file_name, line_number, keyword);
       end

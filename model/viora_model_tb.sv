@@ -17,7 +17,14 @@ module viora_model_tb;
 
   always #(ClockNs / 2) clk = ~clk;
 
+  // SUPPLY AND BIAS
+  real vdd   = 1.2;                       // V, or +vdd=V
+  real ibias = 10.0;                      // uA, or +ibias=UA
+
   viora_model dut (
+      .VDD     (vdd),
+      .VSS     (0.0),
+      .IBIAS   (ibias),
       .CLK     (clk),
       .RST_N   (rst_n),
       .START   (start),
@@ -129,6 +136,11 @@ module viora_model_tb;
     test  = 1'b1;
     ch    = 8'h00;
     trim  = 5'd0;
+
+    if ($value$plusargs("vdd=%f", vdd) && (vdd < 1.08 || vdd > 1.32))
+      $fatal(1, "model: +vdd=%0.3f lies outside 1.08 to 1.32 V", vdd);
+    if ($value$plusargs("ibias=%f", ibias) && ibias <= 0.0)
+      $fatal(1, "model: +ibias=%0.3f is not a current sunk by the macro", ibias);
 
     whole = $test$plusargs("response");
     if (whole == $value$plusargs("sequence=%s", sequence_name))

@@ -18,9 +18,17 @@ module viora_osc_model #(
   real period_ns;
 
   // RUNNING
-  always @(posedge en) begin : running
+  // The NAND stops the ring at the end of the cycle in which EN falls, well before the next
+  // response can enable it again.
+  initial begin
+    out1 = 1'b0;
+    out2 = 1'b0;
+  end
+
+  always begin
+    wait (en === 1'b1);
     #(StartNs);
-    forever begin
+    while (en === 1'b1) begin
       period_ns = 1000.0 / freq_mhz;
       out1 = 1'b1;
       out2 = 1'b1;
@@ -28,13 +36,6 @@ module viora_osc_model #(
       out2 <= #(period_ns * duty2_pct / 100.0) 1'b0;
       #(period_ns);
     end
-  end
-
-  // STOPPED
-  always @(negedge en) begin
-    disable running;
-    out1 = 1'b0;
-    out2 = 1'b0;
   end
 
 endmodule

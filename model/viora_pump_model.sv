@@ -7,6 +7,7 @@ module viora_pump_model (
     input  logic gate,
     input  logic rst,
     input  real  vref_mv,
+    input  real  current_ratio,            // pump current over its nominal
     input  real  gain_mv_per_pct,          // per microsecond of gated time
     input  real  curvature_mv_per_pct2,
     input  real  freq_mv_per_mhz,
@@ -44,10 +45,10 @@ module viora_pump_model (
       gated_ns += $realtime - rise_ns;
       duty_pct  = 100.0 * high_ns / gated_ns;
       freq_mhz  = 1000.0 * cycles / gated_ns;
-      v_mv      = vref_mv + offset_mv
+      v_mv      = vref_mv + current_ratio * (offset_mv
                 + gain_mv_per_pct * (duty_pct - 50.0) * (gated_ns / 1000.0)
                 + curvature_mv_per_pct2 * (duty_pct - 50.0) * (duty_pct - 50.0)
-                + freq_mv_per_mhz * (freq_mhz - 100.0);
+                + freq_mv_per_mhz * (freq_mhz - 100.0));
     end
     rise_ns = $realtime;
   end

@@ -93,6 +93,20 @@ def test_the_linearity_frequency_and_offset_terms_add_to_the_level(runner, tmp_p
     assert v2 == pytest.approx(600.0, abs=0.01)
 
 
+@pytest.mark.parametrize("supply, bias, vref, scale", [("", "", 600.0, 1.0), ("+vdd=1.08", "", 540.0, 1.0),
+                                                         ("", "+ibias=5", 600.0, 0.5)])
+def test_vref_follows_vdd_and_the_level_follows_ibias(runner, tmp_path, supply, bias, vref, scale):
+    sequence = tmp_path / "sequence.txt"
+    sequence.write_text("fixed 16\n11\n")
+    result = run(runner, variant(tmp_path, one_ring(55.0, pump1="10 0 0 2")), f"+sequence={sequence}",
+                 *[arg for arg in (supply, bias) if arg])
+    assert result.returncode == 0, result.stdout + result.stderr
+    (response,) = RESPONSE.findall(result.stdout)
+    count1, v1, v2 = int(response[6]), float(response[8]), float(response[9])
+    assert v2 == pytest.approx(vref, abs=0.01)
+    assert v1 - vref == pytest.approx(scale * (2.0 + 50.0 * count1 / 100.0), abs=0.01)
+
+
 TRIM_WEIGHTS = "0.25 1.1 2.2 4.3 8.4 16.5"
 
 
