@@ -19,7 +19,7 @@ cycles at 50 MHz.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
+Every figure in the table below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
 HOME, commit 1c5f4cc, 64 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
 PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch
 models where a row has samples. Its trim, range and macro figures away from typical equal those of
@@ -27,8 +27,9 @@ the design runs of the same benches and seeds. The Netlist column says what was 
 duty path (duty, trim, range, macro, power) simulates its extracted layout (capacitance only,
 Magic's netlist less its shorted dummies), with the bias, rings, selectors and logic on their
 schematics. signoff labels these rows "on the schematic", because `viora_bias` has no layout. No
-figure comes from the real-number model, which is not built yet. Rows marked pending are listed
-with their reasons in `signoff/pending`.
+figure of the table comes from the real-number model. The logic rows came later and are given
+under "Real-number model and logic bench". Rows marked pending are listed with their reasons in
+`signoff/pending`.
 
 | Row | Figure | typ | slow | slow_cold | fast | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -77,12 +78,77 @@ responses at reltol 1e-4, the decks that found the dropped gate output of fast s
 oscillator survey (`make survey`, seeds 1 and 2: a frequency sigma of 1.9 to 2.1% and a duty sigma
 of 0.9 to 1.3% at typical, 1.6 to 2.5% and 0.9 to 1.5% at the other corners).
 
+## Real-number model and logic bench
+
+The model in `model/` has one SystemVerilog module a block, with real-valued levels, and runs the
+RTL of `rtl/viora_logic.sv` unchanged inside it. Its top `viora_model` has the macro's ports, with
+VDD, VSS (V) and IBIAS (uA) as reals. VREF is the middle of the supply, and the pump currents
+scale with IBIAS over its nominal 10 uA. Every other figure comes from one parameter file, read
+at time 0 with the plusarg `+params=FILE`. A record that is malformed, doubled or missing stops
+the model.
+
+| Module | Block | Takes from the parameter file |
+|---|---|---|
+| `viora_osc_model` | one ring, 16 instances | `ring K FREQ_MHZ DUTY1_PCT DUTY2_PCT`, its frequency and its duty at the output of path 1 and of path 2 |
+| `viora_sel_model` | one selector, 2 instances | `coupling SHIFT1_PCT SHIFT2_PCT`, the duty shift of its path while the other path runs a second ring |
+| `viora_pump_model` | one charge pump, 2 instances | `pump P GAIN_MV_PER_PCT CURV_MV_PER_PCT2 FREQ_MV_PER_MHZ OFFSET_MV` |
+| `viora_cmp_model` | comparator, trim and SR latch | `cmp TRIP16_MV W0 W1 W2 W3 W4` (mV) |
+| `viora_model` | the macro, with `viora_logic` | reads the file; `rings FMEAN FSIGMA DMEAN DSIGMA CORR PATHSIGMA` with `seed N` in place of the 16 ring lines draws an instance |
+
+A pump integrates only the ring cycles that start while its gate is high, which are the cycles
+that its counter counts. After D percent duty and f MHz over T us of gated cycles, its level is
+
+    V - VREF = (IBIAS / 10 uA) (OFFSET + GAIN (D - 50) T + CURV (D - 50)^2 + FREQ (f - 100))
+
+which is the (2D - 1) I T / C of the pump with its linearity and frequency terms. The comparator
+trips at TRIP16 - (1 - b4) W4 + (b0 W0 + b1 W1 + b2 W2 + b3 W3) for the code b4..b0, and DUTY_BIT
+is 1 when V1 - V2 lies above the trip. A drawn instance takes each ring's frequency and duty from
+normal draws with the given correlation, and adds a draw of PATHSIGMA to each path's duty.
+
+`model/viora_model_tb.sv` (built by `make model`) runs the model as the tester does. Its input is
+`+sequence=FILE`, whose first line is `trim K` (the tester's search on ring K), `fixed CODE` or
+`confirm K CODE`, followed by one hex challenge a line, or `+response` with `+code=N` or `+trim=K`,
+which prints the whole 240-bit response. `+vdd=V` and `+ibias=UA` change the supply and the bias
+from 1.2 V and 10 uA.
+
+The command bench `logic` (`benches/logic.py`) runs two testbenches in Icarus on the instance
+`tests/cases/model_typ.params`. `benches/viora_logic_tb.sv` prints `failures = N`. It checks:
+
+- the sequence of every response against SETTLE 8, WINDOW 50, DRAIN 4 and COMPARE 1 cycles, with
+  DONE falling at the CLK edge that samples START and rising 63 edges later (64 CLK cycles), one
+  gate pulse on each path inside the window and the rings stopped after DONE;
+- counts within one of each ring's frequency, the pumps' cycles equal to the counts, and FREQ_BIT
+  and V1 - V2 against values that the testbench computes from the parameter file on its own;
+- a tie of counts (a second instance, `tests/cases/model_tie.params`, with rings 3 and 5 at one
+  frequency, both orders) and one ring on both paths, which must give FREQ_BIT 0;
+- the tester's search on rings 6 and 10, which must end at the code computed from the comparator's
+  trips and the predicted V1 - V2;
+- START held high long after DONE, START pulses and CH changes during a response, START high across
+  the release of RST_N, and RST_N asserted in mid-response, none of which may start an extra
+  response or change the next one;
+- COUNT1 and COUNT2 at zero while TEST is 0, with the same bits as in test mode.
+
+`benches/viora_reset_tb.sv` prints `unknown_outputs = N`, the output bits that are X or Z at any
+CLK edge after a reset (at power-up, in mid-response and with TEST at 0) and through the
+responses that follow.
+
+| Row | Figure | typ | Limit |
+|---|---|---|---|
+| logic_bench | `logic.failures` | 0 | 0 |
+| logic_reset | `logic.unknown_outputs` | 0 | 0 |
+
+Both figures come from the model and the RTL (`signoff sim signoff/viora.toml logic --corner typ`
+at commit dbba22c, 2 s). The bench judged 73 frequency bits and 149 duty bits,
+and both searches ended at the computed codes (14 and 20). The planted fault
+`tests/faults/logic_start_level.patch` takes START as a level, and the same command on a patched
+copy gave `failures = 2523`.
+
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make check` | Builds everything (logic, synthesised netlist, the duty path's GDS and the extracted netlist that the benches simulate), runs the unit tests and our own LU.b and wide-metal measure, prints `signoff/pending`, and runs `signoff run` on `signoff/viora_duty.toml` (DRC, LVS and the gain row of the drawn duty path) beside `signoff/viora.toml` (every other row) |
-| `make response` | One whole response (challenge 0x3a, trim code 16) on transistors at typical for two mismatch seeds, with the bits and counts that the tester read (about 10 minutes) |
+| `make response` | The 240 bits of the model instance `tests/cases/model_typ.params` after the tester's search on ring 1 (under a second), then one whole response (challenge 0x3a, trim code 16) on transistors at typical for two mismatch seeds, with the bits and counts that the tester read (about 10 minutes) |
 | `make replay` | Two identical responses of ring 1 on both paths at every corner at reltol 1e-4, which must last 64 CLK cycles and count alike (about 2 CPU hours) |
 | `make survey` | The oscillator survey that chooses the macro bench's challenges, then the tester's own search at slow, slow_cold and fast, into `tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv` |
 | `make codes` | Only the tester's searches (under the macro bench's own options, about 25 to 35 minutes a seed at fast), after a change of the duty path or the macro deck that leaves the rings alone |
@@ -108,6 +174,7 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 |---|---|
 | `spice/` | One hand-written subcircuit a block, the generated top `viora.spice` and the logic wrapper |
 | `rtl/` | The sequencer and counters in SystemVerilog |
+| `model/` | The real-number model of the macro around the RTL, and its runner `viora_model_tb.sv` |
 | `layout/` | The klayout.db script that draws `viora_duty`, its plot, our own LU.b and wide-metal measure, and the script that drops the shorted dummies from its extracted netlist |
 | `benches/` | ngspice decks, the command benches, their shared measurement module `measure.py`, the SystemVerilog production tester and the crossing configuration |
 | `scripts/` | Generators: the top netlist, the oscillator survey and its challenge plan, and the response runner |
