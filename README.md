@@ -138,7 +138,7 @@ responses that follow.
 | logic_reset | `logic.unknown_outputs` | 0 | 0 |
 
 Both figures come from the model and the RTL (`signoff sim signoff/viora.toml logic --corner typ`
-at commit dbba22c, 2 s). The bench judged 73 frequency bits and 149 duty bits,
+at commit 6611436, 2 s of CPU). The bench judged 73 frequency bits and 149 duty bits,
 and both searches ended at the computed codes (14 and 20). The planted fault
 `tests/faults/logic_start_level.patch` takes START as a level, and the same command on a patched
 copy gave `failures = 2523`.
