@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all check test rules signoff survey codes response replay crossings clean
+.PHONY: all check test rules signoff survey codes response replay crossings flow clean
 
 all: spice/viora.spice logic synth build/gds/viora_duty.gds build/pex/viora_duty.spice
 
@@ -67,6 +67,10 @@ crossings: all
 	  $(PYTHON) scripts/response.py --config benches/crossings.toml --nominal --corner $$corner \
 	    --challenge 11 --out build/crossings/$${corner}_macro || exit 1; \
 	done
+
+# The logic's stock OpenROAD flow into build/flow, as the flow bench runs it (about 4 minutes)
+flow:
+	$(PYTHON) flow/viora_flow.py
 
 clean:
 	rm -rf build
