@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all check test rules signoff survey codes response replay crossings flow clean
+.PHONY: all check test rules signoff survey codes response replay crossings flow datasheet clean
 
 all: spice/viora.spice logic synth model build/gds/viora_duty.gds build/pex/viora_duty.spice
 
@@ -72,6 +72,13 @@ crossings: all
 # The logic's stock OpenROAD flow into build/flow, as the flow bench runs it (about 4 minutes)
 flow:
 	$(PYTHON) flow/viora_flow.py
+
+# DATASHEET
+# Plots of the last whole signoff run into doc/, each file named with RUN (for example ci-1c5f4cc)
+datasheet: build/.requirements
+	@test -n "$(RUN)" || { echo "name the signoff run whose values these are: make datasheet RUN=NAME"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/viora/spec/values.csv doc --run $(RUN) \
+	  --survey tests/cases/oscillator_survey.csv
 
 clean:
 	rm -rf build

@@ -154,6 +154,7 @@ copy gave `failures = 2523`.
 | `make codes` | Only the tester's searches (under the macro bench's own options, about 25 to 35 minutes a seed at fast), after a change of the duty path or the macro deck that leaves the rings alone |
 | `make crossings` | The shortest bench of each block at the four crossings of supply, temperature and passives (`benches/crossings.toml`) |
 | `make layout` | The duty path's GDS and `doc/viora_duty_layout.png` |
+| `make datasheet RUN=NAME` | The datasheet's plots from the last whole signoff run's `spec/values.csv` into `doc/`, each file named with the run (`doc/datasheet.rst`) |
 
 The survey, codes, replay and crossing runs are not part of CI. Their results are kept in
 `tests/cases/` and `doc/design_notes.rst`.
@@ -177,11 +178,11 @@ KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python p
 | `model/` | The real-number model of the macro around the RTL, and its runner `viora_model_tb.sv` |
 | `layout/` | The klayout.db script that draws `viora_duty`, its plot, our own LU.b and wide-metal measure, and the script that drops the shorted dummies from its extracted netlist |
 | `benches/` | ngspice decks, the command benches, their shared measurement module `measure.py`, the SystemVerilog production tester and the crossing configuration |
-| `scripts/` | Generators: the top netlist, the oscillator survey and its challenge plan, and the response runner |
+| `scripts/` | Generators: the top netlist, the oscillator survey and its challenge plan, the response runner and the datasheet's plots |
 | `synth/` | Yosys script for the sg13g2 netlist that the power bench runs |
 | `signoff/` | The two sign-off configurations, their locked limits and the pending list |
 | `tests/` | Unit tests (pytest) of the measurement code and the rule measure, their cases, and the planted faults |
-| `doc/` | Design review, design notes and the layout plot |
+| `doc/` | Datasheet, design review, design notes and the plots |
 
 ## Simulation time
 
