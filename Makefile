@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all check test rules signoff survey codes response replay crossings flow datasheet clean
+.PHONY: all check test rules signoff survey codes response replay crossings convergence flow datasheet clean
 
 all: spice/viora.spice logic synth model build/gds/viora_duty.gds build/pex/viora_duty.spice
 
@@ -68,6 +68,10 @@ crossings: all
 	  $(PYTHON) scripts/response.py --config benches/crossings.toml --nominal --corner $$corner \
 	    --challenge 11 --out build/crossings/$${corner}_macro || exit 1; \
 	done
+
+# Ring references and one response a seed at the used and at tighter solver settings, every corner
+convergence: all
+	$(PYTHON) scripts/convergence.py --out build/convergence
 
 # The logic's stock OpenROAD flow into build/flow, as the flow bench runs it (about 4 minutes)
 flow:

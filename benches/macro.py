@@ -271,8 +271,10 @@ def ring(waves, oscillator):
 # Each ring of a run is measured alone for one slot, with the sequencer replaced by sources behind
 # the same kit buffers. The rings come first in the top level, so the seed draws the same mismatch
 # for them as in the macro deck.
-SLOT_NS = 320.0
-SLOT_FROM_NS, SLOT_TO_NS = 100.0, 300.0          # measured part of each slot
+# A ring settles within 40 ns of EN, so a slot measures 80 ns after 40 (40 to 120 ns and 70 to
+# 160 ns agreed within 0.003% duty and 0.005% frequency at slow and fast, design notes).
+SLOT_NS = 135.0
+SLOT_FROM_NS, SLOT_TO_NS = 40.0, 120.0           # measured part of each slot
 WINDOW_US = 1.0
 
 
@@ -469,8 +471,8 @@ def window_duties(waves, responses):
 
 
 # The references give each ring's standalone figures, which judge the bits, at settings whose
-# figures converge (design notes): the configuration's gear at reltol 1e-4 unless a run names others.
-REFERENCE_OPTIONS = os.environ.get("VIORA_REFERENCE_OPTIONS")
+# figures converge (design notes). Gear and trap at reltol 1e-4 both read a ring 0.15 to 0.3% slow.
+REFERENCE_OPTIONS = os.environ.get("VIORA_REFERENCE_OPTIONS", "method=trap reltol=1e-5")
 
 
 def references(directory, plan):
@@ -568,8 +570,14 @@ def main():
     try:
         directory = Path(setting("SIGNOFF_DIR"))
         corner = setting("SIGNOFF_CORNER")
-        if os.environ.get("VIORA_SEQUENCE"):
-            replay(directory, os.environ["VIORA_SEQUENCE"])
+        seeded = os.environ.get(f"VIORA_SEQUENCE_{os.environ.get('SIGNOFF_SEED')}")
+        if seeded or os.environ.get("VIORA_SEQUENCE"):
+            replay(directory, seeded or os.environ["VIORA_SEQUENCE"])
+        elif os.environ.get("VIORA_SURVEY") == "references":
+            seed = int(setting("SIGNOFF_SEED"))
+            print(f"macro: references at {corner}, seed {seed}, options {REFERENCE_OPTIONS or 'of the configuration'}")
+            _, seconds = references(directory, read_plan(PLAN, corner, seed, int(float(setting("SIGNOFF_CHALLENGES")))))
+            print(f"macro: references took {seconds:.0f} s")
         elif os.environ.get("VIORA_SURVEY") == "search":
             search(directory, corner, int(setting("SIGNOFF_SEED")))
         elif os.environ.get("VIORA_SURVEY"):

@@ -16,9 +16,9 @@ def test_slot_sequencer_runs_each_listed_ring_in_its_own_slot():
     sources = {line.split()[0]: line for line in lines if line.startswith("v")}
     # Ring 9 takes the first slot and ring 2 the second, on its enable and both selects.
     for net in ("ven9", "vsel1_9", "vsel2_9"):
-        assert "pwl(0 0 20.0n 0 20.1n {vdd} 330.0n" in sources[net]
+        assert "pwl(0 0 20.0n 0 20.1n {vdd} 145.0n" in sources[net]
     for net in ("ven2", "vsel1_2", "vsel2_2"):
-        assert "pwl(0 0 340.0n 0 340.1n {vdd} 650.0n" in sources[net]
+        assert "pwl(0 0 155.0n 0 155.1n {vdd} 280.0n" in sources[net]
     assert sources["ven5"].split()[-1] == "0"
     assert sources["vpump_rst"].split()[-1] == "{vdd}"
 
@@ -26,9 +26,9 @@ def test_slot_sequencer_runs_each_listed_ring_in_its_own_slot():
 def test_a_ring_on_one_path_parks_the_other_selector_on_its_stopped_partner():
     lines = macro.slot_sequencer([macro.Slot(9, 1, 2), macro.Slot(2, 2, 9)])
     sources = {line.split()[0]: line.split(maxsplit=3)[3] for line in lines if line.startswith("v")}
-    first = "pwl(0 0 20.0n 0 20.1n {vdd} 330.0n {vdd} 330.1n 0)"
-    second = "pwl(0 0 340.0n 0 340.1n {vdd} 650.0n {vdd} 650.1n 0)"
-    both = "pwl(0 0 20.0n 0 20.1n {vdd} 330.0n {vdd} 330.1n 0 340.0n 0 340.1n {vdd} 650.0n {vdd} 650.1n 0)"
+    first = "pwl(0 0 20.0n 0 20.1n {vdd} 145.0n {vdd} 145.1n 0)"
+    second = "pwl(0 0 155.0n 0 155.1n {vdd} 280.0n {vdd} 280.1n 0)"
+    both = "pwl(0 0 20.0n 0 20.1n {vdd} 145.0n {vdd} 145.1n 0 155.0n 0 155.1n {vdd} 280.0n {vdd} 280.1n 0)"
     # Ring 9 runs on path 1 in the first slot while selector 2 sits on ring 2, which is stopped,
     # and ring 2 runs on path 2 in the second while selector 1 sits on the stopped ring 9.
     assert (sources["ven9"], sources["ven2"]) == (first, second)

@@ -143,6 +143,22 @@ and both searches ended at the computed codes (14 and 20). The planted fault
 `tests/faults/logic_start_level.patch` takes START as a level, and the same command on a patched
 copy gave `failures = 2523`.
 
+The command bench `flow` (`flow/viora_flow.py`) runs the kit's stock OpenROAD flow from
+`$FLOW_HOME` on `viora_logic` with sg13g2_stdcell (`flow/config.mk`, constraints in
+`flow/viora_logic.sdc`). CLK is constrained at 50 MHz and each oscillator family at its fastest
+corner frequency with margin, every ripple stage as a generated clock, with a 5% derate, and the
+routed design is timed at the slow and fast corners. Each row takes the worst of both.
+
+| Row | Figure | typ | Limit |
+|---|---|---|---|
+| flow_setup | `flow.setup_slack_ns` | 2.21 | at least 0 |
+| flow_hold | `flow.hold_slack_ns` | 0.12 | at least 0 |
+| flow_drc | `flow.route_violations` | 0 | 0 |
+| flow_antenna | `flow.antenna_violations` | 0 | 0 |
+
+The figures come from `signoff sim signoff/viora.toml flow --corner typ` at commit 7edc68c
+(9 minutes, 11 CPU minutes).
+
 ## Using it
 
 | Command | What it does |
@@ -152,11 +168,12 @@ copy gave `failures = 2523`.
 | `make replay` | Two identical responses of ring 1 on both paths at every corner at reltol 1e-4, which must last 64 CLK cycles and count alike (about 2 CPU hours) |
 | `make survey` | The oscillator survey that chooses the macro bench's challenges, then the tester's own search at slow, slow_cold and fast, into `tests/cases/oscillator_survey.csv` and `tests/cases/macro_challenges.csv` |
 | `make codes` | Only the tester's searches (under the macro bench's own options, about 25 to 35 minutes a seed at fast), after a change of the duty path or the macro deck that leaves the rings alone |
+| `make convergence` | Each run's ring references at the used settings (trapezoidal, reltol 1e-5) and at reltol 1e-6, and one response of each seed's first challenge at the macro's settings and at reltol 1e-5, at every corner (several CPU hours) |
 | `make crossings` | The shortest bench of each block at the four crossings of supply, temperature and passives (`benches/crossings.toml`) |
 | `make layout` | The duty path's GDS and `doc/viora_duty_layout.png` |
 | `make datasheet RUN=NAME` | The datasheet's plots from the last whole signoff run's `spec/values.csv` into `doc/`, each file named with the run (`doc/datasheet.rst`) |
 
-The survey, codes, replay and crossing runs are not part of CI. Their results are kept in
+The survey, codes, replay, convergence and crossing runs are not part of CI. Their results are kept in
 `tests/cases/` and `doc/design_notes.rst`.
 
 ## Tools
