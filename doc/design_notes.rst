@@ -647,3 +647,35 @@ Whole macro
   1,962 s with seven other runs on the machine, at 0.2483 mW against 0.2475 mW at 50 ps (CI run
   of commit 0574136), and the deck now takes 100 ps. The cause of the two stops is not found;
   the deck runs at reltol 1e-3 with the logic's kit cells on transistors.
+
+Model bench
+-----------
+
+- The first ``model`` runs (``signoff sim signoff/viora.toml model --corner typ --samples 2 -j 2``)
+  timed out at the bench's 30 minutes in both samples, inside the comparator's characterisation,
+  against the 10 CPU minutes a run that the budget gives. The two rings of the pair at gear and
+  reltol 1e-4 took 528 and 564 s of CPU for 660 ns of the macro's top netlist (about 0.8 s a
+  nanosecond with one ring running), and the three pump windows 749 and 759 s. The pump and
+  comparator decks carry the sixteen rings and two selectors, stopped, ahead of the duty path, so
+  that the duty path takes the macro's mismatch draws (a sample's draws follow the order of the
+  devices), and those 440 idle devices about double the cost: the same 3.6 us pump deck without
+  them took 392 s in the ``puf`` run of sample 2. The transistor response at gear and reltol 1e-4
+  (1.72 us of the whole macro) was not reached.
+- Cause: every part of the run reads the macro's own netlist or its draws at converged settings,
+  and none of them is short. Fix, not yet made: place the bias and the duty path ahead of the
+  rings in the top netlist (``scripts/gen_top.py``), so that the duty path decks draw alike without
+  the idle rings, and rerun the survey and the stored codes, whose rings then draw anew; and
+  shorten the ring slots of the pair to what the convergence check allows.
+- The three windows split the gain between the two pumps unevenly. In sample 2 the windows at
+  119.4 MHz gave pump 1 +6.53 mV for +0.509% and pump 2 -1.30 mV for -0.485%, so the fit gave
+  12.87 and 2.69 mV/%, while the difference V1 - V2 moved by 7.83 mV for 0.994%, 7.9 mV/% (the
+  duty bench reads 8.99 mV/% at 50 MHz). Sample 1 gave 9.60 and 6.15 mV/% (difference 7.9 mV/%). Both pumps moved up
+  together by 0.9 and 1.6 mV when their duties moved apart, as a path from one pump's duty into
+  the other's level, or a drift of both levels from one window to the next, would do. The model
+  takes each pump's level from its own duty alone, so such a term reaches the model's V1 - V2
+  as its gain times the sum of the two rings' offsets from 50%. Sample 2's pump 2 lies under
+  the 8 mV/% of the validity check, which would have failed the run. The ``puf`` run of sample 2
+  (duty path in the trim bench's order, so other draws) saw the same: 10.09 and 5.46 mV/%, with
+  both levels up by 1.2 mV, so its validity check must refuse the run as well. Fix, not yet
+  made: step each pump alone in its own window (and repeat the equal-duty window last, to see a
+  drift), and give the model a cross term if the step of one pump moves the other.

@@ -143,6 +143,46 @@ and both searches ended at the computed codes (14 and 20). The planted fault
 `tests/faults/logic_start_level.patch` takes START as a level, and the same command on a patched
 copy gave `failures = 2523`.
 
+### Model bench
+
+The command bench `model` (`benches/model.py`) takes one model instance from block runs of its own
+sample and corner, writes its parameter file into the run folder and runs the model there, so
+nothing is shared between runs. Its block runs are:
+
+- the two rings of the pair, each at OUT of the path that it takes, with the other selector parked
+  on its stopped partner, for 320 ns each in the macro's top netlist at the configuration's gear
+  and reltol 1e-4 (the settings that the design notes show to converge);
+- both pumps from three 1 us windows driven by sources (50 MHz at 50%, the pair's mean frequency
+  at 50%, and the same frequency with pump 1 at +0.5% and pump 2 at -0.5%), which give each pump's
+  offset, its gain at its input and its frequency term;
+- the comparator's trip at code 16 and its five weights, from the trim bench's characterisation of
+  codes 15 to 24 on one held window.
+
+The duty path decks place the sixteen rings and two selectors (stopped) ahead of the bias and the
+duty path, as the macro does, because a sample's mismatch draws follow the order of the devices.
+Coupling is 0. A figure outside the model's range (a ring outside 50 to 250 MHz, a pump gain under
+8 mV/%, or an untrimmed V1 - V2 outside the trips of codes 0 and 31) fails the run.
+
+The transistor side runs the plan's first challenge for the seed and corner
+(`tests/cases/macro_challenges.csv`) through the tester, the logic, the selectors and the drawn duty
+path at gear and reltol 1e-4, at the stored code (16 at typical). V1 - V2 is read 2 ns before the
+comparator clock and divided by the mean of the two pumps' gains, and the model's V1 - V2 for the
+same challenge and code is divided by the same gain. `duty_error_pct` is the magnitude of the
+difference.
+
+The command bench `puf` runs the sixteen rings of its sample together for one slot, takes their
+means, sigmas and frequency-duty correlation and the same duty path parameters, and draws 40 model
+instances (seeds 1 to 40, no path offset). Each instance runs the tester's search on ring 0 and
+its whole 240-bit response, which give `uniqueness_pct` and `phi_abs`. The model has no
+temperature input, so the bits that flip between -40 C and 105 C are not run.
+
+Neither bench has a figure yet. Both `model` runs at typ (`signoff sim signoff/viora.toml model
+--corner typ --samples 2`) timed out at the bench's 30 minutes inside the comparator step, after
+about 9 CPU minutes for the rings and 12.5 for the pump windows, and their pump windows split the
+gain unevenly between the two pumps (12.87 and 2.69 mV/% in sample 2, against 7.9 mV/% on the
+difference). `doc/design_notes.rst` gives both, with the fixes that are still to be made. The
+slow, slow_cold and fast runs were not made.
+
 ## Using it
 
 | Command | What it does |
