@@ -675,7 +675,8 @@ Model bench
   takes each pump's level from its own duty alone, so such a term reaches the model's V1 - V2
   as its gain times the sum of the two rings' offsets from 50%. Sample 2's pump 2 lies under
   the 8 mV/% of the validity check, which would have failed the run. The ``puf`` run of sample 2
-  (duty path in the trim bench's order, so other draws) saw the same: 10.09 and 5.46 mV/%, with
-  both levels up by 1.2 mV, so its validity check must refuse the run as well. Fix, not yet
-  made: step each pump alone in its own window (and repeat the equal-duty window last, to see a
-  drift), and give the model a cross term if the step of one pump moves the other.
+  (duty path in the trim bench's order, so other draws) saw the same: 10.08 and 5.46 mV/%, with
+  both levels up by 1.2 mV, and its validity check refused the run after 16.8 CPU minutes
+  (rings 367 s, pump windows 392 s, comparator 248 s).
+- Fix, not yet made: step each pump alone in its own window (and repeat the equal-duty window
+  last, to see a drift), and give the model a cross term if the step of one pump moves the other.

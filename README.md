@@ -171,7 +171,8 @@ same challenge and code is divided by the same gain. `duty_error_pct` is the mag
 difference.
 
 The command bench `puf` runs the sixteen rings of its sample together for one slot, takes their
-means, sigmas and frequency-duty correlation and the same duty path parameters, and draws 40 model
+means, sigmas and frequency-duty correlation, and the same duty path parameters from decks without
+the stopped rings (every instance shares them, so their draws need not be the macro's). It draws 40 model
 instances (seeds 1 to 40, no path offset). Each instance runs the tester's search on ring 0 and
 its whole 240-bit response, which give `uniqueness_pct` and `phi_abs`. The model has no
 temperature input, so the bits that flip between -40 C and 105 C are not run.
@@ -180,8 +181,10 @@ Neither bench has a figure yet. Both `model` runs at typ (`signoff sim signoff/v
 --corner typ --samples 2`) timed out at the bench's 30 minutes inside the comparator step, after
 about 9 CPU minutes for the rings and 12.5 for the pump windows, and their pump windows split the
 gain unevenly between the two pumps (12.87 and 2.69 mV/% in sample 2, against 7.9 mV/% on the
-difference). `doc/design_notes.rst` gives both, with the fixes that are still to be made. The
-slow, slow_cold and fast runs were not made.
+difference). The `puf` run of sample 2 (`signoff sim signoff/viora.toml puf --corner typ --samples
+2 -j 1`) split them as 10.08 and 5.46 mV/%, and its validity check refused the run after 16.8 CPU
+minutes. `doc/design_notes.rst` gives both, with the fixes that are still to be made. The slow,
+slow_cold and fast runs were not made.
 
 ## Using it
 
