@@ -678,5 +678,15 @@ Model bench
   (duty path in the trim bench's order, so other draws) saw the same: 10.08 and 5.46 mV/%, with
   both levels up by 1.2 mV, and its validity check refused the run after 16.8 CPU minutes
   (rings 367 s, pump windows 392 s, comparator 248 s).
+- The transistor side ran once outside signoff, for sample 2 at typ, through the functions of
+  ``benches/model.py`` with the ring and pump figures of the timed-out run above and the
+  comparator of ``tests/cases/model_typ.params`` (the comparator does not enter V1 - V2). The
+  whole macro at gear and reltol 1e-4 took 1,582 s of ngspice for pair 13 at code 16. It read OUT
+  at 52.293 and 48.859% in the window, against 52.298 and 48.857% in the block runs, and V1 - V2
+  at +20.76 mV 2 ns before the comparator clock. The model gave +25.94 mV, a duty error of 0.666%
+  on the mean gain of 7.78 mV/%, over the 0.2% of ``model_agreement``. Worked by hand with both
+  pumps at the difference's 7.90 mV/% and each pump's level in the equal-duty window as its
+  offset, the model's V1 - V2 would be +19.28 mV, 0.186% from the transistors, so the uneven split
+  gives most of the error and the margin left is small.
 - Fix, not yet made: step each pump alone in its own window (and repeat the equal-duty window
   last, to see a drift), and give the model a cross term if the step of one pump moves the other.
