@@ -677,7 +677,8 @@ Model bench
   the 8 mV/% of the validity check, which would have failed the run. The ``puf`` run of sample 2
   (duty path in the trim bench's order, so other draws) saw the same: 10.08 and 5.46 mV/%, with
   both levels up by 1.2 mV, and its validity check refused the run after 16.8 CPU minutes
-  (rings 367 s, pump windows 392 s, comparator 248 s).
+  (rings 367 s, pump windows 392 s, comparator 248 s). Sample 1 gave 8.83 and 6.83 mV/% and was
+  refused after 15.7 CPU minutes.
 - The transistor side ran once outside signoff, for sample 2 at typ, through the functions of
   ``benches/model.py`` with the ring and pump figures of the timed-out run above and the
   comparator of ``tests/cases/model_typ.params`` (the comparator does not enter V1 - V2). The

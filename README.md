@@ -181,9 +181,9 @@ Neither bench has a figure yet. Both `model` runs at typ (`signoff sim signoff/v
 --corner typ --samples 2`) timed out at the bench's 30 minutes inside the comparator step, after
 about 9 CPU minutes for the rings and 12.5 for the pump windows, and their pump windows split the
 gain unevenly between the two pumps (12.87 and 2.69 mV/% in sample 2, against 7.9 mV/% on the
-difference). The `puf` run of sample 2 (`signoff sim signoff/viora.toml puf --corner typ --samples
-2 -j 1`) split them as 10.08 and 5.46 mV/%, and its validity check refused the run after 16.8 CPU
-minutes. The transistor side of sample 2, run once outside signoff with the block figures of the
+difference). The `puf` runs (`signoff sim signoff/viora.toml puf --corner typ --samples 2 -j 1`)
+split them as 10.08 and 5.46 mV/% in sample 2 and 8.83 and 6.83 mV/% in sample 1, and the validity
+check refused both runs, after 16.8 and 15.7 CPU minutes. The transistor side of sample 2, run once outside signoff with the block figures of the
 timed-out run, put the model's duty difference 0.666% from the transistors'.
 `doc/design_notes.rst` gives all three, with the fixes that are still to be made. The slow,
 slow_cold and fast runs were not made.
