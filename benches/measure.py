@@ -174,6 +174,26 @@ def offset_pct(pump_difference, trip_volts, gain_v_per_pct):
     return (pump_difference - trip_volts) / gain_v_per_pct
 
 
+def duty_gain(equal, stepped, step_pct):
+    """Gain (V per % duty) from V1 - V2 held after an equal-duty window and after one in which
+    pump 1 runs step_pct (% duty) above pump 2.
+
+    V1 - V2 must rise with pump 1's duty, so a gain that is not positive is refused.
+    """
+    try:
+        equal, stepped, step_pct = (float(value) for value in (equal, stepped, step_pct))
+    except (TypeError, ValueError):
+        raise TrimError(f"levels {equal!r} and {stepped!r} or step {step_pct!r} are not numbers") from None
+    if not all(math.isfinite(value) for value in (equal, stepped, step_pct)):
+        raise TrimError("a level or the duty step is not a number")
+    if not step_pct > 0:
+        raise TrimError(f"duty step {step_pct} must be positive")
+    gain = (stepped - equal) / step_pct
+    if not gain > 0:
+        raise TrimError(f"V1 - V2 moved by {stepped - equal:.4g} V as pump 1's duty rose")
+    return gain
+
+
 def code_bits(code):
     if not 0 <= code <= TOP_CODE or int(code) != code:
         raise TrimError(f"code {code} outside 0 to {TOP_CODE}")

@@ -57,6 +57,11 @@ CALIBRATION = ((True, 4 * NS), (True, 16 * NS), (True, 1 * NS), (True, 0.75 * NS
 # takes no pulse shorter than 1 ns.
 SEARCH_CALIBRATION = ((True, 1 * NS), (True, 4 * NS), (False, 1 * NS), (False, 4 * NS))
 COARSE_CALIBRATION = tuple(item for item in CALIBRATION if item[1] >= 1 * NS)
+# Duty step of the second window, pump 1 half of it above 50% and pump 2 half below. Its held
+# V1 - V2 against the equal window's gives the gain at the bench's own input, which every % figure
+# takes. The slews of long pump pulses read higher, because each input edge loses charge at the
+# cascode drain, so they only plan the probes.
+GAIN_STEP_PCT = 1.0
 # Each step of this walk from code 16 sets one more bit and the last ones clear the MSB, so the
 # coupling of every trim line into V1 - V2 is told apart in the first run.
 CODE_WALK = (17, 19, 23, 31, 15, 16)
@@ -744,12 +749,30 @@ class Characterisation:
                 between(self)
 
 
-def window_run(header, env, name, code=16):
-    """One 1 us integration of a 50 MHz 50% clock on both pumps, ending with every node held."""
+def window_sequence(code=16, step_pct=0.0):
+    """A reset and one 1 us window of a 50 MHz clock, pump 1 step_pct (% duty) above pump 2 about 50%."""
     sequence = Sequence(code=code)
     sequence.reset()
-    sequence.window(0.5, 0.5)
-    return Run(sequence, name, header, env, keep_state=True)
+    sequence.window(0.5 + 0.005 * step_pct, 0.5 - 0.005 * step_pct)
+    return sequence
+
+
+def window_run(header, env, name, code=16, step_pct=0.0):
+    """One window, ending with every node held. Only V1 - V2 is kept after a stepped one."""
+    return Run(window_sequence(code, step_pct), name, header, env, keep_state=not step_pct)
+
+
+def input_gain(header, env, window):
+    """Duty gain at the bench's input, from one more window with pump 1 GAIN_STEP_PCT above pump 2."""
+    stepped = window_run(header, env, "window_gain", step_pct=GAIN_STEP_PCT)
+    return held_gain(window, stepped), stepped
+
+
+def held_gain(window, stepped):
+    """V1 - V2 at the end of the stepped window less that of the equal one, over the duty step."""
+    if not len(window.time) or not len(stepped.time) or abs(window.time[-1] - stepped.time[-1]) > 1 * NS:
+        raise BenchError("the equal and the stepped window do not end together")
+    return measure.duty_gain(window.difference[-1], stepped.difference[-1], GAIN_STEP_PCT)
 
 
 # TRIM BIT MODEL
@@ -794,6 +817,34 @@ def searched_code(decisions):
     return sum(decision << bit for bit, decision in zip(reversed(range(measure.BITS)), decisions))
 
 
+def settle(decisions):
+    """The code that the decisions at the held level keep by the tester's rule.
+
+    decisions maps a code to DUTY_BIT read at the held level. The weight model's code is not
+    used, because at a near tie it can sit one code away from what the comparator decides, and
+    the tester keeps what the comparator decides.
+    """
+    try:
+        return measure.tester_code(lambda trial: decisions[trial])
+    except KeyError as error:
+        raise BenchError(f"no decision at the held level at trial code {error.args[0]}") from None
+
+
+def confirmation(code, decisions):
+    """Decisions at the held level at code and one code above, which must read 1 and 0.
+
+    At code 0 the level may lie below every trip and at code 31 there is no code above, so the
+    missing side is the end itself there.
+    """
+    at = decisions.get(code, 1 if code == 0 else None)
+    above = decisions.get(code + 1) if code < measure.TOP_CODE else 0
+    if at is None or above is None:
+        raise BenchError(f"no decision at the held level at code {code} or {code + 1}")
+    if (at != 1 and code > 0) or above != 0:
+        raise BenchError(f"the held level decided {at} at code {code} and {above} one code above")
+    return at, above
+
+
 def tester_at(header, env):
     """The tester's five decisions at 27 C on the level of one equal-duty window there."""
     window = window_run(header, env, "window_27c")
@@ -802,9 +853,20 @@ def tester_at(header, env):
     return searched_code(search.tester), search
 
 
-def report(name, works, start):
+def log_trips(work, model_code):
+    """Every trip bracket and held decision of the sample, after the decisions in plan.log."""
+    with open(Path(work.env["SIGNOFF_DIR"]) / "plan.log", "a") as log:
+        log.write(f"equal {1e6 * work.equal:.1f} uV, model code {model_code}\n")
+        for code, (level, decision) in sorted(work.held.items()):
+            log.write(f"held {code} at {1e6 * level:.1f} uV, decided {decision}\n")
+        for code, trip in sorted(work.trips.items()):
+            log.write(f"trip {code} {'fine' if trip.fine else 'coarse'} from {1e6 * trip.low:.1f} "
+                      f"to {1e6 * trip.high:.1f} uV, at {1e6 * trip.value:.1f} uV, width {1e6 * trip.width:.1f} uV\n")
+
+
+def report(name, works, start, windows=()):
     """Time points, runs, decisions and CPU seconds of the sample, on stderr."""
-    points = sum(work.points + work.window.points for work in works)
+    points = sum(work.points + work.window.points for work in works) + sum(run.points for run in windows)
     runs = sum(work.runs for work in works)
     decisions = sum(work.decisions for work in works)
     print(f"{name} bench: {points} time points, {runs} runs, {decisions} decisions, "
@@ -826,49 +888,34 @@ def main():
 
     # CHARACTERISATION AT THIS CORNER
     window = window_run(header, env, "window")
+    gain, stepped = input_gain(header, env, window)
     work = Characterisation(header, env, window, search=True)
     for code in WEIGHT_CODES:
         work.add(code, fine=False)
     if stored is not None:
         work.add(stored, fine=False)
-    computed = {}
+    found = {}
 
     def follow(work):
-        if not work.searching() and "tester" not in computed:
-            computed["tester"] = searched_code(work.tester)
-            work.add(computed["tester"], fine=False)
-        if "code" not in computed and all(work.trips[code].value is not None for code in WEIGHT_CODES):
+        if not work.searching() and "tester" not in found:
+            found["tester"] = settle({code: decision for code, (_, decision) in work.held.items()})
+            work.add(found["tester"], fine=True)
+        if "model" not in found and all(work.trips[code].value is not None for code in WEIGHT_CODES):
             trips = {code: work.trips[code].value for code in WEIGHT_CODES}
-            code = measure.tester_code(lambda trial: int(work.equal > model_trip(trial, trips)))
-            computed["code"] = code
-            work.add(code, fine=True)
-            work.confirm += [item for item in (code, code + 1) if item <= measure.TOP_CODE and item not in work.held]
+            found["model"] = measure.tester_code(lambda trial: int(work.equal > model_trip(trial, trips)))
 
     work.until_done(follow)
     follow(work)
     work.until_done(follow)
-    code, tester = computed["code"], computed["tester"]
+    code = found["tester"]
     if stored is None:
         stored = code
-    equal = work.equal
-    confirm = work.held[code][1]
-    above = work.held[code + 1][1] if code < measure.TOP_CODE else 0
-    if (confirm, above) != (1, 0) and abs(code - tester) == 1:
-        # A level within the resolution of a trip decides late and reads 0 there, as it would
-        # for the tester, so the tester's own code stands, and its trip is resolved finely.
-        nearest = max(code, tester)
-        if abs(equal - work.trips[nearest].value) <= work.trips[nearest].width:
-            code = tester
-            work.add(code, fine=True)
-            work.confirm += [item for item in (code, code + 1) if item <= measure.TOP_CODE and item not in work.held]
-            work.until_done()
-            confirm = work.held[code][1]
-            above = work.held[code + 1][1] if code < measure.TOP_CODE else 0
-            if at_27c:
-                stored = code
-    report("trim", [work] + extra, start)
+    report("trim", [work] + extra, start, windows=[stepped])
+    log_trips(work, found["model"])
+    confirm, above = confirmation(code, {item: decision for item, (_, decision) in work.held.items()})
 
-    gain = work.gain
+    # FIGURES IN DUTY AT THE BENCH'S OWN INPUT
+    equal = work.equal
     trips = {item: trip.value for item, trip in work.trips.items()}
     single = steps({item: trips[item] for item in WEIGHT_CODES})
     offset = measure.offset_pct(equal, trips[code], gain)
@@ -876,8 +923,9 @@ def main():
     untrimmed = measure.offset_pct(equal, 0.5 * (trips[15] + trips[16]), gain)
     fine = [trip for trip in work.trips.values() if trip.fine]
     figure("gain_mv_per_pct", 1000 * gain)
+    figure("pulse_gain_mv_per_pct", 1000 * work.gain)
     print(f"code = {code}")
-    print(f"tester_code = {tester}")
+    print(f"model_code = {found['model']}")
     print(f"code_27c = {stored}")
     print(f"confirm_decision = {confirm}")
     print(f"confirm_above_decision = {above}")
@@ -893,8 +941,7 @@ def main():
     figure("range_lo_pct", measure.offset_pct(equal, model_trip(0, trips), gain))
     figure("range_hi_pct", measure.offset_pct(equal, model_trip(31, trips), gain))
     figure("resolution_pct", max(trip.width for trip in fine) / gain)
-    if confirm != 1 or above != 0:
-        raise BenchError(f"the window at code {code} decided {confirm} there and {above} one code above")
+    figure("model_error_pct", (model_trip(code, trips) - trips[code]) / gain)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 import measure
@@ -285,6 +286,80 @@ def test_gain_is_the_sum_of_source_and_sink_slews_over_a_hundredth_of_the_window
     assert moves.gain() == pytest.approx(0.01 * 1000 * 1.1e-3)
 
 
+def test_duty_gain_is_the_held_difference_over_the_duty_step():
+    # pump 1 at 50.5% and pump 2 at 49.5% hold V1 - V2 9.8 mV above the equal window
+    assert measure.duty_gain(-2.4e-3, 7.4e-3, 1.0) == pytest.approx(9.8e-3)
+    # the same levels over a 2% step give half the gain
+    assert measure.duty_gain(-2.4e-3, 7.4e-3, 2.0) == pytest.approx(4.9e-3)
+
+
+def test_duty_gain_refuses_a_fall_with_pump_1_duty():
+    with pytest.raises(TrimError):
+        measure.duty_gain(7.4e-3, -2.4e-3, 1.0)
+    with pytest.raises(TrimError):
+        measure.duty_gain(1e-3, 1e-3, 1.0)
+
+
+def test_duty_gain_refuses_garbled_input():
+    with pytest.raises(TrimError):
+        measure.duty_gain(float("nan"), 7.4e-3, 1.0)
+    with pytest.raises(TrimError):
+        measure.duty_gain(-2.4e-3, 7.4e-3, 0.0)
+
+
+def test_duty_gain_refuses_a_missing_level():
+    for equal, stepped in ((None, 7.4e-3), (-2.4e-3, "v(xduty.v1)")):
+        with pytest.raises(TrimError):
+            measure.duty_gain(equal, stepped, 1.0)
+
+
+class Held:
+    def __init__(self, end, difference):
+        self.time = np.linspace(0.0, end, len(difference))
+        self.difference = np.array(difference)
+
+
+def test_the_input_gain_is_read_at_the_end_of_both_windows():
+    # the stepped window ends 9.8 mV above the equal one for a 1% step, whatever came before
+    end = 1.2e-6
+    equal, stepped = Held(end, [0.0, 3e-3, -2.4e-3]), Held(end, [0.0, -5e-3, 7.4e-3])
+    assert trim.held_gain(equal, stepped) == pytest.approx(9.8e-3 / trim.GAIN_STEP_PCT)
+    with pytest.raises(TrimError):
+        trim.held_gain(stepped, equal)
+
+
+def test_the_input_gain_refuses_windows_that_end_apart_or_hold_nothing():
+    with pytest.raises(trim.BenchError):
+        trim.held_gain(Held(1.2e-6, [0.0, -2.4e-3]), Held(0.6e-6, [0.0, 7.4e-3]))
+    with pytest.raises(trim.BenchError):
+        trim.held_gain(Held(1.2e-6, [0.0, -2.4e-3]), Held(1.2e-6, []))
+    with pytest.raises(TrimError):
+        trim.held_gain(Held(1.2e-6, [0.0, -2.4e-3]), Held(1.2e-6, [0.0, math.nan]))
+
+
+def high_time(sequence, name):
+    changes = sequence.changes[name]
+    return sum(fall - rise for (rise, level), (fall, _) in zip(changes, changes[1:]) if level == 1)
+
+
+def test_the_gain_window_steps_pump_1_up_and_pump_2_down():
+    sequence = trim.window_sequence(step_pct=trim.GAIN_STEP_PCT)
+    one, two = high_time(sequence, "IN1"), high_time(sequence, "IN2")
+    assert (one - two) / trim.WINDOW == pytest.approx(0.01 * trim.GAIN_STEP_PCT)
+    assert one / trim.WINDOW == pytest.approx(0.5 + 0.005 * trim.GAIN_STEP_PCT)
+    assert two / trim.WINDOW == pytest.approx(0.5 - 0.005 * trim.GAIN_STEP_PCT)
+
+
+def test_the_equal_window_and_the_gain_window_share_their_edges_but_the_falling_ones():
+    equal, stepped = trim.window_sequence(), trim.window_sequence(step_pct=trim.GAIN_STEP_PCT)
+    for name in ("IN1", "IN2"):
+        assert len(equal.changes[name]) == len(stepped.changes[name]) == 1 + 2 * round(trim.WINDOW / trim.PERIOD)
+        rises = [time for time, level in equal.changes[name] if level == 1]
+        assert rises == [time for time, level in stepped.changes[name] if level == 1]
+    assert equal.changes["EN1"] == stepped.changes["EN1"] and equal.now == stepped.now
+    assert high_time(equal, "IN1") == pytest.approx(high_time(equal, "IN2"))
+
+
 def test_moves_interpolate_between_measured_pulse_lengths():
     measured = [(("one", True), 0.3 * NS, 0.12e-3), (("one", True), 0.6 * NS, 0.30e-3),
                 (("one", True), 2.4 * NS, 1.30e-3), (("one", True), 5.4 * NS, 2.80e-3)]
@@ -345,6 +420,103 @@ def test_tester_asks_five_codes_msb_first():
 
     assert measure.tester_code(decide) == 21
     assert asked == [16, 24, 20, 22, 21]
+
+
+# A NEAR TIE
+
+# Held-level decisions of a fast sample whose weight model gave code 13, where the probed trip
+# left -0.016%: the search asked 16, 8, 12, 14 and 13, and code 13 read 0.
+TIE = {16: 0, 8: 1, 12: 1, 14: 0, 13: 0}
+
+
+def test_a_tie_is_settled_by_the_decisions_at_the_held_level():
+    assert trim.settle(TIE) == 12
+    assert trim.settle(TIE | {13: 1}) == 13
+
+
+def test_settling_follows_the_trial_codes_alone():
+    # a confirmation off the search's path that reads 1 does not move the code
+    assert trim.settle(TIE | {9: 0, 15: 1}) == 12
+
+
+def test_settling_reaches_both_ends():
+    assert trim.settle({16: 0, 8: 0, 4: 0, 2: 0, 1: 0}) == 0
+    assert trim.settle({16: 1, 24: 1, 28: 1, 30: 1, 31: 1}) == 31
+
+
+def test_the_residual_of_a_settled_tie_is_that_of_the_kept_code():
+    # trips 1.5 mV apart at 10 mV/%, the held level 0.16 mV under the trip of code 13
+    gain, equal = 10e-3, 0.0
+    trips = {12: -1.34e-3, 13: 0.16e-3}
+    code = trim.settle(TIE)
+    assert measure.offset_pct(equal, trips[code], gain) == pytest.approx(0.134)
+    assert measure.offset_pct(equal, trips[code + 1], gain) == pytest.approx(-0.016)
+
+
+def test_settling_refuses_a_missing_or_garbled_decision():
+    with pytest.raises(trim.BenchError):
+        trim.settle({16: 0, 8: 1, 12: 1, 14: 0})
+    with pytest.raises(TrimError):
+        trim.settle(TIE | {13: 2})
+
+
+def test_the_weight_model_can_sit_one_code_above_the_settled_tie():
+    # coarse weight trips whose model puts code 13 0.03 mV under the held level, while the
+    # comparator at the held level reads 0 at code 13
+    gain, equal, step = 10e-3, 0.0, 1.5e-3
+    weight_trips = {code: (code - 13) * step - 0.03e-3 for code in trim.WEIGHT_CODES}
+    model = measure.tester_code(lambda trial: int(equal > trim.model_trip(trial, weight_trips)))
+    assert model == 13
+    code = trim.settle(TIE)
+    assert code == 12
+    assert trim.confirmation(code, TIE) == (1, 0)
+    with pytest.raises(trim.BenchError):
+        trim.confirmation(model, TIE)
+
+
+# CONFIRMATION AT THE HELD LEVEL
+
+def test_the_confirmation_needs_one_at_the_code_and_zero_above():
+    assert trim.confirmation(12, {12: 1, 13: 0}) == (1, 0)
+    for decisions in ({12: 0, 13: 0}, {12: 1, 13: 1}, {12: 0, 13: 1}):
+        with pytest.raises(trim.BenchError):
+            trim.confirmation(12, decisions)
+
+
+def test_the_confirmation_refuses_a_missing_decision():
+    with pytest.raises(trim.BenchError):
+        trim.confirmation(12, {12: 1})
+    with pytest.raises(trim.BenchError):
+        trim.confirmation(12, {13: 0})
+    with pytest.raises(trim.BenchError):
+        trim.confirmation(0, {})
+
+
+def test_the_confirmation_at_the_ends():
+    # below every trip code 0 reads 0 and stands, and code 31 has no code above
+    assert trim.confirmation(0, {0: 0, 1: 0}) == (0, 0)
+    assert trim.confirmation(0, {0: 1, 1: 0}) == (1, 0)
+    assert trim.confirmation(0, {1: 0}) == (1, 0)
+    with pytest.raises(trim.BenchError):
+        trim.confirmation(0, {0: 1, 1: 1})
+    assert trim.confirmation(31, {31: 1}) == (1, 0)
+    with pytest.raises(trim.BenchError):
+        trim.confirmation(31, {31: 0})
+
+
+def test_every_settled_code_is_confirmed_by_the_search_alone():
+    # the five trials of the search always hold the code (read 1) and the code above (read 0)
+    trips = [(code - 15.5) * 1.5e-3 for code in range(measure.TOP_CODE + 1)]
+    for level in [(code - 15.5) * 1.5e-3 + 0.1e-3 for code in range(-1, measure.TOP_CODE + 1)]:
+        decisions = {}
+
+        def decide(trial):
+            decisions[trial] = int(level > trips[trial])
+            return decisions[trial]
+
+        code = measure.tester_code(decide)
+        assert trim.settle(decisions) == code
+        assert trim.confirmation(code, decisions) == (1, 0)
 
 
 def planner(codes):
