@@ -341,6 +341,43 @@ Drawn duty path
   mismatch than before, and the 36 of 40 of the earlier layout do not compare sample by sample.
   The CI run of commit 1c5f4cc gave the same figures to the last digit: 39 of 40 in range, and the
   trim residuals and steps above.
+- The trim bench divided every % figure by a gain taken from the slews of long pump pulses. That
+  gain reads high against the duty gain at the bench's own input (both pumps clocked at 50 MHz),
+  because each input edge loses charge at the cascode drain, so the residuals, drifts and steps
+  above read low. The bench now runs one more 1 us window with pump 1 at 50.5% and pump 2 at 49.5%
+  and takes the gain from its held V1 - V2 less that of the equal window. The pulse slews still plan
+  the probes, and both gains are printed (``gain_mv_per_pct`` and ``pulse_gain_mv_per_pct``). The
+  range bench takes the same gain for its % figures, while ``in_range`` is a ratio of levels and
+  does not change. In the trim bench (extracted duty path, samples 1 to 10, commit f32bf9b) the
+  input gain read 8.69 to 9.08 mV/% at typ against 10.53 to 10.73 from the pulses, and 10.03 to
+  10.40 at fast against 11.77 to 12.02, 16% and 14% lower. Every sample ran to its end and kept the
+  tester's code. The worst trimmed residual is 0.147% at typ and 0.162% at fast, and the largest
+  single step 0.194% and 0.203%, against 0.124, 0.142, 0.163 and 0.185% in the pulse gain's units in
+  the CI run of commit 1c5f4cc. The extra window adds about 4,400 time points to a typical sample
+  and 4,700 to a fast one, so a sample took 21,000 to 25,600 points at typ and 30,400 to 33,250 at
+  fast (5.2 to 6.7 and 7.3 to 8.5 CPU minutes, with the machine's load average near 8 on its eight
+  cores).
+- With the gain at the input, the largest step at fast is over the 0.20% that the architecture gives
+  the trim array (0.203% in sample 10 and 0.202% in sample 1). The 9 um plates made a unit about 9%
+  heavier for the range at slow_cold, and the weight grows from slow_cold to fast, so the array now
+  has no margin at either end. It is not fixed yet.
+- A fast sample of an earlier design run (one of ten samples drawn with ``--seed``) failed its own
+  confirmation at a near tie. The bench took its code from the weight model, whose trips at codes 15
+  to 24 are resolved to 0.03% duty, and the model put the trip of code 13 under the held level. The
+  fine trip of code 13 then lay 0.016% above the held level, and the decision at the held level at
+  code 13 read 0. A negative residual means DUTY_BIT 0, so the probed trip and the held decision
+  agreed, and it was the model's code that was off, by more than the fine bracket within which the
+  bench let the tester's code stand. The model adds the weights of several coarse trips for a code,
+  so its error exceeds a fine bracket: at the kept code it reached -0.029% at fast and +0.029% at
+  typ in the runs above (``model_error_pct``). In those 20 samples no decision at the held level at
+  a probed code lay on the wrong side of that code's trip by more than half its bracket. The bench
+  now keeps the code that the tester keeps, from the five decisions at the held level by the
+  MSB-first rule, resolves the trip of that code to 0.016% and prints the model's code beside it
+  (``model_code``, equal to the kept code in all 20). The row judges the residual of the kept code.
+  The confirmation (1 at the code and 0 one code above, with code 0 needing no 1 and code 31 no 0)
+  is read from the decisions at the held level and fails the sample when it does not hold. The
+  MSB-first search always decides both of these codes, so only a missing or garbled decision fails
+  it.
 
 Crossings
 ---------

@@ -40,16 +40,24 @@ under "Real-number model and logic bench". Rows marked pending are listed with t
 | duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | extracted duty path |
 | duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.210 | 0.258 | 0.258 | 0.202 | reported | extracted duty path |
 | duty_frequency | 50 against 250 MHz inputs (% duty) | -0.983 | -0.821 | -1.024 | -1.306 | reported | extracted duty path |
-| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.124 | 0.123 | 0.092 | 0.142 | at most 0.25 | extracted duty path |
-| trim.max_step_pct | largest single-code step (% duty) | 0.163 | 0.164 | 0.132 | 0.185 | budget 0.20 | extracted duty path |
-| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 0.870 | 1.080 | 1.260 | 0.637 | reported | extracted duty path |
-| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.124 | 0.458 | 0.256 | 0.212 | reported | extracted duty path |
+| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.147 | 0.123 | 0.092 | 0.162 | at most 0.25 | extracted duty path |
+| trim.max_step_pct | largest single-code step (% duty) | 0.194 | 0.164 | 0.132 | 0.203 | budget 0.20 | extracted duty path |
+| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 1.033 | 1.080 | 1.260 | 0.744 | reported | extracted duty path |
+| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.147 | 0.458 | 0.256 | 0.247 | reported | extracted duty path |
 | duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 39 of 40 |  | 39 of 40 | extracted duty path |
 | macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 17 and 9) | 0 and 0 |  |  |  | 0 | extracted duty path |
 | macro_typ_checked | judged bits, three challenges | 6 and 6 |  |  |  | at least 2 | extracted duty path |
 | macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes of `make codes`: slow 18 and 12, slow_cold 18 and 10, fast 13 and 10) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
 | macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
 | power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path |
+
+The four trim rows at typ and fast come from design runs of the trim bench after it took the duty
+gain at its own input (`signoff sim signoff/viora.toml trim --corner typ --samples 10`, and the
+same at fast, samples 1 to 10, commit f32bf9b, extracted duty path). That gain is 16% lower at
+typ and 14% at fast than the pulse gain that the bench used before (8.69 to 9.08 against 10.53 to
+10.73 mV/% at typ, 10.03 to 10.40 against 11.77 to 12.02 at fast), so these figures read higher. The
+slow and slow_cold columns are still those of the CI run, divided by the pulse gain. At fast the
+largest step, 0.203%, is over its 0.20% budget.
 
 Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
 ring was selected on both, opened and closed each gate once, counted on its ring nodes under
