@@ -378,6 +378,18 @@ Drawn duty path
   is read from the decisions at the held level and fails the sample when it does not hold. The
   MSB-first search always decides both of these codes, so only a missing or garbled decision fails
   it.
+- The range bench at slow_cold (extracted duty path, samples 1 to 4, commit f32bf9b) ran to its end
+  in every sample with the new gain, 6.85 to 7.19 mV/% against 9.39 to 9.46 from the pulses, and put
+  all four in range. That gain is far under the duty bench's, so the window deck of sample 1 ran
+  again with pump 1 further from pump 2 (``trim.window_sequence``, same header and netlist). V1 - V2
+  at the end read -18.69, -9.28, -1.04, 5.91, 14.27 and 34.11 mV at -2, -1, 0, +1, +2 and +4% duty
+  between the pumps. The slope between neighbours grows from 6.95 mV/% across 0 to +1% to 9.41
+  between -2 and -1% and 9.92 between +2 and +4%, and a line through all six has 8.60 mV/%. Near
+  equal duty the falling edges of both pumps lie within a few tenths of a nanosecond of each other
+  (0.1 ns each way for the 1% step), and the path's gain there is lower than the chord over a few
+  percent. The 1% step therefore reads the gain near that point only, and the equal window's own
+  level carries the same edge term. Which gain should convert the offsets, and whether the equal
+  window should keep its edges on both pumps at the same instants, is not settled yet.
 
 Crossings
 ---------

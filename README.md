@@ -57,7 +57,9 @@ same at fast, samples 1 to 10, commit f32bf9b, extracted duty path). That gain i
 typ and 14% at fast than the pulse gain that the bench used before (8.69 to 9.08 against 10.53 to
 10.73 mV/% at typ, 10.03 to 10.40 against 11.77 to 12.02 at fast), so these figures read higher. The
 slow and slow_cold columns are still those of the CI run, divided by the pulse gain. At fast the
-largest step, 0.203%, is over its 0.20% budget.
+largest step, 0.203%, is over its 0.20% budget. The gain comes from a 1% step about equal duty,
+where the path's gain is lower than over a few percent (`doc/design_notes.rst`, 8.60 against 6.95
+mV/% in one slow_cold sample), so which gain the rows should take is still open.
 
 Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
 ring was selected on both, opened and closed each gate once, counted on its ring nodes under
