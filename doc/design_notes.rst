@@ -347,8 +347,8 @@ Drawn duty path
   above read low. The bench now runs one more 1 us window with pump 1 at 50.5% and pump 2 at 49.5%
   and takes the gain from its held V1 - V2 less that of the equal window. The pulse slews still plan
   the probes, and both gains are printed (``gain_mv_per_pct`` and ``pulse_gain_mv_per_pct``). The
-  range bench takes the same gain for its % figures, while ``in_range`` is a ratio of levels and
-  does not change. In the trim bench (extracted duty path, samples 1 to 10, commit f32bf9b) the
+  range bench keeps the pulse gain, because ``in_range`` is a ratio of levels that no gain
+  changes, and the second window would add about 45% to each of its 40 samples (figures below). In the trim bench (extracted duty path, samples 1 to 10, commit f32bf9b) the
   input gain read 8.69 to 9.08 mV/% at typ against 10.53 to 10.73 from the pulses, and 10.03 to
   10.40 at fast against 11.77 to 12.02, 16% and 14% lower. Every sample ran to its end and kept the
   tester's code. The worst trimmed residual is 0.147% at typ and 0.162% at fast, and the largest
@@ -389,7 +389,8 @@ Drawn duty path
   (0.1 ns each way for the 1% step), and the path's gain there is lower than the chord over a few
   percent. The 1% step therefore reads the gain near that point only, and the equal window's own
   level carries the same edge term. Which gain should convert the offsets, and whether the equal
-  window should keep its edges on both pumps at the same instants, is not settled yet.
+  window should keep its edges on both pumps at the same instants, is not settled yet. The range
+  bench went back to the pulse gain for this reason and for its cost.
 
 Crossings
 ---------
