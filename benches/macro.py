@@ -48,7 +48,7 @@ def local_copy(source, directory):
     """
     for built in ("viora_logic.vvp", "viora_tester.so"):
         link = directory / built
-        if not link.exists():
+        if not link.is_symlink() and not link.exists():
             link.symlink_to(ROOT / "build" / "logic" / built)
     target = directory / source.name
     target.write_text(source.read_text().replace("$ROOT/build/logic/", "./"))

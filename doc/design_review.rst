@@ -364,5 +364,85 @@ were worked by hand by one reviewer with no part in the plan. No circuit was sim
      - Each ripple stage is a generated clock, and CLK and the two oscillator families are
        asynchronous groups, because the window enters each path through its synchroniser and the
        counts are read long after it closes.
-     - ``flow.setup_slack_ns`` and ``flow.hold_slack_ns`` over both corners, and the unclocked
-       check in the flow's log (not built yet, ``signoff/pending``)
+     - ``flow.setup_slack_ns`` and ``flow.hold_slack_ns`` over both corners (2.21 and 0.12 ns,
+       ``signoff sim signoff/viora.toml flow`` at commit 7edc68c), and the unclocked check in
+       the flow's log with its case in ``tests/test_flow.py``
+
+Review of the fourth to sixth landings
+--------------------------------------
+
+What landed was run on clean clones with mismatch draws that no project run had used, and the CI
+logs were read. Findings 28 to 33 belong to the model issue, and findings 30 and 34 to 38 to the
+pump redesign that follows it. Rows whose fix is not built yet say so and stay in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 28
+     - FINDING28
+   * - 29
+     - FINDING29
+   * - 30
+     - The trim range held on the CI seeds and not on a second draw of 40 samples at slow_cold
+       (37 in range, untrimmed sigma 0.76% against 0.59%).
+     - high
+     - Halve the random part of the untrimmed offset (the pump switches, saturated at slow_cold)
+       with the gain restored, and wire the two pumps' mirror nodes alike (14.2 against 8.8 fF).
+       Not built yet. It is the pump redesign after the model.
+     - ``duty_trim_range`` on the CI seeds, and a second draw of 40 outside CI (not run yet,
+       ``pump_offset`` in ``signoff/pending``)
+   * - 31
+     - FINDING31
+   * - 32
+     - FINDING32
+   * - 33
+     - FINDING33
+   * - 34
+     - The pump switches cannot be taken into triode at slow_cold by width. A saturated switch
+       sets the cascode drain by its own Vgs, so the drain steps by the on/off threshold mismatch
+       at every edge.
+     - high
+     - Size and draw each on/off switch pair for threshold matching, cut the drain's
+       capacitance or switch at a node with full gate drive, and sweep the switches' Vds over the
+       output range at every corner before layout. Not built yet.
+     - the sweep in the design notes and ``duty_trim_range`` (not run yet, ``pump_offset`` in
+       ``signoff/pending``)
+   * - 35
+     - The random offset may grow with the input frequency while every offset row is judged at
+       50 MHz. The trim bench at 50, 100 and 200 MHz gave untrimmed sigmas of 0.42, 0.58 and
+       0.92% at typ.
+     - high
+     - Run the window deck on the same samples at 50 MHz and at the rings' frequency at each
+       corner, report both sigmas and size the range for the rings' frequency. Not built yet.
+     - the table of untrimmed offsets at both frequencies in the design notes (not run yet,
+       ``pump_offset`` in ``signoff/pending``)
+   * - 36
+     - A mean of 10 samples cannot judge a 0.05% systematic offset, and a 10-sample sigma judges
+       0.4% poorly.
+     - medium
+     - Judge the systematic part on a window with the mismatch turned off at each corner and the
+       sigma on the 40 range samples at slow_cold plus a second draw of 40. Not built yet.
+     - the mismatch-free window at each corner in the notes (not run yet, ``pump_offset`` in
+       ``signoff/pending``)
+   * - 37
+     - A follower that carries the pump's whole current costs accuracy (about 58 mV drain step
+       with a 4 uA tail) or power (about 48 uW with a 20 uA tail).
+     - medium
+     - No follower unless its drain step at 250 MHz, power, stability and start-up have rows of
+       their own. The switch fixes of finding 34 come first.
+     - the follower's rows, if one is built (none is)
+   * - 38
+     - Raising the pump current to restore the gain leaves no swing margin at ss, -40 C with the
+       passives at bcs.
+     - low
+     - Check the top and bottom of the swing at that crossing before any current is raised, and
+       prefer cutting drain capacitance. Not built yet.
+     - the crossing runs in the design notes (not rerun yet, ``pump_offset`` in
+       ``signoff/pending``)
