@@ -698,6 +698,23 @@ Whole macro
   of commit 0574136), and the deck now takes 100 ps. The cause of the two stops is not found;
   the deck runs at reltol 1e-3 with the logic's kit cells on transistors.
 
+Time reversals
+--------------
+
+- ngspice backs up after a rejected step, and the Icarus shim of the co-simulated logic cannot, so
+  it prints a time reversal and carries on from the later time. The logic's state then holds
+  whatever it sampled up to the rejected time. Near a gate or window edge that can move the edge
+  by up to one rejected step, or take a ring edge twice. The CI logs of the earlier macro runs
+  held 2 to 32 reversals a challenge deck, near the gate edges of responses with two rings
+  running, and none in trim or confirm responses.
+- The macro bench now reads every reversal from ngspice's stderr, prints it with its response and
+  its distance to the nearest gate edge, and prints their number (``time_reversals``). A reversal
+  alone does not fail a run, because every response is already checked against the deck's own
+  waveforms: its length in CLK cycles, each gate against the ring's node, each count against the
+  ring edges inside its gate, and one ring on both paths counting alike. A reversal that moved a
+  gate or a count fails the run through those checks. The converged replays of the convergence
+  runs below (one response each, slow) printed none.
+
 Model bench
 -----------
 

@@ -386,9 +386,28 @@ pump redesign that follows it. Rows whose fix is not built yet say so and stay i
      - Fix
      - Test or run
    * - 28
-     - FINDING28
+     - Duty and frequency read from a free-running ring were not converged at the macro's
+       settings. Ring 0 at slow, sample 1, read 50.646% and 61.23 MHz at trap with reltol 1e-3
+       against 50.045% and 61.65 MHz at gear with reltol 1e-5.
+     - high
+     - The references run at the trapezoidal rule with reltol 1e-5, where a rerun at 1e-6 moved
+       every ring by less than 0.03% duty and 0.1% frequency. Gear and trap at reltol 1e-4, which
+       the review took as converged, still read rings 0.15 to 0.3% slow. Each reference slot
+       now measures 80 ns after 40, which pays for most of the tighter tolerance. The responses
+       that give bits stay at trap with reltol 1e-3, and their in-window error against reruns at
+       reltol 1e-5 is tabled.
+     - the convergence table in ``doc/design_notes.rst`` (``make convergence``); the macro bench's
+       references at those settings in CI
    * - 29
-     - FINDING29
+     - The references loaded each ring with both selectors, while a pair loads it with one, which
+       moved a ring's node by up to -0.27%.
+     - high
+     - Each reference runs its ring on the path that it takes in the response, with the other
+       selector parked on the stopped partner, and the trimmed ring on both paths, as the
+       tester's responses run it (commit b04372d).
+     - ``tests/test_macro_bench.py`` (slots and parking); the split that the macro bench prints for
+       every response; the converged responses of the convergence table, whose ring nodes read
+       within 0.01% of their references
    * - 30
      - The trim range held on the CI seeds and not on a second draw of 40 samples at slow_cold
        (37 in range, untrimmed sigma 0.76% against 0.59%).
@@ -399,11 +418,34 @@ pump redesign that follows it. Rows whose fix is not built yet say so and stay i
      - ``duty_trim_range`` on the CI seeds, and a second draw of 40 outside CI (not run yet,
        ``pump_offset`` in ``signoff/pending``)
    * - 31
-     - FINDING31
+     - The trim bench divided its offsets by the pump's current gain from long pulses, which reads
+       9% high at typ and 14% at fast.
+     - high
+     - The trim bench runs one more 1 us window with the pumps 1% apart and divides by the gain at
+       its own input. The pulse slews only plan the probes. Both gains are printed. The range
+       bench keeps the pulse gain, because its row is a ratio. Still open: the 1% step reads the
+       slope near equal duty, 6.95 mV/% at slow_cold against 8.60 over -2 to +4% (design notes,
+       ``duty_gain_step`` in ``signoff/pending``).
+     - ``tests/test_trim.py`` (known gain, factor of 2, sign, garbled windows); the trim bench
+       at typ and fast, 10 samples each (commit f32bf9b), and the trim rows in CI
    * - 32
-     - FINDING32
+     - One trim sample failed its own confirmation at a near tie. The code came from the trip
+       model, whose error reached 0.029%, more than the finest bracket.
+     - medium
+     - The code is the one that the five decisions at the held level give by the tester's rule,
+       and its trip is then resolved finely. The model's code is printed beside it
+       (``model_code``, ``model_error_pct``). A confirmation that fails still fails the sample.
+     - ``tests/test_trim.py`` (a near tie where the model and the held decisions differ, and
+       failed confirmations at both ends); 20 samples at typ and fast confirmed
    * - 33
-     - FINDING33
+     - The co-simulated logic reported time reversals that nothing read.
+     - medium
+     - The macro bench reads every reversal from ngspice's stderr, places it in its response and
+       against the nearest gate edge, prints it and counts it (``time_reversals``). Every
+       response's length, gates and counts are checked against the saved ring nodes, so a
+       reversal that changed a count fails the run (commit b04372d).
+     - ``tests/test_time_reversals.py`` (logs with and without reversals, placing, garbled
+       lines); the macro bench's log in CI
    * - 34
      - The pump switches cannot be taken into triode at slow_cold by width. A saturated switch
        sets the cascode drain by its own Vgs, so the drain steps by the on/off threshold mismatch
