@@ -329,7 +329,8 @@ were worked by hand by one reviewer with no part in the plan. No circuit was sim
        block runs: each ring's own frequency and duty, each path's duty offset, and a coupling
        term fitted on other pairs and judged on a pair left out. The sigmas serve the 40-instance
        statistics only.
-     - ``model_agreement`` at every corner with two samples (not built yet,
+     - ``model_agreement`` at every corner with two samples (``benches/model.py`` builds the
+       instance from its own sample's runs, but runs outside CI until it fits its budget,
        ``signoff/pending``)
    * - 24
      - The agreement row named no samples, so the rings would all have been identical, and the
@@ -337,7 +338,7 @@ were worked by hand by one reviewer with no part in the plan. No circuit was sim
      - high
      - The locked rows now give ``model_agreement`` two samples at each corner and ``uniqueness``
        and ``phi`` two at typical.
-     - the locked limits; the model bench's printed seeds (not built yet)
+     - the locked limits; the model bench's printed seeds (outside CI, ``signoff/pending``)
    * - 25
      - A circuit slip moves the block runs and the transistors alike, so ``model_agreement``
        cannot catch the planted fault that must move a model figure.
@@ -345,7 +346,8 @@ were worked by hand by one reviewer with no part in the plan. No circuit was sim
      - The model's parameter step checks that what it measured lies where the model is valid
        (gain, path offset inside the trim range, ring frequency) and refuses to run otherwise.
        The planted circuit fault is a command fault that runs that step alone at typical.
-     - the fault entry and the check's tests (not built yet, ``signoff/pending``)
+     - the validity check and its tests in ``tests/test_model_bench.py``; the fault entry is not
+       planted yet (``planted_faults`` in ``signoff/pending``)
    * - 26
      - The CPU table did not close on measured figures. At 2.2 CPU minutes a trim sample, times
        1.3 for extraction and 1.22 for pacing, the 80 trim and range samples alone came to about
