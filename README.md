@@ -240,7 +240,8 @@ the specification from the project's benches, and runs DRC, LVS and extraction o
 path. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which lists what is not met or not built yet.
 The project also needs ngspice 45 with its d_cosim code model, Icarus Verilog, Verilator, Yosys,
-KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages of
+KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the ihp-sg13g2 kit under
+`PDK_ROOT`. `.ci/run` installs the Python packages of
 `requirements.txt` (the `klayout` module among them) and checks that the others are present.
 
 ## Layout of the repository
