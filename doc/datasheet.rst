@@ -397,26 +397,27 @@ corner that the row does not name.
      - no figure
    * - flow_setup, flow_hold
      - Worst setup and hold slack, slow and fast Liberty corners (ns)
-     - missed
+     - 2.21, 0.12
      - \-
      - \-
      - \-
      - at least 0
-     - no figure
+     - routed sg13g2 cells
    * - flow_drc, flow_antenna
      - Routing and antenna violations
-     - missed
+     - 0, 0
      - \-
      - \-
      - \-
      - 0
-     - no figure
+     - routed sg13g2 cells
 
 The two logic rows come from ``signoff sim signoff/viora.toml logic --corner typ`` at commit
-6611436 (the RTL inside the real-number model, no process corner). The rows marked missed have no
-figure in ``README.md`` or ``doc/design_notes.rst`` and stand in ``signoff/pending``: the model
-bench that compares the model with the transistors is not built yet, and no flow figure has been
-recorded. Every macro response in the CI run lasted 64 CLK cycles and passed the bench's gate and
+6611436 (the RTL inside the real-number model, no process corner). The flow rows come from
+``signoff sim signoff/viora.toml flow --corner typ`` at commit 7edc68c (the stock OpenROAD flow,
+timed at its slow and fast Liberty corners). The rows marked missed have no figure and stand in
+``signoff/pending``: the model bench that compares the model with the transistors
+(``benches/model.py``) has not yet finished a run within its budget. Every macro response in the CI run lasted 64 CLK cycles and passed the bench's gate and
 same-ring checks. The trim codes of the macro runs were 17 and 9 at typical (the tester's own
 search) and, from ``make codes``, 18 and 12 at slow, 18 and 10 at slow_cold and 13 and 10 at fast.
 The ring survey (``make survey``, seeds 1 and 2) gives a frequency sigma of 1.9 to 2.1% and a duty
@@ -468,9 +469,9 @@ coefficient between the frequency and the duty bits (below 0.3) come from the mo
 mismatch samples at typical, and is judged by the stretch rows ``uniqueness`` and ``phi``, which
 gate nothing. Their figures are filled from CI's values and are never copied here by hand.
 
-The ``puf`` bench is not yet part of ``signoff/viora.toml`` (its statistics code is
-``benches/puf.py``, tested in ``tests/test_puf.py``), so no run has given a figure and
-``signoff/pending`` lists the model. Once a signoff run has them, ``make datasheet RUN=NAME``
+The ``puf`` bench (``benches/model.py``, statistics in ``benches/puf.py``) is configured in
+``benches/model.toml``, outside CI, and no run has given a figure yet, because its validity check
+refused the pump gains that the first runs measured (``signoff/pending``). Once a signoff run has them, ``make datasheet RUN=NAME``
 writes them from that run's ``spec/values.csv`` into ``doc/NAME_puf.rst``, which is then the
 reference for this section.
 

@@ -698,6 +698,83 @@ Whole macro
   of commit 0574136), and the deck now takes 100 ps. The cause of the two stops is not found;
   the deck runs at reltol 1e-3 with the logic's kit cells on transistors.
 
+Ring figures and solver settings
+--------------------------------
+
+A free-running ring puts no breakpoint at its edges, so the solver's tolerance alone sets how
+finely its edges are resolved. The references of the macro bench, the model's ring runs and the
+transistor side of the model row must therefore come from settings that a tenfold tighter
+reltol leaves within 0.03% duty and 0.1% frequency.
+
+- Ring 0 and ring 1 of slow sample 1, in the references' own deck (three 320 ns slots), read
+  61.473, 61.492 and 56.529 counts with gear at reltol 1e-4, 61.652, 61.645 and 56.642 with gear at
+  1e-5, 61.543, 61.552 and 56.574 with the trapezoidal rule at 1e-4, and 61.670, 61.664 and 56.655
+  with the trapezoidal rule at 1e-5. Duty agreed within 0.03% at every setting, but both rules at
+  reltol 1e-4 read the rings 0.14 to 0.30% slow. Gear at 1e-4, which the survey uses and the
+  review took as converged, does not meet the frequency bound. The two rules at 1e-5 agree within
+  0.03% in frequency and 0.006% in duty, and the trapezoidal rule took 572 s against 781.
+- The references therefore run at the trapezoidal rule with reltol 1e-5. A ring settles within
+  40 ns of its enable: over 40 to 120 ns, 60 to 160 ns and 100 to 300 ns of a slot the figures
+  agreed within 0.003% duty and 0.005% frequency at slow and fast. A slot is now 135 ns and
+  measures 80 ns from 40 ns, so a three-slot deck costs about half of a 320 ns one, and the
+  tighter tolerance costs about as much as the shorter slots save. The survey's stored figures
+  came from gear at reltol 1e-4, so their counts are about 0.2% low, alike for every ring.
+- ``make convergence`` (``scripts/convergence.py``) runs each macro run's references at the
+  used settings and at reltol 1e-6, and one response of each seed's first challenge at the
+  macro's response settings (trapezoidal, reltol 1e-3, xtrtol 7) and at reltol 1e-5. Slow and
+  fast ran on 2026-12-27 with 180 ns slots (measured from 70 to 160 ns), before the slot was cut
+  to 135 ns in commit 3ceaa45, and typical and slow_cold ran with the decks of that commit.
+
+.. list-table:: References, trapezoidal rule, reltol 1e-5 against 1e-6 (extracted duty path)
+   :header-rows: 1
+
+   * - Corner
+     - Slots (rings on their paths)
+     - Largest duty change (%)
+     - Largest frequency change (%)
+     - CPU a deck, 1e-5 and 1e-6 (s)
+   * - slow
+     - 6 over seeds 1 and 2
+     - 0.009
+     - 0.042
+     - 343 to 349, 629 to 633
+   * - fast
+     - 6 over seeds 1 and 2
+     - 0.004
+     - 0.051
+     - 1,064 to 1,112, 1,745 to 1,776
+CONVERGENCE_MORE
+
+The responses give bits only, so they may stay at the looser settings if their in-window error
+is well inside the duty threshold of 0.5%.
+
+.. list-table:: In-window OUT1 - OUT2 of one response, reltol 1e-3 against 1e-5 (trapezoidal)
+   :header-rows: 1
+
+   * - Corner
+     - Seed, challenge
+     - OUT1 - OUT2 at 1e-3 (%)
+     - at 1e-5 (%)
+     - Change (%)
+   * - slow
+     - 1, 01
+     - +1.177
+     - +1.217
+     - -0.040
+   * - slow
+     - 2, 31
+     - -3.625
+     - -3.774
+     - +0.149
+RESPONSES_MORE
+
+- At reltol 1e-5 the in-window duty on each selected ring's own node agreed with its reference
+  within 0.01% in both slow responses (ring nodes 49.803 and 48.561% against references of
+  49.802 and 48.554%, 49.332 and 53.193% against 49.330 and 53.184%), so the references on the
+  path that each ring takes (finding 29) leave no coupling above 0.01% there. At reltol 1e-3
+  the same nodes read 0.06 to 0.15% above them, which is the response settings' own error.
+- A response at reltol 1e-5 took 1,143 to 1,147 s at slow against 278 to 282 s at 1e-3.
+
 Time reversals
 --------------
 
