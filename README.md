@@ -19,8 +19,8 @@ cycles at 50 MHz.
 
 ## Results
 
-Every figure in the table below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty
-HOME, commit 1c5f4cc, 64 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
+Every figure in the table below, except the four trim rows at typ and fast (see below the table),
+comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, commit 1c5f4cc, 64 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
 PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch
 models where a row has samples. Its trim, range and macro figures away from typical equal those of
 the design runs of the same benches and seeds. The Netlist column says what was simulated. Every bench that includes the
