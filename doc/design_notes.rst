@@ -743,6 +743,11 @@ reltol leaves within 0.03% duty and 0.1% frequency.
      - 0.004
      - 0.051
      - 1,064 to 1,112, 1,745 to 1,776
+   * - slow_cold
+     - 6 over seeds 1 and 2
+     - 0.012
+     - 0.035
+     - 294 to 312, 730 to 738
 CONVERGENCE_MORE
 
 The responses give bits only, so they may stay at the looser settings if their in-window error
@@ -766,14 +771,26 @@ is well inside the duty threshold of 0.5%.
      - -3.625
      - -3.774
      - +0.149
+   * - slow_cold
+     - 1, 01
+     - +1.184
+     - +1.306
+     - -0.122
+   * - slow_cold
+     - 2, 35
+     - -3.449
+     - -3.512
+     - +0.063
 RESPONSES_MORE
 
 - At reltol 1e-5 the in-window duty on each selected ring's own node agreed with its reference
-  within 0.01% in both slow responses (ring nodes 49.803 and 48.561% against references of
-  49.802 and 48.554%, 49.332 and 53.193% against 49.330 and 53.184%), so the references on the
-  path that each ring takes (finding 29) leave no coupling above 0.01% there. At reltol 1e-3
-  the same nodes read 0.06 to 0.15% above them, which is the response settings' own error.
-- A response at reltol 1e-5 took 1,143 to 1,147 s at slow against 278 to 282 s at 1e-3.
+  within 0.01% in the four slow and slow_cold responses (at slow, ring nodes 49.803 and 48.561%
+  against references of 49.802 and 48.554%, and 49.332 and 53.193% against 49.330 and 53.184%),
+  so the references on the path that each ring takes (finding 29) leave no coupling above 0.01%
+  there. At reltol 1e-3 the same nodes read 0.03 to 0.15% above them, which is the response
+  settings' own error.
+- A response at reltol 1e-5 took 1,143 to 1,147 s at slow and 1,279 to 1,283 s at slow_cold,
+  against 278 to 282 s at 1e-3.
 
 Time reversals
 --------------
