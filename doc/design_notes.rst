@@ -732,7 +732,7 @@ reltol leaves within 0.03% duty and 0.1% frequency.
      - Slots (rings on their paths)
      - Largest duty change (%)
      - Largest frequency change (%)
-     - CPU a deck, 1e-5 and 1e-6 (s)
+     - Seconds a deck at 1e-5 and 1e-6 (beside other runs)
    * - slow
      - 6 over seeds 1 and 2
      - 0.009
@@ -748,7 +748,11 @@ reltol leaves within 0.03% duty and 0.1% frequency.
      - 0.012
      - 0.035
      - 294 to 312, 730 to 738
-CONVERGENCE_MORE
+   * - typ
+     - 14 over seeds 1 and 2
+     - 0.009
+     - 0.051
+     - 1,302 to 1,328, 1,704 to 1,738
 
 The responses give bits only, so they may stay at the looser settings if their in-window error
 is well inside the duty threshold of 0.5%.
@@ -781,16 +785,31 @@ is well inside the duty threshold of 0.5%.
      - -3.449
      - -3.512
      - +0.063
-RESPONSES_MORE
+   * - fast
+     - 1, 12
+     - -2.810
+     - -2.766
+     - -0.044
+   * - fast
+     - 2, 5d
+     - +2.930
+     - +2.854
+     - +0.076
+
+The largest change is 0.149%, under a third of the threshold, so the responses keep the
+trapezoidal rule at reltol 1e-3. The bench judges a duty bit only where the standalone
+difference passes the threshold, and the in-window differences of these six responses are all
+1.18% or more.
+The typical responses at reltol 1e-5 were still running when the CI run of this commit started.
 
 - At reltol 1e-5 the in-window duty on each selected ring's own node agreed with its reference
-  within 0.01% in the four slow and slow_cold responses (at slow, ring nodes 49.803 and 48.561%
+  within 0.01% in the six slow, slow_cold and fast responses (at slow, ring nodes 49.803 and 48.561%
   against references of 49.802 and 48.554%, and 49.332 and 53.193% against 49.330 and 53.184%),
   so the references on the path that each ring takes (finding 29) leave no coupling above 0.01%
   there. At reltol 1e-3 the same nodes read 0.03 to 0.15% above them, which is the response
   settings' own error.
-- A response at reltol 1e-5 took 1,143 to 1,147 s at slow and 1,279 to 1,283 s at slow_cold,
-  against 278 to 282 s at 1e-3.
+- A response at reltol 1e-5 took 1,143 to 1,147 s at slow, 1,279 to 1,283 s at slow_cold and
+  2,847 to 2,953 s at fast, against 278 to 282 s and 889 to 896 s at 1e-3.
 
 Time reversals
 --------------
