@@ -795,21 +795,31 @@ is well inside the duty threshold of 0.5%.
      - +2.930
      - +2.854
      - +0.076
+   * - typ
+     - 1, 01
+     - +0.986
+     - +1.054
+     - -0.068
+   * - typ
+     - 2, 13
+     - +3.384
+     - +3.444
+     - -0.059
 
-The largest change is 0.149%, under a third of the threshold, so the responses keep the
-trapezoidal rule at reltol 1e-3. The bench judges a duty bit only where the standalone
-difference passes the threshold, and the in-window differences of these six responses are all
-1.18% or more.
-The typical responses at reltol 1e-5 were still running when the CI run of this commit started.
+The largest change at any corner is 0.149%, under a third of the threshold, so the responses
+keep the trapezoidal rule at reltol 1e-3. The bench judges a duty bit only where the standalone
+difference passes the threshold. The typical responses at reltol 1e-5 ran beside the CI run of
+commit 72df802.
 
 - At reltol 1e-5 the in-window duty on each selected ring's own node agreed with its reference
-  within 0.01% in the six slow, slow_cold and fast responses (at slow, ring nodes 49.803 and 48.561%
+  within 0.01% in all eight responses (at slow, ring nodes 49.803 and 48.561%
   against references of 49.802 and 48.554%, and 49.332 and 53.193% against 49.330 and 53.184%),
   so the references on the path that each ring takes (finding 29) leave no coupling above 0.01%
   there. At reltol 1e-3 the same nodes read 0.03 to 0.15% above them, which is the response
   settings' own error.
-- A response at reltol 1e-5 took 1,143 to 1,147 s at slow, 1,279 to 1,283 s at slow_cold and
-  2,847 to 2,953 s at fast, against 278 to 282 s and 889 to 896 s at 1e-3.
+- A response at reltol 1e-5 took 1,143 to 1,147 s at slow, 1,279 to 1,283 s at slow_cold,
+  1,795 to 1,816 s at typ and 2,847 to 2,953 s at fast, against 278 to 282, 320 to 341 and 889
+  to 896 s at 1e-3.
 
 Time reversals
 --------------
