@@ -261,7 +261,35 @@ KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the ihp-sg13
 
 ## Simulation time
 
-Minutes of each run in the CI run above, from its run folders (`scripts/run_times.py`, which
+The CI run of 2026-12-27 (commit 72df802, `.ci/run` on a clean clone with an empty HOME) was
+stopped at 87 minutes, because no developer run may pass 90, so it gave no verdict for
+`signoff/viora.toml`. The drawn duty path's configuration ended SIGNOFF PASS beside it. By then
+all eight macro runs had ended with no wrong bit, the duty bench had run at every corner, the
+flow and logic benches had passed, and 26 of the 40 trim samples had started; the power run was
+still going after 87 minutes, and the range and osc runs and the fault phase had not started.
+The machine ran about twice as slowly as on 2026-12-26: the osc bench at typ took 260 s of CPU
+alone against 174 s with every core busy in the 64-minute run. Minutes of the finished runs, from
+the stopped run's folders (`scripts/run_times.py`):
+
+| Bench | Corner | Runs | Minutes in all | Median | Longest |
+|---|---|---|---|---|---|
+| duty | typ | 1 | 34.5 | 34.5 | 34.5 |
+| duty | slow | 1 | 31.3 | 31.3 | 31.3 |
+| duty | slow_cold | 1 | 36.9 | 36.9 | 36.9 |
+| duty | fast | 1 | 37.7 | 37.7 | 37.7 |
+| flow | typ | 1 | 8.5 | 8.5 | 8.5 |
+| macro | typ | 2 | 141.9 | 71.0 | 72.2 |
+| macro | slow | 2 | 43.7 | 21.8 | 22.0 |
+| macro | slow_cold | 2 | 47.9 | 23.9 | 24.3 |
+| macro | fast | 2 | 94.1 | 47.0 | 47.3 |
+| trim | typ | 10 | 58.1 | 5.7 | 6.4 |
+| trim | slow | 10 | 63.1 | 7.8 | 8.3 |
+
+The references at converged settings took 8 to 10 minutes of each macro run at slow and
+slow_cold, 20 at fast and 25 at typ. The drawn duty path's duty bench took 15.5 to 17.5 minutes a
+corner.
+
+Minutes of each run in the CI run of 2026-12-26 (commit 1c5f4cc), from its run folders (`scripts/run_times.py`, which
 `make check` prints). Each run is one ngspice thread, and every core was busy for most of the run,
 so a run's minutes are close to, or a little above, its CPU minutes.
 
