@@ -264,8 +264,9 @@ KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the ihp-sg13
 The CI run of 2026-12-27 (commit 72df802, `.ci/run` on a clean clone with an empty HOME) was
 stopped at 87 minutes, because no developer run may pass 90, so it gave no verdict for
 `signoff/viora.toml`. The drawn duty path's configuration ended SIGNOFF PASS beside it. By then
-all eight macro runs had ended with no wrong bit, the duty bench had run at every corner, the
-flow and logic benches had passed, and 26 of the 40 trim samples had started; the power run was
+all eight macro runs had ended with no wrong bit (6 judged bits at typ and 2 elsewhere a run, no
+time reversal), the duty bench had run at every corner, the flow and logic benches had printed
+the figures given above, and 26 of the 40 trim samples had started; the power run was
 still going after 87 minutes, and the range and osc runs and the fault phase had not started.
 The machine ran about twice as slowly as on 2026-12-26: the osc bench at typ took 260 s of CPU
 alone against 174 s with every core busy in the 64-minute run. Minutes of the finished runs, from
