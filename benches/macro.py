@@ -335,10 +335,15 @@ def slot_levels(slots, net):
 
 def slot_sequencer(slots):
     """A stand-in for viora_logic that runs the ring of each slot alone, one slot after another."""
+    return source_sequencer(lambda net: slot_levels(slots, net))
+
+
+def source_sequencer(level):
+    """A stand-in for viora_logic whose enable and select lines follow level(net) behind kit buffers."""
     lines = [f".subckt viora_logic {' '.join(logic_ports())}"]
     for k in range(16):
         for net in (f"EN{k}", f"SEL1_{k}", f"SEL2_{k}"):
-            lines += [f"v{net.lower()} drive_{net.lower()} VSS {slot_levels(slots, net)}",
+            lines += [f"v{net.lower()} drive_{net.lower()} VSS {level(net)}",
                       f"xbuf_{net.lower()} {net} drive_{net.lower()} VDD VSS sg13g2_buf_1"]
     for net, level in (("GATE1", "0"), ("GATE2", "0"), ("PUMP_RST", "{vdd}"), ("CMP_CLK", "0"), ("CMP_CLR", "{vdd}")):
         lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",

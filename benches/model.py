@@ -351,21 +351,10 @@ def pair_on_paths(directory, pair):
 
 
 def all_rings_sequencer():
-    """Every ring enabled for one slot, both selectors open."""
+    """Every ring enabled for one slot, no ring selected."""
     on, off = 20.0, 20.0 + macro.SLOT_NS - 10.0
     running = f"pwl(0 0 {on}n 0 {on + 0.1:.1f}n {{vdd}} {off}n {{vdd}} {off + 0.1:.1f}n 0)"
-    lines = [f".subckt viora_logic {' '.join(macro.logic_ports())}"]
-    for k in range(16):
-        for net, level in ((f"EN{k}", running), (f"SEL1_{k}", "0"), (f"SEL2_{k}", "0")):
-            lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",
-                      f"xbuf_{net.lower()} {net} drive_{net.lower()} VDD VSS sg13g2_buf_1"]
-    for net, level in (("GATE1", "0"), ("GATE2", "0"), ("PUMP_RST", "{vdd}"), ("CMP_CLK", "0"), ("CMP_CLR", "{vdd}")):
-        lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",
-                  f"xbuf_{net.lower()} {net} drive_{net.lower()} VDD VSS sg13g2_buf_1"]
-    outputs = ["FREQ_BIT", "DUTY_BIT", "DONE"] + [f"COUNT{p}_{i}" for p in (1, 2) for i in range(10)]
-    lines += [f"r{net.lower()} {net} VSS 1meg" for net in outputs]
-    lines.append(".ends viora_logic")
-    return lines
+    return macro.source_sequencer(lambda net: running if net.startswith("EN") else "0")
 
 
 def all_rings(directory):
