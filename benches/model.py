@@ -30,9 +30,6 @@ MODEL_SOURCES = ["model/viora_osc_model.sv", "model/viora_sel_model.sv", "model/
 # at the default of 7.
 RESPONSE_OPTIONS = os.environ.get("VIORA_MODEL_OPTIONS", f"xtrtol=7 {macro.REFERENCE_OPTIONS}")
 
-# V1 - V2 is read this long before the comparator clock rises, while the pumps hold
-READ_BEFORE_S = 2e-9
-
 # The macro's own tester searches its code at typical, so typical has no stored code. V1 - V2 is
 # read before the decision, so the code sets only the duty bit of the two responses.
 TYPICAL_CODE = 16
@@ -41,7 +38,8 @@ FREQ_RANGE_MHZ = (50.0, 250.0)
 MIN_GAIN_MV_PER_PCT = 8.0
 REFERENCE_MHZ = 100.0        # the model's frequency term is zero here
 OFFSET_MHZ = 50.0            # the offset benches' clock
-GAIN_STEP = 0.005            # pump 1 up and pump 2 down by this duty in the gain window
+GAIN_STEP = 0.01             # each pump alone up by this duty in its gain window
+PHASE = 0.37                 # pump 2 starts this part of pump 1's period later
 INSTANCES = 40
 TRIM_RING = 0                # the puf bench's instances trim on this ring
 
@@ -214,19 +212,6 @@ def untrimmed_level(pumps, freq_mhz):
 
 # TRANSISTOR SIDE
 
-def pump_difference(time, v1, v2, clock, level, before_s=READ_BEFORE_S):
-    """V1 - V2 before_s ahead of the one rising edge of the comparator clock."""
-    if not (len(time) == len(v1) == len(v2) == len(clock)) or len(time) < 2:
-        raise ModelError("time, V1, V2 and the clock must be arrays of one length, two points or more")
-    rises = measure.crossings(np.asarray(time), np.asarray(clock), level, rising=True)
-    if len(rises) != 1:
-        raise ModelError(f"the comparator clock rose {len(rises)} times, once expected")
-    at = rises[0] - before_s
-    if at < time[0]:
-        raise ModelError("the comparator clock rose before the pumps were saved")
-    return float(np.interp(at, time, v1) - np.interp(at, time, v2))
-
-
 def duty_difference(difference_mv, pumps):
     """A V1 - V2 difference in % duty, over the mean of the two pumps' gains."""
     gain = 0.5 * (pumps[1].gain_mv_per_pct + pumps[2].gain_mv_per_pct)
@@ -304,16 +289,154 @@ def run_model(directory, compiled, params, *arguments):
     return output
 
 
-# RINGS ON TRANSISTORS
+# THE PAIR INSTANCE
+# The agreement row's instance is the pair alone: the bias and the duty path first, then both
+# selectors and the pair's two rings, with the macro's wire loads on every net that it keeps and
+# the stopped rings' selector inputs tied to VSS. A sample's draws follow the order of the devices,
+# so the pump and comparator decks, which hold the bias and the duty path ahead of their drivers
+# (duty_first), take the same draws as the ring and response decks, and none of them carries the
+# fourteen idle rings that tripled the cost of the first attempt (design notes, Model bench).
+
+FIRST = ("xbias", "xduty")
+
+
+def macro_body():
+    """The element lines of the viora subcircuit in spice/viora.spice, in their order."""
+    lines, inside = [], False
+    for line in (ROOT / "spice" / "viora.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "viora"]:
+            inside = True
+        elif words[:2] == [".ends", "viora"]:
+            inside = False
+        elif inside and words and not line.startswith("*"):
+            if line.startswith("+"):
+                raise ModelError("spice/viora.spice continues an element line, which pair_netlist cannot read")
+            lines.append(line)
+    if not lines:
+        raise ModelError("spice/viora.spice holds no viora subcircuit")
+    return lines
+
+
+def pair_netlist(pair):
+    """Bias, duty path, selectors and the two rings of the pair, with their wire loads, duty path first."""
+    first, second = pair
+    if first == second or not all(0 <= k < 16 for k in pair):
+        raise ModelError(f"pair {pair} is not two of the sixteen rings")
+    rings = {f"OSC{k}" for k in pair}
+    body = {line.split()[0].lower(): line for line in macro_body()}
+    for name in (*FIRST, "xsel1", "xsel2", f"xosc{first}", f"xosc{second}"):
+        if name not in body:
+            raise ModelError(f"spice/viora.spice has no {name}")
+    kept = [body["xbias"], body["xduty"]]
+    for path in (1, 2):
+        words = body[f"xsel{path}"].split()
+        kept.append(" ".join(["VSS" if word.startswith("OSC") and word not in rings else word for word in words]))
+    kept += [body[f"xosc{first}"], body[f"xosc{second}"]]
+    nets = rings | {f"EN{k}" for k in pair} | {"OUT1", "OUT2", "GATE1", "GATE2", "PUMP_RST", "CMP_CLK", "CMP_CLR"}
+    nets |= {f"SEL{path}_{k}" for path in (1, 2) for k in range(16)}
+    kept += [line for name, line in body.items() if name.startswith("xw_") and line.split()[1] in nets]
+    return kept
+
+
+PAIR_FLOP = ".model pair_flop d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0"
+
+
+def pair_drivers(pair, enables, window=None):
+    """The logic's part in a pair deck: enables and selects behind kit buffers, the counters' load,
+    and, for a window, PUMP_RST released and each path's GATE from a two-flop synchroniser on its
+    own ring input, as the logic's viora_logic_path clocks it, so that each pump integrates whole
+    cycles. enables maps each ring to the PWL of its EN line; window is (start, stop) in ns."""
+    first, second = pair
+    lines = [".model pair_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+             ".model pair_in2 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p",
+             ".model pair_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
+             PAIR_FLOP]
+    levels = {f"EN{k}": enables[k] for k in pair}
+    levels |= {f"SEL{path}_{k}": ("{vdd}" if k == pair[path - 1] else "0") for path in (1, 2) for k in range(16)}
+    levels |= {"CMP_CLK": "0", "CMP_CLR": "{vdd}"}
+    if window is None:
+        levels |= {"PUMP_RST": "{vdd}", "GATE1": "0", "GATE2": "0"}
+    else:
+        start, stop = window
+        levels["PUMP_RST"] = f"pwl(0 {{vdd}} {start - 20:.1f}n {{vdd}} {start - 19.9:.1f}n 0)"
+        lines += [f"vwindow WINDOW VSS pwl(0 0 {start:.1f}n 0 {start + 0.1:.1f}n {{vdd}} {stop:.1f}n {{vdd}} {stop + 0.1:.1f}n 0)",
+                  "awindow [WINDOW OUT1] [d_window d_out1] pair_in", "aout2 [OUT2] [d_out2] pair_in2"]
+        for path in (1, 2):
+            lines += [f"ameta{path} d_window d_out{path} null null d_meta{path} null pair_flop",
+                      f"agate{path} d_meta{path} d_out{path} null null d_gate{path} null pair_flop",
+                      f"agate{path}_out [d_gate{path}] [GATE{path}] pair_out"]
+    for net, level in levels.items():
+        lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",
+                  f"xbuf_{net.lower()} {net} drive_{net.lower()} VDD VSS sg13g2_buf_1"]
+    code = TYPICAL_CODE
+    lines += [f"vtrim{bit} TRIM{bit} VSS {'{vdd}' if level else 0}" for bit, level in enumerate(measure.code_bits(code))]
+    # Each path clocks four flops in the synthesised logic (about 11 fF), as in the logic's wrapper.
+    lines += [f"xload_out{path} out{path}_load OUT{path} VDD VSS sg13g2_inv_4" for path in (1, 2)]
+    lines.append("rcmp_out CMP_OUT VSS 1meg")
+    return lines
+
+
+def pair_deck(directory, name, pair, enables, saves, stop_ns, window=None):
+    """Runs one pair deck at the references' converged settings and returns its waves."""
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / macro.STDCELLS
+    lines = [f"* VIORA pair {pair[0]:x}{pair[1]:x} for the model", f".include {setting('SIGNOFF_HEADER')}",
+             f".include {setting('SIGNOFF_NETLIST')}", f".include {cells}", "", *macro.SUPPLY, "",
+             "* PAIR INSTANCE", *pair_netlist(pair), *macro.BIAS_PIN, "", "* LOGIC STAND-IN",
+             *pair_drivers(pair, enables, window), *macro.RSHUNT, f".option {RESPONSE_OPTIONS}", "",
+             ".save " + " ".join(f"v({node})" for node in saves), f".tran 1n {stop_ns:.0f}n", ".end"]
+    deck = directory / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    try:
+        log, _, _ = macro.simulate(directory, deck, tester=False)
+    except measure.JudgeError as error:
+        raise ModelError(str(error)) from error
+    if re.search(r"timestep too small|simulation\(s\) aborted", log, re.I):
+        raise ModelError(f"ngspice stopped in {deck.name}")
+    waves = measure.read_raw(directory / f"{name}.raw")
+    if waves["time"][-1] < (stop_ns - 1.0) * 1e-9:
+        raise ModelError(f"{deck.name} stopped at {waves['time'][-1]:.4e} s")
+    return waves
+
+
+def slot_span(index):
+    begin = (20.0 + macro.SLOT_NS * index) * 1e-9
+    return begin + macro.SLOT_FROM_NS * 1e-9, begin + macro.SLOT_TO_NS * 1e-9
+
+
+def slot_enable(index):
+    on, off = 20.0 + macro.SLOT_NS * index, 20.0 + macro.SLOT_NS * (index + 1) - 10.0
+    return f"pwl(0 0 {on}n 0 {on + 0.1:.1f}n {{vdd}} {off}n {{vdd}} {off + 0.1:.1f}n 0)"
+
+
+def pair_on_paths(directory, pair):
+    """Each ring of the pair alone at OUT of the path that it takes, the other selector parked on
+    its stopped partner, in the pair instance.
+
+    A ring's duty on the path that it does not take is not run, and the model file repeats the
+    measured one there, because the model instance answers only this pair.
+    """
+    waves = pair_deck(directory, "rings", pair, {pair[0]: slot_enable(0), pair[1]: slot_enable(1)},
+                      ["OUT1", "OUT2"], 20.0 + 2 * macro.SLOT_NS)
+    level = float(setting("SIGNOFF_VDD")) / 2
+    rings = {}
+    for index, oscillator in enumerate(pair):
+        path = index + 1
+        frequency, duty = measure.square_wave(waves["time"], waves[f"v(out{path})"], level, *slot_span(index))
+        rings[oscillator] = Ring(frequency * 1e-6, duty, duty)
+        print(f"model: ring {oscillator} at OUT{path} {frequency * 1e-6:.3f} MHz {duty:.4f}% "
+              f"(pair instance, path {3 - path} parked on {pair[1 - index]})")
+    return rings
+
 
 def ring_deck(directory, name, sequencer, saves, stop_ns):
+    """A whole-macro deck with the sequencer in place of the logic, at the references' settings."""
     quiet = ["CLK", "RST_N", "START"] + [f"CH{i}" for i in range(8)] + [f"TRIM{i}" for i in range(5)] + ["TEST"]
     pins = " ".join("0" if pin in quiet else pin for pin in macro.PINS.split())
-    lines = [*macro.deck_head(f"* VIORA rings alone for the model"), "", *macro.SUPPLY,
+    lines = [*macro.deck_head("* VIORA rings alone for the model"), "", *macro.SUPPLY,
              f"xdut VDD VSS IBIAS {pins} viora", *macro.BIAS_PIN, *macro.RSHUNT,
              f".option {macro.REFERENCE_OPTIONS}", "", *sequencer, "",
-             ".save " + " ".join(f"v({node})" for node in saves),
-             f".tran 1n {stop_ns:.0f}n", ".end"]
+             ".save " + " ".join(f"v({node})" for node in saves), f".tran 1n {stop_ns:.0f}n", ".end"]
     deck = directory / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     try:
@@ -323,31 +446,6 @@ def ring_deck(directory, name, sequencer, saves, stop_ns):
     if re.search(r"timestep too small|simulation\(s\) aborted", log, re.I):
         raise ModelError(f"ngspice stopped in {deck.name}")
     return measure.read_raw(directory / f"{name}.raw")
-
-
-def slot_span(index):
-    begin = (20.0 + macro.SLOT_NS * index) * 1e-9
-    return begin + macro.SLOT_FROM_NS * 1e-9, begin + macro.SLOT_TO_NS * 1e-9
-
-
-def pair_on_paths(directory, pair):
-    """Each ring of the pair at OUT of the path that it takes, the other selector parked on its partner.
-
-    A ring's duty on the path that it does not take is not run, and the model file repeats the
-    measured one there, because the model instance answers only this pair.
-    """
-    first, second = pair
-    slots = [macro.Slot(first, 1, second), macro.Slot(second, 2, first)]
-    waves = ring_deck(directory, "rings", macro.slot_sequencer(slots), ["xdut.out1", "xdut.out2"],
-                      20.0 + macro.SLOT_NS * len(slots))
-    level = float(setting("SIGNOFF_VDD")) / 2
-    rings = {}
-    for index, slot in enumerate(slots):
-        frequency, duty = measure.square_wave(waves["time"], waves[f"v(xdut.out{slot.path})"], level, *slot_span(index))
-        rings[slot.oscillator] = Ring(frequency * 1e-6, duty, duty)
-        print(f"model: ring {slot.oscillator} at OUT{slot.path} {frequency * 1e-6:.3f} MHz {duty:.4f}% "
-              f"(schematic ring, path {3 - slot.path} parked on {slot.parked})")
-    return rings
 
 
 def all_rings_sequencer():
@@ -385,29 +483,19 @@ def spread(figures, path_sigma=0.0):
 
 # DUTY PATH ON TRANSISTORS
 
-def in_macro_order(text):
-    """A duty path deck whose devices take the mismatch draws that they take in the macro.
-
-    A sample's draws follow the order of the devices, and the macro places sixteen rings and two
-    selectors ahead of the bias and the duty path. The same cells are placed ahead here, stopped
-    and deselected, and every other device of the deck after the duty path.
-    """
+def duty_first(text):
+    """A duty path deck whose bias and duty path come ahead of every other instance, as in the
+    pair instance, so that both take the same draws."""
     lines = text.splitlines()
     names = [line.split()[0].lower() if line.strip() else "" for line in lines]
-    if names.count("xbias") != 1 or names.count("xduty") != 1 or names.index("xbias") > names.index("xduty"):
+    if [names.count(name) for name in FIRST] != [1, 1] or names.index("xbias") > names.index("xduty"):
         raise ModelError("the duty path deck no longer places one xbias ahead of one xduty")
-    others = [line for line, name in zip(lines, names) if name.startswith("x") and name not in ("xbias", "xduty")]
-    kept = [line for line, name in zip(lines, names) if not name.startswith("x") or name in ("xbias", "xduty")]
-    rings = [f"xosc{k} 0 PARKED_OSC{k} VDD 0 viora_osc" for k in range(16)]
-    outputs = " ".join(f"PARKED_OSC{k}" for k in range(16))
-    selectors = [f"xsel{path} {outputs} {' '.join(['0'] * 16)} PARKED_OUT{path} VDD 0 viora_sel" for path in (1, 2)]
-    parked = [f"rparked_out{path} PARKED_OUT{path} 0 1g" for path in (1, 2)]
-    bias = next(index for index, line in enumerate(kept) if line.lower().startswith("xbias "))
-    kept[bias:bias] = ["* rings and selectors ahead of the duty path, as in the macro", *rings, *selectors, *parked]
-    duty = next(index for index, line in enumerate(kept) if line.lower().startswith("xduty "))
-    kept[duty + 1:duty + 1] = others
-    return "\n".join(kept) + "\n"
-
+    instances = [index for index, name in enumerate(names) if name.startswith("x")]
+    ordered = [lines[names.index(name)] for name in FIRST] + [lines[index] for index in instances
+                                                              if names[index] not in FIRST]
+    for index, line in zip(instances, ordered):
+        lines[index] = line
+    return "\n".join(lines) + "\n"
 
 
 PROBES = "v(xduty.v1) v(xduty.v2) v(dout)"
@@ -415,33 +503,39 @@ EXTRA_PROBES = "v(in1) v(in2) v(vref)"
 
 
 def pump_sequence(windows):
-    """Reset and one window for each (period, duty 1, duty 2), the inputs driven by sources.
+    """Reset and one window for each pair ((period 1, duty 1), (period 2, duty 2)), the inputs
+    driven by sources.
 
-    Each window enables the pumps for a whole number of input periods, so the duty that they
-    integrate is the one that the sources set.
+    Each pump is enabled for a whole number of its own input periods, so the duty that it
+    integrates is the one that its source sets. Pump 2 starts PHASE of pump 1's period later, so
+    that the two inputs' edges do not fall together, as they never do for long between two rings
+    at different frequencies: with coincident edges the first attempt's pumps split their gain
+    unevenly (design notes, Model bench).
     """
     sequence = trim.Sequence()
     spans = []
-    for period, duty1, duty2 in windows:
+    for window in windows:
         sequence.reset()
-        start = sequence.now
-        cycles = round(trim.WINDOW / period)
-        stop = start + cycles * period
-        for name in ("EN1", "EN2"):
-            sequence.set(name, start, 1)
-        for index in range(cycles):
-            rise = start + (index + 0.2) * period
-            for name, duty in (("IN1", duty1), ("IN2", duty2)):
+        first = sequence.now
+        pair = []
+        for index, (period, duty) in enumerate(window):
+            name = f"IN{index + 1}"
+            start = first + index * PHASE * window[0][0]
+            cycles = round(trim.WINDOW / period)
+            stop = start + cycles * period
+            sequence.set(f"EN{index + 1}", start, 1)
+            for cycle in range(cycles):
+                rise = start + (cycle + 0.2) * period
                 sequence.set(name, rise, 1)
                 sequence.set(name, rise + duty * period, 0)
-        for name in ("EN1", "EN2"):
-            sequence.set(name, stop, 0)
-        sequence.now = stop + 80 * trim.NS
-        spans.append((start, stop))
+            sequence.set(f"EN{index + 1}", stop, 0)
+            pair.append((start, stop))
+        sequence.now = max(stop for _, stop in pair) + 80 * trim.NS
+        spans.append(tuple(pair))
     return sequence, spans
 
 
-def pump_windows(directory, windows, name="pumps", macro_draws=True):
+def pump_windows(directory, windows, name="pumps"):
     """Readings of both pumps in each window, from one trapezoidal run driven by sources."""
     env = os.environ
     sequence, spans = pump_sequence(windows)
@@ -454,8 +548,7 @@ def pump_windows(directory, windows, name="pumps", macro_draws=True):
     if text.count(PROBES) != 2:
         raise ModelError("the duty path deck no longer saves its probes as expected")
     path = directory / f"{name}.sp"
-    text = text.replace(PROBES, f"{PROBES} {EXTRA_PROBES}")
-    path.write_text(in_macro_order(text) if macro_draws else text)
+    path.write_text(duty_first(text.replace(PROBES, f"{PROBES} {EXTRA_PROBES}")))
     if raw.exists():
         raw.unlink()
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, capture_output=True, text=True)
@@ -469,42 +562,56 @@ def pump_windows(directory, windows, name="pumps", macro_draws=True):
     if time[-1] < sequence.now - 1e-9:
         raise ModelError(f"{name} stopped at {time[-1]:.4e} s")
     readings = []
-    for start, stop in spans:
-        at = stop + 50 * trim.NS
-        pair = []
-        for index in (1, 2):
+    for pair in spans:
+        reading = []
+        for index, (start, stop) in enumerate(pair, start=1):
+            at = stop + 50 * trim.NS
             frequency, duty = measure.square_wave(time, waves[f"v(in{index})"], 0.5 * vdd, start, stop)
             level = np.interp(at, time, waves[f"v(xduty.v{index})"]) - np.interp(at, time, waves["v(vref)"])
-            pair.append(Window(duty, frequency * 1e-6, (stop - start) * 1e6, 1000.0 * float(level)))
-        readings.append(pair)
+            reading.append(Window(duty, frequency * 1e-6, (stop - start) * 1e6, 1000.0 * float(level)))
+        readings.append(reading)
     return readings
 
 
-def duty_path(directory, freq_mhz, macro_draws=True):
-    """Both pumps from three windows: 50 MHz at 50%, freq_mhz at 50%, and freq_mhz with a duty step."""
-    period = 1e-6 / freq_mhz
-    plan = [(1e-6 / OFFSET_MHZ, 0.5, 0.5), (period, 0.5, 0.5), (period, 0.5 + GAIN_STEP, 0.5 - GAIN_STEP)]
-    readings = pump_windows(directory, plan, macro_draws=macro_draws)
+def pump_plan(freq1_mhz, freq2_mhz):
+    """Four windows, each pump at its own ring's frequency: both at 50 MHz and 50%, both at their
+    rings' frequencies and 50%, then pump 1 and pump 2 each stepped alone by GAIN_STEP. Each step
+    window repeats the equal window for the other pump, which shows how far one pump's duty moves
+    the other's level."""
+    periods = (1e-6 / freq1_mhz, 1e-6 / freq2_mhz)
+    offset = 1e-6 / OFFSET_MHZ
+    return [((offset, 0.5), (offset, 0.5)),
+            tuple((period, 0.5) for period in periods),
+            ((periods[0], 0.5 + GAIN_STEP), (periods[1], 0.5)),
+            ((periods[0], 0.5), (periods[1], 0.5 + GAIN_STEP))]
+
+
+def duty_path(directory, freq1_mhz, freq2_mhz):
+    """Both pumps from the four windows of pump_plan, each fitted on its own four readings."""
+    readings = pump_windows(directory, pump_plan(freq1_mhz, freq2_mhz))
     pumps = {}
     for index in (1, 2):
         windows = [reading[index - 1] for reading in readings]
         for window in windows:
             print(f"model: pump {index} window {window.freq_mhz:.3f} MHz {window.duty_pct:.4f}% for "
                   f"{window.span_us:.4f} us: {window.level_mv:+.4f} mV against VREF")
+        # The window in which the other pump stepped repeats the equal window for this one.
+        repeat = windows[4 - index]
+        print(f"model: pump {index} level moved {repeat.level_mv - windows[1].level_mv:+.4f} mV while the other "
+              f"pump stepped by {100 * GAIN_STEP:+.2f}% (the model has no such term)")
         pumps[index] = fit_pump(windows)
     return pumps
 
 
-def comparator(directory, macro_draws=True):
+def comparator(directory):
     """Trip at code 16 and the five weights from the trim bench's characterisation of codes 15 to 24."""
     env = dict(os.environ)
     header = setting("SIGNOFF_HEADER")
 
     # The trim bench's runs write their decks through trim.deck, which is wrapped for these runs
-    # only, so that the comparator takes the macro's draws.
+    # only, so that the comparator takes the pair instance's draws.
     plain = trim.deck
-    if macro_draws:
-        trim.deck = lambda *arguments, **keywords: in_macro_order(plain(*arguments, **keywords))
+    trim.deck = lambda *arguments, **keywords: duty_first(plain(*arguments, **keywords))
     try:
         window = trim.window_run(header, env, "window")
         work = trim.Characterisation(header, env, window, search=False)
@@ -540,34 +647,52 @@ def refuse(faults):
 
 # MODEL AGAINST TRANSISTORS
 
-def transistor_response(directory, pair, code):
-    """V1 - V2 (mV) of one response of the pair under the tester and logic, before the decision."""
-    (directory / "sequence.txt").write_text(macro.sequence(f"fixed {code}", [pair]))
-    deck = macro.write_deck(directory, 1, RESPONSE_OPTIONS, rings=list(pair))
-    text = deck.read_text()
-    if text.count("\n.save ") != 1:
-        raise ModelError("the macro deck no longer has one .save line")
-    deck.write_text(text.replace("\n.save ", "\n.save v(xdut.xduty.v1) v(xdut.xduty.v2) ", 1))
-    try:
-        log, seconds, errors = macro.simulate(directory, deck)
-        responses, tester_code = measure.parse_tester(log)
-        if len(responses) != 1 or tester_code != code:
-            raise ModelError(f"{len(responses)} responses at code {tester_code}, one at code {code} expected")
-        faults = macro.tester_faults(directory, deck, responses, 1)
-        if faults:
-            raise ModelError("; ".join(faults))
-        waves = macro.deck_waves(directory, deck)
-        macro.report_reversals(errors, responses, waves)
-        (outputs, nodes), = macro.window_duties(waves, responses)
-    except measure.JudgeError as error:
-        raise ModelError(str(error)) from error
-    response = responses[0]
-    difference = pump_difference(waves["time"], waves["v(xdut.xduty.v1)"], waves["v(xdut.xduty.v2)"],
-                                 waves[f"v({macro.COMPARE_CLOCK})"], float(setting("SIGNOFF_VDD")) / 2)
-    print(f"model: transistor response {pair[0]:x}{pair[1]:x} at code {code}: counts {response.count1} "
-          f"{response.count2}, bits {response.freq_bit}{response.duty_bit}, in the window OUT {outputs[0]:.4f} "
-          f"{outputs[1]:.4f}%, ring nodes {nodes[0]:.4f} {nodes[1]:.4f}%, V1 - V2 {1000 * difference:+.4f} mV "
-          f"({seconds:.0f} s)")
+# The pair's response: the rings start at 20 ns, the window opens eight CLK cycles later (SETTLE)
+# and lasts fifty (WINDOW), and V1 - V2 is read HOLD_NS after the later gate falls, as the pump
+# windows read each level.
+RESPONSE_START_NS, RESPONSE_WINDOW_NS, HOLD_NS = 180.0, 1000.0, 50.0
+
+
+def gated_window(time, gate, level):
+    """The one rise and the one fall of a gate, in seconds."""
+    rises = measure.crossings(np.asarray(time), np.asarray(gate), level, rising=True)
+    falls = measure.crossings(np.asarray(time), np.asarray(gate), level, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or not falls[0] > rises[0]:
+        raise ModelError(f"a gate rose {len(rises)} and fell {len(falls)} times, once each expected")
+    return rises[0], falls[0]
+
+
+def held_difference(time, v1, v2, gates, level, after_s=HOLD_NS * 1e-9):
+    """V1 - V2 after_s after the later of the two gates has fallen."""
+    if not all(len(wave) == len(time) for wave in (v1, v2, *gates)) or len(time) < 2:
+        raise ModelError("time, V1, V2 and the gates must be arrays of one length, two points or more")
+    at = max(gated_window(time, gate, level)[1] for gate in gates) + after_s
+    if at > time[-1]:
+        raise ModelError("the run ended before V1 - V2 could be read")
+    return float(np.interp(at, time, v1) - np.interp(at, time, v2))
+
+
+def transistor_response(directory, pair):
+    """V1 - V2 (mV) of the pair's rings through the selectors into the drawn duty path, both rings
+    running and each gate synchronised to its own ring, at the references' converged settings."""
+    start, stop = RESPONSE_START_NS, RESPONSE_START_NS + RESPONSE_WINDOW_NS
+    on = "pwl(0 0 20n 0 20.1n {vdd})"
+    waves = pair_deck(directory, "response", pair, {k: on for k in pair},
+                      ["OUT1", "OUT2", "GATE1", "GATE2", "xduty.v1", "xduty.v2"], stop + 100.0, window=(start, stop))
+    time = waves["time"]
+    level = float(setting("SIGNOFF_VDD")) / 2
+    gates = [waves[f"v(gate{path})"] for path in (1, 2)]
+    figures = []
+    for path, gate in zip((1, 2), gates):
+        begin, end = gated_window(time, gate, level)
+        rises = measure.crossings(time, waves[f"v(out{path})"], level, rising=True)
+        cycles = int(np.sum((rises > begin) & (rises < end)))
+        frequency, duty = measure.square_wave(time, waves[f"v(out{path})"], level, begin, end)
+        figures.append((cycles, frequency * 1e-6, duty))
+    difference = held_difference(time, waves["v(xduty.v1)"], waves["v(xduty.v2)"], gates, level)
+    print(f"model: transistor response {pair[0]:x}{pair[1]:x}: gated cycles {figures[0][0]} {figures[1][0]}, "
+          f"in the gates OUT {figures[0][1]:.3f} {figures[1][1]:.3f} MHz, {figures[0][2]:.4f} {figures[1][2]:.4f}%, "
+          f"V1 - V2 {1000 * difference:+.4f} mV")
     return 1000.0 * difference
 
 
@@ -593,28 +718,30 @@ def agreement(directory, corner, seed):
     start = cpu_seconds()
     plan = read_plan(macro.PLAN, corner, seed, 1)
     pair = plan.challenges[0]
-    code = plan.code if plan.code is not None else TYPICAL_CODE
-    print(f"model: corner {corner} seed {seed} pair {pair[0]:x}{pair[1]:x} code {code}")
+    # The pair instance draws its own mismatch, so the macro's stored code does not apply to it.
+    # V1 - V2 is read before any decision, so the code sets only the model's duty bit.
+    code = TYPICAL_CODE
+    print(f"model: corner {corner} seed {seed} pair {pair[0]:x}{pair[1]:x} (the macro plan's first) code {code}")
 
     # RINGS
     measured = pair_on_paths(directory, pair)
     start = report_cpu("rings of the pair on each path", start)
 
     # DUTY PATH
-    freq_mhz = 0.5 * (measured[pair[0]].freq_mhz + measured[pair[1]].freq_mhz)
-    pumps = duty_path(directory, freq_mhz)
+    frequencies = [measured[k].freq_mhz for k in pair]
+    pumps = duty_path(directory, *frequencies)
     start = report_cpu("pump windows", start)
     trips = comparator(directory)
     start = report_cpu("comparator", start)
     print_parameters(pumps, trips)
 
     # PARAMETERS
-    refuse(validity_faults({f"ring {k}": measured[k].freq_mhz for k in pair}, pumps, trips, freq_mhz))
+    refuse(validity_faults({f"ring {k}": measured[k].freq_mhz for k in pair}, pumps, trips, sum(frequencies) / 2))
     params = directory / "params.txt"
     params.write_text(params_text(pair_rings(measured, pair), (0.0, 0.0), pumps, trips))
 
     # TRANSISTORS
-    transistor_mv = transistor_response(directory, pair, code)
+    transistor_mv = transistor_response(directory, pair)
     start = report_cpu("transistor response", start)
 
     # MODEL
@@ -638,11 +765,10 @@ def statistics(directory, seed):
     rings = spread(figures)
     start = report_cpu("sixteen rings", start)
 
-    # Every drawn instance takes the same duty path, so its draws need not be the macro's, and the
-    # stopped rings that would give those draws triple the cost of the duty path decks.
-    pumps = duty_path(directory, rings.freq_mean_mhz, macro_draws=False)
+    # Every drawn instance takes the same duty path, so its draws need not be the macro's.
+    pumps = duty_path(directory, rings.freq_mean_mhz, rings.freq_mean_mhz)
     start = report_cpu("pump windows", start)
-    trips = comparator(directory, macro_draws=False)
+    trips = comparator(directory)
     start = report_cpu("comparator", start)
     print_parameters(pumps, trips)
     refuse(validity_faults({f"ring {k}": f for k, (f, _) in enumerate(figures)}, pumps, trips, rings.freq_mean_mhz))

@@ -91,48 +91,76 @@ def test_pump_fit_refuses_windows_at_one_frequency():
         model.fit_pump(windows_of(PUMPS[1], points))
 
 
-def test_window_sequence_integrates_the_set_duty_over_whole_periods():
-    sequence, spans = model.pump_sequence([(20e-9, 0.5, 0.5), (1e-6 / 118.0, 0.505, 0.495)])
-    (start, stop) = spans[1]
-    assert round((stop - start) * 118.0e6) == 118
-    for name, duty in (("IN1", 0.505), ("IN2", 0.495)):
-        changes = sequence.changes[name]
-        high = 0.0
-        for (time, level), (following, _) in zip(changes, changes[1:] + [(math.inf, 0)]):
-            if level and start <= time < stop:
-                high += min(following, stop) - time
-        assert high / (stop - start) == pytest.approx(duty, rel=1e-9)
-    assert sequence.changes["EN1"][-2:] == [(start, 1), (stop, 0)]
+def high_share(changes, start, stop):
+    high = 0.0
+    for (time, level), (following, _) in zip(changes, changes[1:] + [(math.inf, 0)]):
+        if level and start <= time < stop:
+            high += min(following, stop) - time
+    return high / (stop - start)
+
+
+def test_window_sequence_integrates_each_pumps_duty_over_its_own_whole_periods():
+    sequence, spans = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5)),
+                                           ((1e-6 / 118.0, 0.51), (1e-6 / 121.0, 0.495))])
+    (start1, stop1), (start2, stop2) = spans[1]
+    assert round((stop1 - start1) * 118.0e6) == 118 and round((stop2 - start2) * 121.0e6) == 121
+    assert start2 - start1 == pytest.approx(model.PHASE * 1e-6 / 118.0)
+    assert high_share(sequence.changes["IN1"], start1, stop1) == pytest.approx(0.51, rel=1e-9)
+    assert high_share(sequence.changes["IN2"], start2, stop2) == pytest.approx(0.495, rel=1e-9)
+    assert sequence.changes["EN1"][-2:] == [(start1, 1), (stop1, 0)]
+    assert sequence.changes["EN2"][-2:] == [(start2, 1), (stop2, 0)]
+
+
+def test_no_input_edge_of_one_pump_meets_one_of_the_other():
+    sequence, spans = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5))])
+    edges1 = np.array([time for time, _ in sequence.changes["IN1"][1:]])
+    edges2 = np.array([time for time, _ in sequence.changes["IN2"][1:]])
+    assert np.min(np.abs(edges1[:, None] - edges2[None, :])) > 2e-9
+
+
+def test_pump_plan_steps_each_pump_alone_at_its_own_frequency():
+    plan = model.pump_plan(118.0, 125.0)
+    assert plan[0] == ((20e-9, 0.5), (20e-9, 0.5))
+    assert plan[1] == ((1e-6 / 118.0, 0.5), (1e-6 / 125.0, 0.5))
+    assert plan[2] == ((1e-6 / 118.0, 0.5 + model.GAIN_STEP), (1e-6 / 125.0, 0.5))
+    assert plan[3] == ((1e-6 / 118.0, 0.5), (1e-6 / 125.0, 0.5 + model.GAIN_STEP))
 
 
 # TRANSISTOR SIDE
 
-def clocked_pumps(rise_s=100e-9):
-    time = np.linspace(0.0, 200e-9, 2001)
-    v1 = 0.60 + 0.01 * time / 200e-9
+def gated_pumps(fall1_s=150e-9, fall2_s=160e-9):
+    time = np.linspace(0.0, 300e-9, 3001)
+    v1 = 0.60 + 0.01 * time / 300e-9
     v2 = np.full_like(time, 0.601)
-    clock = np.clip(0.6 + 1.2 * (time - rise_s) / 1e-9, 0.0, 1.2)     # crosses 0.6 V at rise_s
-    return time, v1, v2, clock
+    gates = [1.2 * ((time > 20e-9) & (time < fall)) for fall in (fall1_s, fall2_s)]
+    return time, v1, v2, gates
 
 
-def test_pump_difference_is_read_before_the_comparator_clock():
-    time, v1, v2, clock = clocked_pumps()
-    # 98 ns: V1 = 0.6049, V2 = 0.601
-    assert model.pump_difference(time, v1, v2, clock, 0.6) == pytest.approx(3.9e-3, abs=1e-6)
-    assert model.pump_difference(time, v2, v1, clock, 0.6) == pytest.approx(-3.9e-3, abs=1e-6)
+def test_held_difference_is_read_after_the_later_gate_falls():
+    time, v1, v2, gates = gated_pumps()
+    # 210 ns: V1 = 0.607, V2 = 0.601
+    assert model.held_difference(time, v1, v2, gates, 0.6) == pytest.approx(6.0e-3, abs=2e-6)
+    assert model.held_difference(time, v2, v1, gates[::-1], 0.6) == pytest.approx(-6.0e-3, abs=2e-6)
+    time, v1, v2, gates = gated_pumps(160e-9, 150e-9)
+    assert model.held_difference(time, v1, v2, gates, 0.6) == pytest.approx(6.0e-3, abs=2e-6)
 
 
-@pytest.mark.parametrize("clock", [np.zeros(2001), np.tile([0.0] * 100 + [1.2] * 100, 11)[:2001]])
-def test_pump_difference_needs_one_clock_edge(clock):
-    time, v1, v2, _ = clocked_pumps()
+def test_held_difference_needs_one_gate_window_each():
+    time, v1, v2, gates = gated_pumps()
     with pytest.raises(ModelError):
-        model.pump_difference(time, v1, v2, clock, 0.6)
-
-
-def test_pump_difference_refuses_arrays_of_other_lengths():
-    time, v1, v2, clock = clocked_pumps()
+        model.held_difference(time, v1, v2, [gates[0], np.zeros_like(time)], 0.6)
+    twice = 1.2 * (((time > 20e-9) & (time < 60e-9)) | ((time > 80e-9) & (time < 120e-9)))
     with pytest.raises(ModelError):
-        model.pump_difference(time, v1[:-1], v2, clock, 0.6)
+        model.held_difference(time, v1, v2, [gates[0], twice], 0.6)
+
+
+def test_held_difference_refuses_arrays_of_other_lengths_and_a_short_run():
+    time, v1, v2, gates = gated_pumps()
+    with pytest.raises(ModelError):
+        model.held_difference(time, v1[:-1], v2, gates, 0.6)
+    time, v1, v2, gates = gated_pumps(150e-9, 280e-9)
+    with pytest.raises(ModelError):
+        model.held_difference(time, v1, v2, gates, 0.6)
 
 
 def test_duty_difference_divides_by_the_mean_gain_and_keeps_the_sign():
@@ -248,21 +276,50 @@ def test_spread_refuses_identical_rings():
 
 # DRAW ORDER
 
-def test_duty_path_deck_takes_the_macro_order():
+def test_duty_path_deck_puts_bias_and_duty_path_first():
     import trim
-    sequence, _ = model.pump_sequence([(20e-9, 0.5, 0.5)])
-    text = model.in_macro_order(trim.deck(sequence, "header.spice", "cells.spice", "cells_std.spice", 1.2, "run.raw"))
+    sequence, _ = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5))])
+    plain = trim.deck(sequence, "header.spice", "cells.spice", "cells_std.spice", 1.2, "run.raw")
+    text = model.duty_first(plain)
     devices = [line.split()[0] for line in text.splitlines() if line[:1] == "x"]
-    assert devices[:19] == [f"xosc{k}" for k in range(16)] + ["xsel1", "xsel2", "xbias"]
-    assert devices[19] == "xduty" and len(devices) > 20
-    assert "xw_ibias" in devices[20:] and "xcount1_n" in devices[20:]
+    assert devices[:2] == ["xbias", "xduty"] and "xw_ibias" in devices[2:] and "xcount1_n" in devices[2:]
+    assert sorted(text.splitlines()) == sorted(plain.splitlines())
 
 
 def test_duty_path_deck_without_its_bias_is_refused():
     import trim
-    sequence, _ = model.pump_sequence([(20e-9, 0.5, 0.5)])
+    sequence, _ = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5))])
     text = trim.deck(sequence, "header.spice", "cells.spice", "cells_std.spice", 1.2, "run.raw")
     with pytest.raises(ModelError):
-        model.in_macro_order(text.replace("\nxbias ", "\n* xbias "))
+        model.duty_first(text.replace("\nxbias ", "\n* xbias "))
     with pytest.raises(ModelError):
-        model.in_macro_order(text + "xduty A B viora_duty\n")
+        model.duty_first(text + "xduty A B viora_duty\n")
+
+
+def test_pair_netlist_keeps_the_pair_with_the_duty_path_first():
+    lines = model.pair_netlist((3, 9))
+    names = [line.split()[0] for line in lines]
+    assert names[:6] == ["xbias", "xduty", "xsel1", "xsel2", "xosc3", "xosc9"]
+    sel1 = lines[2].split()
+    assert sel1[1:17] == ["VSS"] * 3 + ["OSC3"] + ["VSS"] * 5 + ["OSC9"] + ["VSS"] * 6
+    assert {"xw_osc3", "xw_osc9", "xw_out1", "xw_out2", "xw_gate1", "xw_en9", "xw_sel2_15"} <= set(names)
+    assert not {"xw_osc4", "xw_en4", "xosc4"} & set(names)
+    assert not any(word in ("OSC4", "EN4") for line in lines for word in line.split())
+
+
+@pytest.mark.parametrize("pair", [(3, 3), (3, 16), (-1, 2)])
+def test_pair_netlist_refuses_a_pair_that_is_not_two_rings(pair):
+    with pytest.raises(ModelError):
+        model.pair_netlist(pair)
+
+
+def test_pair_stand_in_gates_each_path_on_its_own_ring():
+    lines = model.pair_drivers((3, 9), {3: "pwl(0 0 1n 1)", 9: "pwl(0 0 2n 1)"}, window=(180.0, 1180.0))
+    text = "\n".join(lines)
+    assert "ameta1 d_window d_out1 null null d_meta1 null pair_flop" in text
+    assert "agate2 d_meta2 d_out2 null null d_gate2 null pair_flop" in text
+    assert "vsel1_3 drive_sel1_3 VSS {vdd}" in text and "vsel1_9 drive_sel1_9 VSS 0" in text
+    assert "vsel2_9 drive_sel2_9 VSS {vdd}" in text and "ven9 drive_en9 VSS pwl(0 0 2n 1)" in text
+    assert "PUMP_RST" in text and "pwl(0 {vdd} 160.0n {vdd} 160.1n 0)" in text
+    idle = "\n".join(model.pair_drivers((3, 9), {3: "0", 9: "0"}))
+    assert "vgate1 drive_gate1 VSS 0" in idle and "d_dff" in idle and "ameta1" not in idle
