@@ -157,25 +157,47 @@ class Window:
     level_mv: float       # pump output against VREF after the window
 
 
-def fit_pump(windows):
-    """Offset, gain and frequency term of one pump from windows at two frequencies.
+def fit_pumps(readings):
+    """Offset, gain and frequency term of both pumps from the four windows of pump_plan.
 
-    The model takes V - VREF = offset + gain (D - 50) (T / 1 us) + F (f - 100) with no curvature,
-    which the duty bench's linearity row shows small over a few percent of duty.
+    Each window gives both pumps' levels, read at one instant. The comparator sees V1 - V2 only,
+    and a step of one pump also moves VREF and with it both levels alike, so each pump's gain is
+    the step that its own duty makes in V1 - V2 (windows 3 and 4 against window 2). Offset and
+    frequency term then come from the two windows at 50% (50 MHz and the rings' frequencies). The
+    model takes V - VREF = offset + gain (D - 50) (T / 1 us) + F (f - 100), with no curvature, which
+    the duty bench's linearity row shows small over a few percent of duty.
     """
-    rows = [[1.0, (w.duty_pct - 50.0) * w.span_us, w.freq_mhz - REFERENCE_MHZ] for w in windows]
-    levels = [w.level_mv for w in windows]
-    if len(windows) < 3 or not all(math.isfinite(v) for row in rows for v in row) \
-            or not all(math.isfinite(v) for v in levels):
-        raise ModelError("a pump fit needs three finite windows")
-    frequencies = [w.freq_mhz for w in windows]
-    if max(frequencies) - min(frequencies) < 5.0:
-        raise ModelError(f"windows at {min(frequencies):.1f} to {max(frequencies):.1f} MHz cannot give a frequency term")
+    if len(readings) != 4 or not all(len(reading) == 2 for reading in readings):
+        raise ModelError("a pump fit needs four windows of both pumps")
+    values = [(w.duty_pct, w.freq_mhz, w.span_us, w.level_mv) for reading in readings for w in reading]
+    if not all(math.isfinite(v) for row in values for v in row):
+        raise ModelError("a pump fit needs finite windows")
+
+    def drive(window):
+        return (window.duty_pct - 50.0) * window.span_us
+
+    # GAINS
+    base = readings[1]
+    rows, changes = [], []
+    for stepped in readings[2:]:
+        rows.append([drive(stepped[0]) - drive(base[0]), -(drive(stepped[1]) - drive(base[1]))])
+        changes.append((stepped[0].level_mv - stepped[1].level_mv) - (base[0].level_mv - base[1].level_mv))
     matrix = np.array(rows)
-    if np.linalg.matrix_rank(matrix) < 3:
-        raise ModelError("the windows do not separate offset, gain and frequency term")
-    offset, gain, frequency = np.linalg.lstsq(matrix, np.array(levels), rcond=None)[0]
-    return Pump(float(gain), 0.0, float(frequency), float(offset))
+    if abs(np.linalg.det(matrix)) < 0.25:
+        raise ModelError("the step windows do not move each pump alone")
+    gains = np.linalg.solve(matrix, np.array(changes))
+
+    # OFFSETS AND FREQUENCY TERMS
+    pumps = {}
+    for index, gain in zip((1, 2), gains):
+        low, high = readings[0][index - 1], readings[1][index - 1]
+        if abs(high.freq_mhz - low.freq_mhz) < 5.0:
+            raise ModelError(f"windows at {low.freq_mhz:.1f} and {high.freq_mhz:.1f} MHz cannot give a frequency term")
+        levels = [w.level_mv - gain * drive(w) for w in (low, high)]
+        frequency = (levels[1] - levels[0]) / (high.freq_mhz - low.freq_mhz)
+        offset = levels[1] - frequency * (high.freq_mhz - REFERENCE_MHZ)
+        pumps[index] = Pump(float(gain), 0.0, float(frequency), float(offset))
+    return pumps
 
 
 def pump_level(pump, duty_pct, freq_mhz, span_us=1.0):
@@ -515,7 +537,7 @@ def pump_sequence(windows):
     sequence = trim.Sequence()
     spans = []
     for window in windows:
-        sequence.reset()
+        sequence.reset(RESET_NS * trim.NS)
         first = sequence.now
         pair = []
         for index, (period, duty) in enumerate(window):
@@ -533,6 +555,13 @@ def pump_sequence(windows):
         sequence.now = max(stop for _, stop in pair) + 80 * trim.NS
         spans.append(tuple(pair))
     return sequence, spans
+
+
+# A reset shares the held levels with VREF, which then needs a few hundred nanoseconds to settle.
+# Released after the trim bench's 100 ns, the pumps started the next window up to 15 mV away from
+# where the first window, after the operating point, started (its release kick included).
+RESET_NS = 800.0
+START_LIMIT_MV = 0.5          # 0.05% duty at 10 mV/%
 
 
 def pump_windows(directory, windows, name="pumps"):
@@ -562,11 +591,17 @@ def pump_windows(directory, windows, name="pumps"):
     if time[-1] < sequence.now - 1e-9:
         raise ModelError(f"{name} stopped at {time[-1]:.4e} s")
     readings = []
+    first = {}
     for pair in spans:
+        at = max(stop for _, stop in pair) + HOLD_NS * 1e-9
         reading = []
         for index, (start, stop) in enumerate(pair, start=1):
-            at = stop + 50 * trim.NS
             frequency, duty = measure.square_wave(time, waves[f"v(in{index})"], 0.5 * vdd, start, stop)
+            before = np.interp(start, time, waves[f"v(xduty.v{index})"]) - np.interp(start, time, waves["v(vref)"])
+            first.setdefault(index, before)
+            if abs(before - first[index]) > START_LIMIT_MV * 1e-3:
+                raise ModelError(f"pump {index} starts a window {1000 * (before - first[index]):+.3f} mV from where "
+                                 "it started the first, so its reset was too short")
             level = np.interp(at, time, waves[f"v(xduty.v{index})"]) - np.interp(at, time, waves["v(vref)"])
             reading.append(Window(duty, frequency * 1e-6, (stop - start) * 1e6, 1000.0 * float(level)))
         readings.append(reading)
@@ -587,20 +622,16 @@ def pump_plan(freq1_mhz, freq2_mhz):
 
 
 def duty_path(directory, freq1_mhz, freq2_mhz):
-    """Both pumps from the four windows of pump_plan, each fitted on its own four readings."""
+    """Both pumps from the four windows of pump_plan."""
     readings = pump_windows(directory, pump_plan(freq1_mhz, freq2_mhz))
-    pumps = {}
     for index in (1, 2):
-        windows = [reading[index - 1] for reading in readings]
-        for window in windows:
+        for window in (reading[index - 1] for reading in readings):
             print(f"model: pump {index} window {window.freq_mhz:.3f} MHz {window.duty_pct:.4f}% for "
                   f"{window.span_us:.4f} us: {window.level_mv:+.4f} mV against VREF")
         # The window in which the other pump stepped repeats the equal window for this one.
-        repeat = windows[4 - index]
-        print(f"model: pump {index} level moved {repeat.level_mv - windows[1].level_mv:+.4f} mV while the other "
-              f"pump stepped by {100 * GAIN_STEP:+.2f}% (the model has no such term)")
-        pumps[index] = fit_pump(windows)
-    return pumps
+        moved = readings[4 - index][index - 1].level_mv - readings[1][index - 1].level_mv
+        print(f"model: pump {index} level moved {moved:+.4f} mV while the other pump stepped by {100 * GAIN_STEP:+.2f}%")
+    return fit_pumps(readings)
 
 
 def comparator(directory):

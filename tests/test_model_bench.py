@@ -71,24 +71,45 @@ def test_drawn_params_carry_the_spread_and_seed():
 
 # PUMP FIT
 
-def windows_of(pump, points):
-    return [Window(duty, frequency, span, model.pump_level(pump, duty, frequency, span))
-            for duty, frequency, span in points]
+def plan_readings(pumps, common_mv_per_pct=0.0, freqs=(118.0, 125.0), step=1.0):
+    """Both pumps' levels in the four windows of pump_plan, each moved also by a common term
+    (VREF) that follows the sum of both duty steps."""
+    duties = [(50.0, 50.0), (50.0, 50.0), (50.0 + step, 50.0), (50.0, 50.0 + step)]
+    frequencies = [(50.0, 50.0), freqs, freqs, freqs]
+    readings = []
+    for (duty1, duty2), (freq1, freq2) in zip(duties, frequencies):
+        common = common_mv_per_pct * ((duty1 - 50.0) + (duty2 - 50.0))
+        readings.append([Window(duty, freq, 1.0, model.pump_level(pumps[index], duty, freq) + common)
+                         for index, duty, freq in ((1, duty1, freq1), (2, duty2, freq2))])
+    return readings
 
 
-def test_pump_fit_recovers_offset_gain_and_frequency_term():
-    pump = Pump(9.5, 0.0, -0.045, 1.1)
-    points = [(50.02, 50.0, 1.0), (50.03, 118.0, 0.9996), (50.53, 118.0, 0.9996)]
-    fitted = model.fit_pump(windows_of(pump, points))
-    assert fitted.gain_mv_per_pct == pytest.approx(9.5, rel=1e-6)
-    assert fitted.freq_mv_per_mhz == pytest.approx(-0.045, rel=1e-6)
-    assert fitted.offset_mv == pytest.approx(1.1, abs=1e-6)
+@pytest.mark.parametrize("pumps", [PUMPS, {1: PUMPS[2], 2: PUMPS[1]}])
+def test_pump_fit_recovers_each_pump_and_leaves_out_the_common_term(pumps):
+    fitted = model.fit_pumps(plan_readings(pumps, common_mv_per_pct=-1.3))
+    for index in (1, 2):
+        assert fitted[index].gain_mv_per_pct == pytest.approx(pumps[index].gain_mv_per_pct, rel=1e-9)
+        assert fitted[index].freq_mv_per_mhz == pytest.approx(pumps[index].freq_mv_per_mhz, rel=1e-9)
+        assert fitted[index].offset_mv == pytest.approx(pumps[index].offset_mv, abs=1e-9)
 
 
-def test_pump_fit_refuses_windows_at_one_frequency():
-    points = [(50.0, 118.0, 1.0), (50.0, 119.0, 1.0), (50.5, 118.0, 1.0)]
+def test_pump_fit_takes_a_gain_from_its_own_step_only():
+    fitted = model.fit_pumps(plan_readings(PUMPS, step=2.0))
+    assert fitted[1].gain_mv_per_pct == pytest.approx(10.0) and fitted[2].gain_mv_per_pct == pytest.approx(12.0)
+
+
+def test_pump_fit_refuses_missing_garbled_or_unstepped_windows():
+    readings = plan_readings(PUMPS)
     with pytest.raises(ModelError):
-        model.fit_pump(windows_of(PUMPS[1], points))
+        model.fit_pumps(readings[:3])
+    garbled = [list(reading) for reading in readings]
+    garbled[2][0] = Window(math.nan, 118.0, 1.0, 20.0)
+    with pytest.raises(ModelError):
+        model.fit_pumps(garbled)
+    with pytest.raises(ModelError):
+        model.fit_pumps(plan_readings(PUMPS, step=0.0))
+    with pytest.raises(ModelError):
+        model.fit_pumps(plan_readings(PUMPS, freqs=(52.0, 52.0)))
 
 
 def high_share(changes, start, stop):
