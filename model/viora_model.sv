@@ -32,6 +32,24 @@ module viora_model #(
   real offset_mv             [1:2];
   real trip16_mv;
   real weight_mv [5];
+  real freq_mean, duty_mean;               // of a drawn instance
+  real ring_duty_pct [16];                 // before the path shifts
+  real temp_c;                             // +temp=C, 27 unless given
+
+  // DRIFT WITH TEMPERATURE
+  localparam real BaseTempC = 27.0;
+
+  real end_temp_c       [2];
+  real freq_change_pct  [2];               // mean relative change
+  real freq_follow      [2];               // per % of the ring's own frequency deviation
+  real freq_drift_sigma [2];               // %, about the mean and the follow term
+  real duty_change_pct  [2];
+  real duty_follow      [2];               // per % duty of the ring's own duty deviation
+  real duty_drift_sigma [2];               // % duty
+  real drift_freq_correlation, drift_duty_correlation;   // of a ring's drift at the two ends
+  real freq_drift_z [2][16];
+  real duty_drift_z [2][16];
+  int  ends_given;
 
   // BIAS
   // The pump currents mirror IBIAS, and the gains are measured at the nominal 10 uA.
@@ -166,6 +184,8 @@ module viora_model #(
     if (!$value$plusargs({ParamsPlusarg, "=%s"}, path))
       $fatal(1, "viora_model: no parameter file, give +%s=FILE", ParamsPlusarg);
     read_parameters(path);
+    if (!$value$plusargs("temp=%f", temp_c)) temp_c = BaseTempC;
+    if (temp_c != BaseTempC) move_rings(temp_c);
   end
 
   // A record is split into words first, so that a stray character inside a number or an extra
@@ -216,14 +236,18 @@ module viora_model #(
     real   numbers [MaxWords];
     bit    ring_seen [16];
     int    rings_given, drawn_given, seed_given, coupling_given, cmp_given;
+    int    drift_correlation_given;
     int    pump_given [1:2];
-    real   freq_mean, freq_sigma, duty_mean, duty_sigma, correlation, path_sigma;
+    real   freq_sigma, duty_sigma, correlation, path_sigma;
     int    seed;
 
     file = $fopen(file_name, "r");
     if (file == 0) $fatal(1, "viora_model: cannot open the parameter file %s", file_name);
 
     {rings_given, drawn_given, seed_given, coupling_given, cmp_given} = '0;
+    {ends_given, drift_correlation_given} = '0;
+    drift_freq_correlation = 0.0;
+    drift_duty_correlation = 0.0;
     pump_given = '{0, 0};
     foreach (ring_seen[k]) ring_seen[k] = 1'b0;
     line_number = 0;
@@ -290,6 +314,24 @@ module viora_model #(
         cmp_given = 1;
         trip16_mv = numbers[1];
         for (int k = 0; k < 5; k++) weight_mv[k] = numbers[k + 2];
+      end else if (keyword == "drift") begin
+        if (count != 8 || ends_given == 2 || numbers[1] == BaseTempC || (ends_given == 1 && numbers[1] == end_temp_c[0]))
+          $fatal(1, "viora_model: %s line %0d: want 'drift TEMP_C FREQ_CHANGE_PCT FREQ_FOLLOW FREQ_SIGMA_PCT DUTY_CHANGE_PCT DUTY_FOLLOW DUTY_SIGMA_PCT' for each of two temperatures other than %0.0f C",
+                 file_name, line_number, BaseTempC);
+        end_temp_c[ends_given]       = numbers[1];
+        freq_change_pct[ends_given]  = numbers[2];
+        freq_follow[ends_given]      = numbers[3];
+        freq_drift_sigma[ends_given] = numbers[4];
+        duty_change_pct[ends_given]  = numbers[5];
+        duty_follow[ends_given]      = numbers[6];
+        duty_drift_sigma[ends_given] = numbers[7];
+        ends_given++;
+      end else if (keyword == "drift_correlation") begin
+        if (count != 3 || drift_correlation_given)
+          $fatal(1, "viora_model: %s line %0d: want one 'drift_correlation FREQ DUTY'", file_name, line_number);
+        drift_correlation_given = 1;
+        drift_freq_correlation  = numbers[1];
+        drift_duty_correlation  = numbers[2];
       end else begin
         $fatal(1, "viora_model: %s line %0d: unknown record '%s'", file_name, line_number, keyword);
       end
@@ -305,11 +347,19 @@ module viora_model #(
       $fatal(1, "viora_model: %s: %0d 'ring' lines, want all 16", file_name, rings_given);
     if (!coupling_given || !pump_given[1] || !pump_given[2] || !cmp_given)
       $fatal(1, "viora_model: %s: a 'coupling', 'pump 1', 'pump 2' or 'cmp' record is missing", file_name);
+    if ((ends_given != 0 || drift_correlation_given) && !(drawn_given && ends_given == 2 && drift_correlation_given))
+      $fatal(1, "viora_model: %s: a drawn instance takes two 'drift' records and one 'drift_correlation', or none", file_name);
+    for (int e = 0; e < ends_given; e++)
+      if (freq_drift_sigma[e] < 0.0 || duty_drift_sigma[e] < 0.0)
+        $fatal(1, "viora_model: %s: the drift at %0.1f C has a negative sigma", file_name, end_temp_c[e]);
+    if (drift_freq_correlation < -1.0 || drift_freq_correlation > 1.0 || drift_duty_correlation < -1.0
+        || drift_duty_correlation > 1.0)
+      $fatal(1, "viora_model: %s: the drift correlations lie in -1 to 1", file_name);
 
     if (drawn_given) begin
       if (freq_sigma < 0.0 || duty_sigma < 0.0 || path_sigma < 0.0 || correlation < -1.0 || correlation > 1.0)
         $fatal(1, "viora_model: %s: the sigmas must not be negative and the correlation lies in -1 to 1", file_name);
-      draw_rings(seed, freq_mean, freq_sigma, duty_mean, duty_sigma, correlation, path_sigma);
+      draw_rings(seed, freq_sigma, duty_sigma, correlation, path_sigma);
     end
 
     for (int k = 0; k < 16; k++)
@@ -322,19 +372,59 @@ module viora_model #(
   // $dist_normal works on integers, so each draw is a standard normal scaled by Scale.
   localparam int Scale = 1000000;
 
-  task draw_rings(input int seed, input real freq_mean, freq_sigma, duty_mean, duty_sigma,
-                            correlation, path_sigma);
-    real frequency, duty, path1, path2, ring_duty;
+  task draw_rings(input int seed, input real freq_sigma, duty_sigma, correlation, path_sigma);
+    real frequency, duty, path1, path2;
+    real first, second;               // at the two drift records
 
     for (int k = 0; k < 16; k++) begin
       frequency = $dist_normal(seed, 0, Scale) / real'(Scale);
       duty      = $dist_normal(seed, 0, Scale) / real'(Scale);
       path1     = $dist_normal(seed, 0, Scale) / real'(Scale);
       path2     = $dist_normal(seed, 0, Scale) / real'(Scale);
-      ring_duty = duty_mean + duty_sigma * (correlation * frequency + $sqrt(1.0 - correlation * correlation) * duty);
+      ring_duty_pct[k] = duty_mean + duty_sigma * (correlation * frequency + $sqrt(1.0 - correlation * correlation) * duty);
       freq_mhz[k]  = freq_mean + freq_sigma * frequency;
-      duty1_pct[k] = ring_duty + path_sigma * path1;
-      duty2_pct[k] = ring_duty + path_sigma * path2;
+      duty1_pct[k] = ring_duty_pct[k] + path_sigma * path1;
+      duty2_pct[k] = ring_duty_pct[k] + path_sigma * path2;
+    end
+
+    // Each ring's own drift is drawn after all the rings at 27 C, so that the 27 C instance of a
+    // seed does not depend on the drift records.
+    for (int k = 0; k < 16; k++) begin
+      first  = $dist_normal(seed, 0, Scale) / real'(Scale);
+      second = $dist_normal(seed, 0, Scale) / real'(Scale);
+      freq_drift_z[0][k] = first;
+      freq_drift_z[1][k] = drift_freq_correlation * first + $sqrt(1.0 - drift_freq_correlation ** 2) * second;
+      first  = $dist_normal(seed, 0, Scale) / real'(Scale);
+      second = $dist_normal(seed, 0, Scale) / real'(Scale);
+      duty_drift_z[0][k] = first;
+      duty_drift_z[1][k] = drift_duty_correlation * first + $sqrt(1.0 - drift_duty_correlation ** 2) * second;
+    end
+  endtask
+
+  // TEMPERATURE
+  // A ring moves from 27 C by the mean change at that end, a part (follow) of its own deviation
+  // from the instance's mean, and its own drawn drift. The path shifts do not move.
+  task move_rings(input real temp);
+    int  e;
+    real deviation_pct, freq_shift_pct, duty_shift_pct;
+
+    e = -1;
+    for (int i = 0; i < ends_given; i++)
+      if (end_temp_c[i] == temp) e = i;
+    if (e < 0)
+      $fatal(1, "viora_model: +temp=%0.3f is neither %0.0f C nor the temperature of a 'drift' record", temp, BaseTempC);
+
+    for (int k = 0; k < 16; k++) begin
+      deviation_pct  = 100.0 * (freq_mhz[k] / freq_mean - 1.0);
+      freq_shift_pct = freq_change_pct[e] + freq_follow[e] * deviation_pct + freq_drift_sigma[e] * freq_drift_z[e][k];
+      duty_shift_pct = duty_change_pct[e] + duty_follow[e] * (ring_duty_pct[k] - duty_mean)
+                       + duty_drift_sigma[e] * duty_drift_z[e][k];
+      freq_mhz[k]  = freq_mhz[k] * (1.0 + freq_shift_pct / 100.0);
+      duty1_pct[k] = duty1_pct[k] + duty_shift_pct;
+      duty2_pct[k] = duty2_pct[k] + duty_shift_pct;
+      if (freq_mhz[k] <= 0.0 || duty1_pct[k] <= 0.0 || duty1_pct[k] >= 100.0 || duty2_pct[k] <= 0.0 || duty2_pct[k] >= 100.0)
+        $fatal(1, "viora_model: at %0.1f C ring %0d has %0.3f MHz and %0.3f%% and %0.3f%% duty", temp, k, freq_mhz[k],
+               duty1_pct[k], duty2_pct[k]);
     end
   endtask
 

@@ -155,6 +155,7 @@ module viora_model_tb;
     rst_n = 1'b1;
     repeat (ResetCycles) @(negedge clk);
 
+    $display("model: temp_c=%0.3f", dut.temp_c);
     for (int k = 0; k < 16; k++)
       $display("model: ring %0d freq_mhz=%0.4f duty1_pct=%0.4f duty2_pct=%0.4f", k, dut.freq_mhz[k],
                dut.duty1_pct[k], dut.duty2_pct[k]);
