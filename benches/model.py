@@ -17,7 +17,7 @@ import macro  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 from challenge_plan import read_plan  # noqa: E402
-from puf import PufError, phi_magnitude, uniqueness  # noqa: E402
+from puf import DUTY_BITS, FREQ_BITS, PufError, flip_percent, phi_magnitude, uniqueness  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ["model/viora_osc_model.sv", "model/viora_sel_model.sv", "model/viora_pump_model.sv",
@@ -132,10 +132,13 @@ def params_text(rings, coupling, pumps, comparator):
     return "\n".join(lines + _common_records(coupling, pumps, comparator)) + "\n"
 
 
-def drawn_params_text(spread, seed, coupling, pumps, comparator):
-    """The model's parameter file for one instance drawn from a sample's spreads."""
+def drawn_params_text(spread, seed, coupling, pumps, comparator, drifts=None):
+    """The model's parameter file for one instance drawn from a sample's spreads, with the rings'
+    drift to each end of the temperature range if drifts is given."""
     lines = [f"rings {_numbers(spread.freq_mean_mhz, spread.freq_sigma_mhz, spread.duty_mean_pct, spread.duty_sigma_pct, spread.correlation, spread.path_sigma_pct)}",
              f"seed {int(seed)}"]
+    if drifts is not None:
+        lines += drifts.records()
     return "\n".join(lines + _common_records(coupling, pumps, comparator)) + "\n"
 
 
@@ -756,14 +759,191 @@ def agreement(directory, corner, seed):
 
 
 # PUF STATISTICS
+# The rings are run again at each end of the temperature range with the same deck and seed, so
+# with the same mismatch, and the model moves each drawn ring by what the sixteen rings did. The
+# pumps and the comparator keep their 27 C fit at both ends.
+
+BASE_TEMP_C = 27.0
+END_TEMPS_C = (-40.0, 105.0)
+_TEMP_LINE = re.compile(r"^[ \t]*\.temp[ \t]+(\S*)[ \t]*$", re.M | re.I)
+
+
+@dataclass(frozen=True)
+class Drift:
+    temp_c: float
+    freq_change_pct: float          # mean relative change from 27 C
+    freq_follow: float              # per % of a ring's own deviation from the mean at 27 C
+    freq_sigma_pct: float           # of a ring's own change about the two terms above
+    duty_change_pct: float
+    duty_follow: float
+    duty_sigma_pct: float
+
+
+@dataclass(frozen=True)
+class Drifts:
+    ends: tuple
+    freq_correlation: float         # of a ring's own change at the two ends
+    duty_correlation: float
+
+    def records(self):
+        if len(self.ends) != 2 or self.ends[0].temp_c == self.ends[1].temp_c:
+            raise ModelError("the model takes a drift at each of two temperatures")
+        lines = [f"drift {end.temp_c:g} " + _numbers(end.freq_change_pct, end.freq_follow, end.freq_sigma_pct,
+                                                     end.duty_change_pct, end.duty_follow, end.duty_sigma_pct)
+                 for end in self.ends]
+        return lines + [f"drift_correlation {_numbers(self.freq_correlation, self.duty_correlation)}"]
+
+
+def header_temperature(text):
+    found = _TEMP_LINE.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the header has {len(found)} .temp lines, one expected")
+    if re.search(r"^[ \t]*\.options?\b.*\btemp\s*=", text, re.M | re.I):
+        raise ModelError("the header also sets the temperature in an .option line")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ModelError(f"the header's .temp '{found[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"the header's .temp '{found[0]}' is not a number")
+    return value
+
+
+def header_at_temperature(text, temp_c):
+    """The same header, so the same models and seed, with its one .temp line set to temp_c."""
+    header_temperature(text)
+    return _TEMP_LINE.sub(f".temp {temp_c:g}", text)
+
+
+def rings_at(directory, temp_c):
+    """all_rings at another temperature, in a folder of its own."""
+    folder = directory / f"rings_{temp_name(temp_c)}"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_at_temperature(Path(setting("SIGNOFF_HEADER")).read_text(), temp_c))
+    plain = os.environ["SIGNOFF_HEADER"]
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    try:
+        return all_rings(folder)
+    finally:
+        os.environ["SIGNOFF_HEADER"] = plain
+
+
+def _ring_arrays(figures, what):
+    frequencies = np.array([f for f, _ in figures], dtype=float)
+    duties = np.array([d for _, d in figures], dtype=float)
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(duties)) and np.all(frequencies > 0)):
+        raise ModelError(f"a ring figure {what} is not a positive number")
+    return frequencies, duties
+
+
+def fit_change(deviation, change):
+    """Mean, slope on the deviation and residual sigma of each ring's change, and the residuals.
+
+    The deviation has zero mean, so the mean and the slope do not mix.
+    """
+    spread_squared = float(np.dot(deviation, deviation))
+    if not spread_squared > 0:
+        raise ModelError("identical rings give no slope")
+    mean = float(np.mean(change))
+    slope = float(np.dot(deviation, change - mean) / spread_squared)
+    residuals = change - mean - slope * deviation
+    return mean, slope, float(np.sqrt(np.sum(residuals ** 2) / (len(change) - 2))), residuals
+
+
+def drift(base, end, temp_c):
+    """Drift of the rings from base (27 C) to end (temp_c), both as (MHz, %) a ring, in ring order;
+    returned with the frequency and duty residuals."""
+    if len(base) != len(end) or len(base) < 4:
+        raise ModelError(f"{len(base)} rings at 27 C and {len(end)} at {temp_c:g} C, the same four or more expected")
+    base_freq, base_duty = _ring_arrays(base, "at 27 C")
+    end_freq, end_duty = _ring_arrays(end, f"at {temp_c:g} C")
+    freq = fit_change(100.0 * (base_freq / np.mean(base_freq) - 1.0), 100.0 * (end_freq / base_freq - 1.0))
+    duty = fit_change(base_duty - np.mean(base_duty), end_duty - base_duty)
+    return Drift(float(temp_c), *freq[:3], *duty[:3]), freq[3], duty[3]
+
+
+def _correlation(first, second, what):
+    if not (np.std(first) > 0 and np.std(second) > 0):
+        raise ModelError(f"the rings' own {what} change has no spread at one end, so it has no correlation")
+    return float(np.corrcoef(first, second)[0, 1])
+
+
+def drifts(base, ends):
+    """The model's drift records from the rings at 27 C and at each of two ends (a dict by temperature)."""
+    if len(ends) != 2:
+        raise ModelError(f"rings at {len(ends)} ends, two expected")
+    fitted = [drift(base, ends[temp], temp) for temp in sorted(ends)]
+    return Drifts(tuple(found for found, _, _ in fitted),
+                  _correlation(fitted[0][1], fitted[1][1], "frequency"),
+                  _correlation(fitted[0][2], fitted[1][2], "duty"))
+
+
+def temp_name(temp_c):
+    return f"{'m' if temp_c < 0 else ''}{abs(temp_c):g}c"
+
+
+def print_drifts(found):
+    for end in found.ends:
+        name = temp_name(end.temp_c)
+        print(f"model: rings at {end.temp_c:g} C against 27 C: frequency {end.freq_change_pct:+.3f}% "
+              f"{end.freq_follow:+.4f} of the own deviation, sigma {end.freq_sigma_pct:.4f}%; duty "
+              f"{end.duty_change_pct:+.4f}% {end.duty_follow:+.4f} of the own deviation, sigma {end.duty_sigma_pct:.4f}% (schematic)")
+        for quantity in ("freq", "duty"):
+            for term, unit in (("change", "_pct"), ("follow", ""), ("sigma", "_pct")):
+                print(f"ring_{quantity}_{term}_{name}{unit} = {getattr(end, f'{quantity}_{term}{unit}'):.4f}")
+    print(f"model: correlation of a ring's own change at the two ends: frequency {found.freq_correlation:+.3f}, "
+          f"duty {found.duty_correlation:+.3f} (schematic)")
+
+
+def parse_temperature(text, temp_c):
+    """Checks that a model run ran at temp_c."""
+    found = re.findall(r"^model: temp_c=(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise ModelError(f"{len(found)} temp_c lines from the model, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ModelError(f"garbled temp_c line from the model: {found[0]}") from None
+    if not abs(value - temp_c) < 1e-6:
+        raise ModelError(f"the model ran at {value:g} C, not {temp_c:g} C")
+
+
+def instance_responses(directory, compiled, params):
+    """Trim code and the whole responses at 27 C and at each end with the 27 C code."""
+    output = run_model(directory, compiled, params, "+response", f"+trim={TRIM_RING}")
+    parse_temperature(output, BASE_TEMP_C)
+    code, bits = parse_response_bits(output)
+    responses = {BASE_TEMP_C: bits}
+    for temp in END_TEMPS_C:
+        output = run_model(directory, compiled, params, "+response", f"+code={code}", f"+temp={temp:g}")
+        parse_temperature(output, temp)
+        found, responses[temp] = parse_response_bits(output)
+        if found != code:
+            raise ModelError(f"the model ran at code {found} at {temp:g} C, not the 27 C code {code}")
+    return code, responses
+
 
 def statistics(directory, seed):
     start = cpu_seconds()
+    base_temp = header_temperature(Path(setting("SIGNOFF_HEADER")).read_text())
+    if base_temp != BASE_TEMP_C:
+        raise ModelError(f"the header runs at {base_temp:g} C, and the instances trim at {BASE_TEMP_C:g} C")
     figures = all_rings(directory)
     for k, (frequency, duty) in enumerate(figures):
         print(f"model: ring {k} alone with all sixteen running: {frequency:.3f} MHz, {duty:.4f}% on its node (schematic)")
     rings = spread(figures)
     start = report_cpu("sixteen rings", start)
+
+    # RINGS AT THE ENDS
+    ends = {}
+    for temp in END_TEMPS_C:
+        ends[temp] = rings_at(directory, temp)
+        for k, (frequency, duty) in enumerate(ends[temp]):
+            print(f"model: ring {k} at {temp:g} C: {frequency:.3f} MHz, {duty:.4f}% on its node (schematic)")
+        start = report_cpu(f"sixteen rings at {temp:g} C", start)
+    ring_drifts = drifts(figures, ends)
+    print_drifts(ring_drifts)
 
     # Every drawn instance takes the same duty path, so its draws need not be the macro's.
     pumps = duty_path(directory, rings.freq_mean_mhz, rings.freq_mean_mhz)
@@ -771,7 +951,10 @@ def statistics(directory, seed):
     trips = comparator(directory)
     start = report_cpu("comparator", start)
     print_parameters(pumps, trips)
-    refuse(validity_faults({f"ring {k}": f for k, (f, _) in enumerate(figures)}, pumps, trips, rings.freq_mean_mhz))
+    frequencies = {f"ring {k}": f for k, (f, _) in enumerate(figures)}
+    for temp in END_TEMPS_C:
+        frequencies.update({f"ring {k} at {temp:g} C": f for k, (f, _) in enumerate(ends[temp])})
+    refuse(validity_faults(frequencies, pumps, trips, rings.freq_mean_mhz))
 
     print(f"freq_mean_mhz = {rings.freq_mean_mhz:.4f}")
     print(f"freq_sigma_mhz = {rings.freq_sigma_mhz:.4f}")
@@ -780,25 +963,32 @@ def statistics(directory, seed):
     print(f"correlation = {rings.correlation:.4f}")
 
     compiled = build_model(directory)
-    responses = []
+    responses = {temp: [] for temp in (BASE_TEMP_C, *END_TEMPS_C)}
     codes = []
     for instance in range(1, INSTANCES + 1):
         params = directory / f"params_{instance}.txt"
-        params.write_text(drawn_params_text(rings, instance, (0.0, 0.0), pumps, trips))
-        output = run_model(directory, compiled, params.name, "+response", f"+trim={TRIM_RING}")
-        code, bits = parse_response_bits(output)
+        params.write_text(drawn_params_text(rings, instance, (0.0, 0.0), pumps, trips, ring_drifts))
+        code, found = instance_responses(directory, compiled, params.name)
         codes.append(code)
-        responses.append(bits)
-    report_cpu(f"{INSTANCES} model instances", start)
-    freq_bits = [bit for bits in responses for bit in bits[:120]]
-    duty_bits = [bit for bits in responses for bit in bits[120:]]
+        for temp, bits in found.items():
+            responses[temp].append(bits)
+    report_cpu(f"{INSTANCES} model instances at three temperatures", start)
+    typical = responses[BASE_TEMP_C]
+    freq_bits = [bit for bits in typical for bit in bits[:120]]
+    duty_bits = [bit for bits in typical for bit in bits[120:]]
     print(f"model: trim codes of the instances {' '.join(map(str, codes))}")
-    print(f"uniqueness_pct = {uniqueness(responses):.4f}")
+    print(f"uniqueness_pct = {uniqueness(typical):.4f}")
     print(f"phi_abs = {phi_magnitude(freq_bits, duty_bits):.4f}")
 
-    # TEMPERATURE
-    print("model: the model has no temperature input, so the bits that flip between -40 C and 105 C "
-          "at the 27 C code are not run")
+    # FLIPS AT THE 27 C CODE
+    cold, hot = (responses[temp] for temp in END_TEMPS_C)
+    ends_text = ", ".join(f"{temp:g} C against 27 C {flip_percent(responses[temp], typical):.4f}% "
+                          f"(frequency {flip_percent(responses[temp], typical, FREQ_BITS):.4f}%, "
+                          f"duty {flip_percent(responses[temp], typical, DUTY_BITS):.4f}%)" for temp in END_TEMPS_C)
+    print(f"model: bits that flip between -40 C and 105 C at the 27 C code, over {INSTANCES} instances: "
+          f"{flip_percent(cold, hot):.4f}% (frequency {flip_percent(cold, hot, FREQ_BITS):.4f}%, duty "
+          f"{flip_percent(cold, hot, DUTY_BITS):.4f}%); {ends_text}; pumps and comparator at their 27 C fit")
+    print(f"flips_pct = {flip_percent(cold, hot):.4f}")
 
 
 def main():

@@ -3,6 +3,10 @@ import numbers
 from itertools import combinations
 
 
+FREQ_BITS = slice(0, 120)          # of a whole 240-bit response
+DUTY_BITS = slice(120, 240)
+
+
 class PufError(ValueError):
     pass
 
@@ -52,3 +56,25 @@ def phi(first, second):
 
 def phi_magnitude(first, second):
     return abs(phi(first, second))
+
+
+def flip_percent(first, second, bits=slice(None)):
+    """Bits that differ between each instance's two responses, in percent of all the bits compared.
+
+    first and second hold one response an instance, in the same order; bits picks the part of
+    each response that is compared.
+    """
+    if len(first) != len(second) or not first:
+        raise PufError(f"{len(first)} and {len(second)} responses, the same number of one or more expected")
+    differ = compared = 0
+    for index, (one, other) in enumerate(zip(first, second)):
+        one = checked_bits(one, f"first response {index}")
+        other = checked_bits(other, f"second response {index}")
+        if len(one) != len(other):
+            raise PufError(f"instance {index} has responses of {len(one)} and {len(other)} bits")
+        one, other = one[bits], other[bits]
+        if not one:
+            raise PufError(f"instance {index} has no bits in the part compared")
+        differ += sum(a != b for a, b in zip(one, other))
+        compared += len(one)
+    return 100 * differ / compared
