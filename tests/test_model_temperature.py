@@ -28,13 +28,14 @@ def runner(tmp_path_factory):
 
 
 def run(runner, params, *plusargs):
-    return subprocess.run(["vvp", "-n", str(runner), f"+params={params}", "+response", "+code=16", *plusargs],
-                          cwd=ROOT, capture_output=True, text=True)
+    """The model's rings after reset, with no response run."""
+    return subprocess.run(["vvp", "-n", str(runner), f"+params={params}", f"+sequence={CASES / 'model_no_challenge.txt'}",
+                           *plusargs], cwd=ROOT, capture_output=True, text=True)
 
 
 def rings_at(runner, params, *plusargs):
     result = run(runner, params, *plusargs)
-    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.returncode == 0 and "model: finished" in result.stdout, result.stdout + result.stderr
     return {int(k): tuple(map(float, values)) for k, *values in RING.findall(result.stdout)}
 
 
@@ -131,7 +132,7 @@ def test_a_wrong_temperature_or_drift_record_stops_the_model(runner, tmp_path, p
     result = run(runner, variant(tmp_path, DRIFT.replace(old, new)), *plusargs)
     assert result.returncode != 0
     assert "viora_model:" in result.stdout + result.stderr
-    assert "model: response_bits" not in result.stdout
+    assert "model: finished" not in result.stdout
 
 
 def test_measured_rings_take_no_drift(runner, tmp_path):
