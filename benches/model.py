@@ -815,12 +815,18 @@ def header_at_temperature(text, temp_c):
     return _TEMP_LINE.sub(f".temp {temp_c:g}", text)
 
 
+def temp_name(temp_c):
+    return f"{'m' if temp_c < 0 else ''}{abs(temp_c):g}c"
+
+
 def rings_at(directory, temp_c):
     """all_rings at another temperature, in a folder of its own."""
     folder = directory / f"rings_{temp_name(temp_c)}"
     folder.mkdir(exist_ok=True)
     header = folder / "header.spice"
     header.write_text(header_at_temperature(Path(setting("SIGNOFF_HEADER")).read_text(), temp_c))
+
+    # macro.deck_head takes the header from the environment, so it is swapped for this run only.
     plain = os.environ["SIGNOFF_HEADER"]
     os.environ["SIGNOFF_HEADER"] = str(header)
     try:
@@ -877,10 +883,6 @@ def drifts(base, ends):
     return Drifts(tuple(found for found, _, _ in fitted),
                   _correlation(fitted[0][1], fitted[1][1], "frequency"),
                   _correlation(fitted[0][2], fitted[1][2], "duty"))
-
-
-def temp_name(temp_c):
-    return f"{'m' if temp_c < 0 else ''}{abs(temp_c):g}c"
 
 
 def print_drifts(found):
