@@ -17,7 +17,7 @@ import macro  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 from challenge_plan import read_plan  # noqa: E402
-from puf import DUTY_BITS, FREQ_BITS, PufError, flip_percent, phi_magnitude, uniqueness  # noqa: E402
+from puf import PufError, phi_magnitude, uniqueness  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = ["model/viora_osc_model.sv", "model/viora_sel_model.sv", "model/viora_pump_model.sv",
@@ -762,6 +762,8 @@ def agreement(directory, corner, seed):
 # The rings are run again at each end of the temperature range with the same deck and seed, so
 # with the same mismatch, and the model moves each drawn ring by what the sixteen rings did. The
 # pumps and the comparator keep their 27 C fit at both ends.
+
+from puf import DUTY_BITS, FREQ_BITS, flip_percent  # noqa: E402
 
 BASE_TEMP_C = 27.0
 END_TEMPS_C = (-40.0, 105.0)
