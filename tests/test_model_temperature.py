@@ -114,6 +114,13 @@ def test_the_model_reports_the_temperature_it_ran_at(runner):
         model.parse_temperature(result.stdout, -40.0)
 
 
+@pytest.mark.parametrize("text", ["model: finished\n", "model: temp_c=1O5.000\n",
+                                  "model: temp_c=105.000\nmodel: temp_c=105.000\n"])
+def test_a_missing_or_garbled_temperature_line_fails(text):
+    with pytest.raises(ModelError):
+        model.parse_temperature(text, 105.0)
+
+
 @pytest.mark.parametrize("plusargs, old, new", [
     (["+temp=50"], "", ""),
     (["+temp=-40"], "drift 105 -7.0 0.0 0.0 0.6 0.0 0.0\n", ""),
