@@ -527,44 +527,57 @@ PROBES = "v(xduty.v1) v(xduty.v2) v(dout)"
 EXTRA_PROBES = "v(in1) v(in2) v(vref)"
 
 
+# The logic's gates open and close just after a rising ring edge, by the synchroniser's delay
+# (the pair deck's bridges and flops; path 2 enters 90 ps later, as in the logic's wrapper). The
+# pump windows gate their sources the same way, because a pump's charge at the gate edges depends
+# on the input's level there: gated while the input was low, the windows put the offsets of slow_cold
+# sample 2 1.6 mV apart from the transistors' (design notes, Model bench).
+GATE_DELAY_S = (0.045e-9, 0.135e-9)
+
+
 def pump_sequence(windows):
     """Reset and one window for each pair ((period 1, duty 1), (period 2, duty 2)), the inputs
     driven by sources.
 
-    Each pump is enabled for a whole number of its own input periods, so the duty that it
-    integrates is the one that its source sets. Pump 2 starts PHASE of pump 1's period later, so
-    that the two inputs' edges do not fall together, as they never do for long between two rings
-    at different frequencies: with coincident edges the first attempt's pumps split their gain
-    unevenly (design notes, Model bench).
+    Each pump's gate spans a whole number of its own input periods, from just after one rising
+    input edge to just after another, so the duty that it integrates is the one that its source
+    sets. Pump 2 starts PHASE of pump 1's period later, so that the two inputs' edges do not fall
+    together, as they never do for long between two rings at different frequencies: with
+    coincident edges the first attempt's pumps split their gain unevenly (design notes).
     """
     sequence = trim.Sequence()
     spans = []
+    releases = []
     for window in windows:
         sequence.reset(RESET_NS * trim.NS)
+        releases.append(sequence.now - 20 * trim.NS)
         first = sequence.now
         pair = []
         for index, (period, duty) in enumerate(window):
             name = f"IN{index + 1}"
-            start = first + index * PHASE * window[0][0]
+            origin = first + index * PHASE * window[0][0]
             cycles = round(trim.WINDOW / period)
-            stop = start + cycles * period
-            sequence.set(f"EN{index + 1}", start, 1)
-            for cycle in range(cycles):
-                rise = start + (cycle + 0.2) * period
+            for cycle in range(cycles + 1):
+                rise = origin + (cycle + 0.2) * period
                 sequence.set(name, rise, 1)
                 sequence.set(name, rise + duty * period, 0)
+            start = origin + 0.2 * period + GATE_DELAY_S[index]
+            stop = start + cycles * period
+            sequence.set(f"EN{index + 1}", start, 1)
             sequence.set(f"EN{index + 1}", stop, 0)
             pair.append((start, stop))
         sequence.now = max(stop for _, stop in pair) + 80 * trim.NS
         spans.append(tuple(pair))
+    sequence.releases = releases
     return sequence, spans
 
 
 # A reset shares the held levels with VREF, which then needs a few hundred nanoseconds to settle.
 # Released after the trim bench's 100 ns, the pumps started the next window up to 15 mV away from
-# where the first window, after the operating point, started (its release kick included).
+# where they started the first, after the operating point. VREF at each release must lie within
+# START_LIMIT_MV of VREF at the first.
 RESET_NS = 800.0
-START_LIMIT_MV = 0.5          # 0.05% duty at 10 mV/%
+START_LIMIT_MV = 0.1
 
 
 def pump_windows(directory, windows, name="pumps"):
@@ -593,18 +606,17 @@ def pump_windows(directory, windows, name="pumps"):
     time = waves["time"]
     if time[-1] < sequence.now - 1e-9:
         raise ModelError(f"{name} stopped at {time[-1]:.4e} s")
+    released = [np.interp(release - 1e-9, time, waves["v(vref)"]) for release in sequence.releases]
+    for index, level in enumerate(released):
+        if abs(level - released[0]) > START_LIMIT_MV * 1e-3:
+            raise ModelError(f"VREF at the release of window {index + 1} lay {1000 * (level - released[0]):+.3f} mV "
+                             "from VREF at the first, so the reset before it was too short")
     readings = []
-    first = {}
     for pair in spans:
         at = max(stop for _, stop in pair) + HOLD_NS * 1e-9
         reading = []
         for index, (start, stop) in enumerate(pair, start=1):
             frequency, duty = measure.square_wave(time, waves[f"v(in{index})"], 0.5 * vdd, start, stop)
-            before = np.interp(start, time, waves[f"v(xduty.v{index})"]) - np.interp(start, time, waves["v(vref)"])
-            first.setdefault(index, before)
-            if abs(before - first[index]) > START_LIMIT_MV * 1e-3:
-                raise ModelError(f"pump {index} starts a window {1000 * (before - first[index]):+.3f} mV from where "
-                                 "it started the first, so its reset was too short")
             level = np.interp(at, time, waves[f"v(xduty.v{index})"]) - np.interp(at, time, waves["v(vref)"])
             reading.append(Window(duty, frequency * 1e-6, (stop - start) * 1e6, 1000.0 * float(level)))
         readings.append(reading)

@@ -115,21 +115,32 @@ def test_pump_fit_refuses_missing_garbled_or_unstepped_windows():
 def high_share(changes, start, stop):
     high = 0.0
     for (time, level), (following, _) in zip(changes, changes[1:] + [(math.inf, 0)]):
-        if level and start <= time < stop:
-            high += min(following, stop) - time
+        if level:
+            high += max(0.0, min(following, stop) - max(time, start))
     return high / (stop - start)
 
 
 def test_window_sequence_integrates_each_pumps_duty_over_its_own_whole_periods():
-    sequence, spans = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5)),
-                                           ((1e-6 / 118.0, 0.51), (1e-6 / 121.0, 0.495))])
+    period1, period2 = 1e-6 / 118.0, 1e-6 / 121.0
+    sequence, spans = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5)), ((period1, 0.51), (period2, 0.495))])
     (start1, stop1), (start2, stop2) = spans[1]
     assert round((stop1 - start1) * 118.0e6) == 118 and round((stop2 - start2) * 121.0e6) == 121
-    assert start2 - start1 == pytest.approx(model.PHASE * 1e-6 / 118.0)
+    origin = start1 - 0.2 * period1 - model.GATE_DELAY_S[0]
+    assert start2 == pytest.approx(origin + model.PHASE * period1 + 0.2 * period2 + model.GATE_DELAY_S[1])
     assert high_share(sequence.changes["IN1"], start1, stop1) == pytest.approx(0.51, rel=1e-9)
     assert high_share(sequence.changes["IN2"], start2, stop2) == pytest.approx(0.495, rel=1e-9)
     assert sequence.changes["EN1"][-2:] == [(start1, 1), (stop1, 0)]
     assert sequence.changes["EN2"][-2:] == [(start2, 1), (stop2, 0)]
+
+
+def test_each_gate_opens_and_closes_just_after_a_rising_input_edge():
+    sequence, spans = model.pump_sequence([((1e-6 / 118.0, 0.5), (1e-6 / 121.0, 0.5))])
+    for index, (start, stop) in enumerate(spans[0]):
+        rises = [time for time, level in sequence.changes[f"IN{index + 1}"] if level == 1]
+        for edge in (start, stop):
+            before = max(time for time in rises if time < edge)
+            assert edge - before == pytest.approx(model.GATE_DELAY_S[index], abs=1e-15)
+    assert sequence.releases == [spans[0][0][0] - 0.2e-6 / 118.0 - model.GATE_DELAY_S[0] - 20e-9]
 
 
 def test_no_input_edge_of_one_pump_meets_one_of_the_other():
