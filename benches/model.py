@@ -572,11 +572,11 @@ def pump_sequence(windows):
     return sequence, spans
 
 
-# A reset shares the held levels with VREF, which then needs a few hundred nanoseconds to settle.
+# A reset shares the held levels with VREF, which then settles with about 220 ns (slow_cold).
 # Released after the trim bench's 100 ns, the pumps started the next window up to 15 mV away from
 # where they started the first, after the operating point. VREF at each release must lie within
 # START_LIMIT_MV of VREF at the first.
-RESET_NS = 800.0
+RESET_NS = 2000.0
 START_LIMIT_MV = 0.1
 
 
