@@ -42,6 +42,7 @@ GAIN_STEP = 0.01             # each pump alone up by this duty in its gain windo
 PHASE = 0.37                 # pump 2 starts this part of pump 1's period later
 INSTANCES = 40
 TRIM_RING = 0                # the puf bench's instances trim on this ring
+PUF_PAIR = (0, 1)            # the puf bench's duty path is measured behind these rings' selector inputs
 
 
 class ModelError(RuntimeError):
@@ -343,12 +344,13 @@ def macro_body():
     return lines
 
 
-def pair_netlist(pair):
-    """Bias, duty path, selectors and the two rings of the pair, with their wire loads, duty path first."""
+def pair_netlist(pair, rings=True):
+    """Bias, duty path, selectors and the two rings of the pair, with their wire loads, duty path
+    first. Without rings, the ring outputs are left for the deck to drive."""
     first, second = pair
     if first == second or not all(0 <= k < 16 for k in pair):
         raise ModelError(f"pair {pair} is not two of the sixteen rings")
-    rings = {f"OSC{k}" for k in pair}
+    with_rings, rings = rings, {f"OSC{k}" for k in pair}
     body = {line.split()[0].lower(): line for line in macro_body()}
     for name in (*FIRST, "xsel1", "xsel2", f"xosc{first}", f"xosc{second}"):
         if name not in body:
@@ -357,7 +359,8 @@ def pair_netlist(pair):
     for path in (1, 2):
         words = body[f"xsel{path}"].split()
         kept.append(" ".join(["VSS" if word.startswith("OSC") and word not in rings else word for word in words]))
-    kept += [body[f"xosc{first}"], body[f"xosc{second}"]]
+    if with_rings:
+        kept += [body[f"xosc{first}"], body[f"xosc{second}"]]
     nets = rings | {f"EN{k}" for k in pair} | {"OUT1", "OUT2", "GATE1", "GATE2", "PUMP_RST", "CMP_CLK", "CMP_CLR"}
     nets |= {f"SEL{path}_{k}" for path in (1, 2) for k in range(16)}
     kept += [line for name, line in body.items() if name.startswith("xw_") and line.split()[1] in nets]
@@ -367,12 +370,12 @@ def pair_netlist(pair):
 PAIR_FLOP = ".model pair_flop d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0"
 
 
-def pair_drivers(pair, enables, window=None):
+def pair_drivers(pair, enables, windows=()):
     """The logic's part in a pair deck: enables and selects behind kit buffers, the counters' load,
-    and, for a window, PUMP_RST released and each path's GATE from a two-flop synchroniser on its
-    own ring input, as the logic's viora_logic_path clocks it, so that each pump integrates whole
-    cycles. enables maps each ring to the PWL of its EN line; window is (start, stop) in ns."""
-    first, second = pair
+    and, for each window (start, stop) in ns, PUMP_RST released 20 ns before it and each path's
+    GATE from a two-flop synchroniser on its own ring input, as the logic's viora_logic_path
+    clocks it, so that each pump integrates whole cycles. PUMP_RST is raised again RESET_AFTER_NS
+    after a window, unless it is the last. enables maps each ring to the PWL of its EN line."""
     lines = [".model pair_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
              ".model pair_in2 adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p",
              ".model pair_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
@@ -380,12 +383,17 @@ def pair_drivers(pair, enables, window=None):
     levels = {f"EN{k}": enables[k] for k in pair}
     levels |= {f"SEL{path}_{k}": ("{vdd}" if k == pair[path - 1] else "0") for path in (1, 2) for k in range(16)}
     levels |= {"CMP_CLK": "0", "CMP_CLR": "{vdd}"}
-    if window is None:
+    if not windows:
         levels |= {"PUMP_RST": "{vdd}", "GATE1": "0", "GATE2": "0"}
     else:
-        start, stop = window
-        levels["PUMP_RST"] = f"pwl(0 {{vdd}} {start - 20:.1f}n {{vdd}} {start - 19.9:.1f}n 0)"
-        lines += [f"vwindow WINDOW VSS pwl(0 0 {start:.1f}n 0 {start + 0.1:.1f}n {{vdd}} {stop:.1f}n {{vdd}} {stop + 0.1:.1f}n 0)",
+        reset, window = ["0 {vdd}"], ["0 0"]
+        for index, (start, stop) in enumerate(windows):
+            reset += [f"{start - 20:.1f}n {{vdd}}", f"{start - 19.9:.1f}n 0"]
+            if index < len(windows) - 1:
+                reset += [f"{stop + RESET_AFTER_NS:.1f}n 0", f"{stop + RESET_AFTER_NS + 0.1:.1f}n {{vdd}}"]
+            window += [f"{start:.1f}n 0", f"{start + 0.1:.1f}n {{vdd}}", f"{stop:.1f}n {{vdd}}", f"{stop + 0.1:.1f}n 0"]
+        levels["PUMP_RST"] = f"pwl({' '.join(reset)})"
+        lines += [f"vwindow WINDOW VSS pwl({' '.join(window)})",
                   "awindow [WINDOW OUT1] [d_window d_out1] pair_in", "aout2 [OUT2] [d_out2] pair_in2"]
         for path in (1, 2):
             lines += [f"ameta{path} d_window d_out{path} null null d_meta{path} null pair_flop",
@@ -394,21 +402,28 @@ def pair_drivers(pair, enables, window=None):
     for net, level in levels.items():
         lines += [f"v{net.lower()} drive_{net.lower()} VSS {level}",
                   f"xbuf_{net.lower()} {net} drive_{net.lower()} VDD VSS sg13g2_buf_1"]
-    code = TYPICAL_CODE
-    lines += [f"vtrim{bit} TRIM{bit} VSS {'{vdd}' if level else 0}" for bit, level in enumerate(measure.code_bits(code))]
+    lines += [f"vtrim{bit} TRIM{bit} VSS {'{vdd}' if level else 0}" for bit, level in enumerate(measure.code_bits(TYPICAL_CODE))]
     # Each path clocks four flops in the synthesised logic (about 11 fF), as in the logic's wrapper.
     lines += [f"xload_out{path} out{path}_load OUT{path} VDD VSS sg13g2_inv_4" for path in (1, 2)]
     lines.append("rcmp_out CMP_OUT VSS 1meg")
     return lines
 
 
-def pair_deck(directory, name, pair, enables, saves, stop_ns, window=None):
-    """Runs one pair deck at the references' converged settings and returns its waves."""
+def wrapped_pwl(name, node, points):
+    """A PWL source over continuation lines, times in ns to the femtosecond."""
+    pairs = [f"{time:.6f}n {level}" for time, level in points]
+    rows = [" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return [f"{name} {node} VSS pwl({rows[0]}", *[f"+ {row}" for row in rows[1:]], "+ )"]
+
+
+def pair_deck(directory, name, pair, enables, saves, stop_ns, windows=(), drivers=(), options=None):
+    """Runs one pair deck and returns its waves. Given drivers (deck lines that drive the ring
+    outputs), the rings themselves are left out."""
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / macro.STDCELLS
     lines = [f"* VIORA pair {pair[0]:x}{pair[1]:x} for the model", f".include {setting('SIGNOFF_HEADER')}",
              f".include {setting('SIGNOFF_NETLIST')}", f".include {cells}", "", *macro.SUPPLY, "",
-             "* PAIR INSTANCE", *pair_netlist(pair), *macro.BIAS_PIN, "", "* LOGIC STAND-IN",
-             *pair_drivers(pair, enables, window), *macro.RSHUNT, f".option {RESPONSE_OPTIONS}", "",
+             "* PAIR INSTANCE", *pair_netlist(pair, rings=not drivers), *macro.BIAS_PIN, "", "* LOGIC STAND-IN",
+             *pair_drivers(pair, enables, windows), *drivers, *macro.RSHUNT, f".option {options or RESPONSE_OPTIONS}", "",
              ".save " + " ".join(f"v({node})" for node in saves), f".tran 1n {stop_ns:.0f}n", ".end"]
     deck = directory / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -523,122 +538,100 @@ def duty_first(text):
     return "\n".join(lines) + "\n"
 
 
-PROBES = "v(xduty.v1) v(xduty.v2) v(dout)"
-EXTRA_PROBES = "v(in1) v(in2) v(vref)"
 
 
-# The logic's gates open and close just after a rising ring edge, by the synchroniser's delay
-# (the pair deck's bridges and flops; path 2 enters 90 ps later, as in the logic's wrapper). The
-# pump windows gate their sources the same way, because a pump's charge at the gate edges depends
-# on the input's level there: gated while the input was low, the windows put the offsets of slow_cold
-# sample 2 1.6 mV apart from the transistors' (design notes, Model bench).
-GATE_DELAY_S = (0.045e-9, 0.135e-9)
-
-
-def pump_sequence(windows):
-    """Reset and one window for each pair ((period 1, duty 1), (period 2, duty 2)), the inputs
-    driven by sources.
-
-    Each pump's gate spans a whole number of its own input periods, from just after one rising
-    input edge to just after another, so the duty that it integrates is the one that its source
-    sets. Pump 2 starts PHASE of pump 1's period later, so that the two inputs' edges do not fall
-    together, as they never do for long between two rings at different frequencies: with
-    coincident edges the first attempt's pumps split their gain unevenly (design notes).
-    """
-    sequence = trim.Sequence()
-    spans = []
-    releases = []
-    for window in windows:
-        sequence.reset(RESET_NS * trim.NS)
-        releases.append(sequence.now - 20 * trim.NS)
-        first = sequence.now
-        pair = []
-        for index, (period, duty) in enumerate(window):
-            name = f"IN{index + 1}"
-            origin = first + index * PHASE * window[0][0]
-            cycles = round(trim.WINDOW / period)
-            for cycle in range(cycles + 1):
-                rise = origin + (cycle + 0.2) * period
-                sequence.set(name, rise, 1)
-                sequence.set(name, rise + duty * period, 0)
-            start = origin + 0.2 * period + GATE_DELAY_S[index]
-            stop = start + cycles * period
-            sequence.set(f"EN{index + 1}", start, 1)
-            sequence.set(f"EN{index + 1}", stop, 0)
-            pair.append((start, stop))
-        sequence.now = max(stop for _, stop in pair) + 80 * trim.NS
-        spans.append(tuple(pair))
-    sequence.releases = releases
-    return sequence, spans
-
-
-# A reset shares the held levels with VREF, which then settles with about 220 ns (slow_cold).
-# Released after the trim bench's 100 ns, the pumps started the next window up to 15 mV away from
-# where they started the first, after the operating point. VREF at each release must lie within
-# START_LIMIT_MV of VREF at the first.
+# PUMP WINDOWS
+# Both pumps are measured in the pair instance itself, with a kit buffer driven by a source in
+# place of each ring, so that the pumps take their inputs through the selectors, with their edges
+# and loads, and their gates from the synchroniser, as in the response. Fed from sources directly
+# and gated while their inputs were low, the first windows put the pump offsets of slow sample 2
+# 3.7 mV from the transistors' (design notes, Model bench).
+#
+# Each window repeats the response's timing: the inputs start at 20 ns, PUMP_RST falls at 160 ns,
+# the window is open from 180 to 1180 ns, and PUMP_RST rises again RESET_AFTER_NS after it. A reset
+# shares the held levels with VREF, which then settles with about 220 ns (slow_cold), so the next
+# window starts RESET_NS later, and VREF at each release must lie within START_LIMIT_MV of VREF at
+# the first, which follows the operating point.
+RESET_AFTER_NS = 120.0
 RESET_NS = 2000.0
 START_LIMIT_MV = 0.1
+WINDOW_OPTIONS = os.environ.get("VIORA_WINDOW_OPTIONS", "xtrtol=7 method=trap reltol=1e-4")
 
 
-def pump_windows(directory, windows, name="pumps"):
-    """Readings of both pumps in each window, from one trapezoidal run driven by sources."""
-    env = os.environ
-    sequence, spans = pump_sequence(windows)
-    kit = Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    trim.spice_init(directory, kit)
-    raw = directory / f"{name}.raw"
-    vdd = float(setting("SIGNOFF_VDD"))
-    text = trim.deck(sequence, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
-                     kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", vdd, raw)
-    if text.count(PROBES) != 2:
-        raise ModelError("the duty path deck no longer saves its probes as expected")
-    path = directory / f"{name}.sp"
-    path.write_text(duty_first(text.replace(PROBES, f"{PROBES} {EXTRA_PROBES}")))
-    if raw.exists():
-        raw.unlink()
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
-    if result.returncode != 0 or not raw.exists() \
-            or re.search(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted", log):
-        raise ModelError(f"ngspice failed on {path} (exit {result.returncode})")
-    waves = measure.read_raw(raw)
-    time = waves["time"]
-    if time[-1] < sequence.now - 1e-9:
-        raise ModelError(f"{name} stopped at {time[-1]:.4e} s")
-    released = [np.interp(release - 1e-9, time, waves["v(vref)"]) for release in sequence.releases]
-    for index, level in enumerate(released):
-        if abs(level - released[0]) > START_LIMIT_MV * 1e-3:
-            raise ModelError(f"VREF at the release of window {index + 1} lay {1000 * (level - released[0]):+.3f} mV "
-                             "from VREF at the first, so the reset before it was too short")
-    readings = []
-    for pair in spans:
-        at = max(stop for _, stop in pair) + HOLD_NS * 1e-9
-        reading = []
-        for index, (start, stop) in enumerate(pair, start=1):
-            frequency, duty = measure.square_wave(time, waves[f"v(in{index})"], 0.5 * vdd, start, stop)
-            level = np.interp(at, time, waves[f"v(xduty.v{index})"]) - np.interp(at, time, waves["v(vref)"])
-            reading.append(Window(duty, frequency * 1e-6, (stop - start) * 1e6, 1000.0 * float(level)))
-        readings.append(reading)
-    return readings
+def window_origins(count):
+    span = RESPONSE_START_NS + RESPONSE_WINDOW_NS + RESET_AFTER_NS + RESET_NS
+    return [index * span for index in range(count)]
+
+
+def window_drive(plan, vdd):
+    """Rising and falling source edges (ns) for each path over the windows of plan, each a pair
+    ((period 1, duty 1), (period 2, duty 2)) with periods in ns. Path 2 starts PHASE of path 1's
+    period later, so that the two inputs' edges do not fall together, as they never do for long
+    between two rings at different frequencies."""
+    points = {1: [(0.0, 0)], 2: [(0.0, 0)]}
+    for origin, window in zip(window_origins(len(plan)), plan):
+        end = origin + RESPONSE_START_NS + RESPONSE_WINDOW_NS + RESET_AFTER_NS
+        for path, (period, duty) in enumerate(window, start=1):
+            rise = origin + 20.0 + (path - 1) * PHASE * window[0][0]
+            while rise + period < end:
+                fall = rise + duty * period
+                points[path] += [(rise, 0), (rise + 0.1, vdd), (fall, vdd), (fall + 0.1, 0)]
+                rise += period
+    return points
 
 
 def pump_plan(freq1_mhz, freq2_mhz):
     """Four windows, each pump at its own ring's frequency: both at 50 MHz and 50%, both at their
     rings' frequencies and 50%, then pump 1 and pump 2 each stepped alone by GAIN_STEP. Each step
     window repeats the equal window for the other pump, which shows how far one pump's duty moves
-    the other's level."""
-    periods = (1e-6 / freq1_mhz, 1e-6 / freq2_mhz)
-    offset = 1e-6 / OFFSET_MHZ
+    the other's level. Periods in ns."""
+    periods = (1e3 / freq1_mhz, 1e3 / freq2_mhz)
+    offset = 1e3 / OFFSET_MHZ
     return [((offset, 0.5), (offset, 0.5)),
             tuple((period, 0.5) for period in periods),
             ((periods[0], 0.5 + GAIN_STEP), (periods[1], 0.5)),
             ((periods[0], 0.5), (periods[1], 0.5 + GAIN_STEP))]
 
 
-def duty_path(directory, freq1_mhz, freq2_mhz):
-    """Both pumps from the four windows of pump_plan."""
-    readings = pump_windows(directory, pump_plan(freq1_mhz, freq2_mhz))
+def pump_windows(directory, pair, plan, name="pumps"):
+    """Both pumps' readings in each window of plan, from one run of the pair instance."""
+    vdd = float(setting("SIGNOFF_VDD"))
+    edges = window_drive(plan, vdd)
+    drivers = []
+    for path, oscillator in enumerate(pair, start=1):
+        drivers += wrapped_pwl(f"vring{oscillator}", f"ring{oscillator}_source", edges[path])
+        drivers.append(f"xring{oscillator} OSC{oscillator} ring{oscillator}_source VDD VSS sg13g2_buf_1")
+    origins = window_origins(len(plan))
+    windows = [(origin + RESPONSE_START_NS, origin + RESPONSE_START_NS + RESPONSE_WINDOW_NS) for origin in origins]
+    enables = {k: "{vdd}" for k in pair}
+    waves = pair_deck(directory, name, pair, enables, ["OUT1", "OUT2", "GATE1", "GATE2", "xduty.v1", "xduty.v2", "VREF"],
+                      windows[-1][1] + 2 * RESET_AFTER_NS, windows, drivers, WINDOW_OPTIONS)
+    time = waves["time"]
+    level = 0.5 * vdd
+    released = [np.interp((start - 21.0) * 1e-9, time, waves["v(vref)"]) for start, _ in windows]
+    for index, value in enumerate(released):
+        if abs(value - released[0]) > START_LIMIT_MV * 1e-3:
+            raise ModelError(f"VREF at the release of window {index + 1} lay {1000 * (value - released[0]):+.3f} mV "
+                             "from VREF at the first, so the reset before it was too short")
+    readings = []
+    for origin, (start, stop) in zip(origins, windows):
+        inside = (time >= origin * 1e-9) & (time <= (stop + RESET_AFTER_NS) * 1e-9)
+        part = {key: wave[inside] for key, wave in waves.items()}
+        gates = [gated_window(part["time"], part[f"v(gate{path})"], level) for path in (1, 2)]
+        at = max(fall for _, fall in gates) + HOLD_NS * 1e-9
+        reference = np.interp(at, time, waves["v(vref)"])
+        reading = []
+        for path, (begin, end) in enumerate(gates, start=1):
+            frequency, duty = measure.square_wave(time, waves[f"v(out{path})"], level, begin, end)
+            held = np.interp(at, time, waves[f"v(xduty.v{path})"]) - reference
+            reading.append(Window(duty, frequency * 1e-6, (end - begin) * 1e6, 1000.0 * float(held)))
+        readings.append(reading)
+    return readings
+
+
+def duty_path(directory, pair, freq1_mhz, freq2_mhz):
+    """Both pumps from the four windows of pump_plan, in the pair instance."""
+    readings = pump_windows(directory, pair, pump_plan(freq1_mhz, freq2_mhz))
     for index in (1, 2):
         for window in (reading[index - 1] for reading in readings):
             print(f"model: pump {index} window {window.freq_mhz:.3f} MHz {window.duty_pct:.4f}% for "
@@ -724,7 +717,7 @@ def transistor_response(directory, pair):
     start, stop = RESPONSE_START_NS, RESPONSE_START_NS + RESPONSE_WINDOW_NS
     on = "pwl(0 0 20n 0 20.1n {vdd})"
     waves = pair_deck(directory, "response", pair, {k: on for k in pair},
-                      ["OUT1", "OUT2", "GATE1", "GATE2", "xduty.v1", "xduty.v2"], stop + 100.0, window=(start, stop))
+                      ["OUT1", "OUT2", "GATE1", "GATE2", "xduty.v1", "xduty.v2"], stop + 100.0, windows=[(start, stop)])
     time = waves["time"]
     level = float(setting("SIGNOFF_VDD")) / 2
     gates = [waves[f"v(gate{path})"] for path in (1, 2)]
@@ -775,7 +768,7 @@ def agreement(directory, corner, seed):
 
     # DUTY PATH
     frequencies = [measured[k].freq_mhz for k in pair]
-    pumps = duty_path(directory, *frequencies)
+    pumps = duty_path(directory, pair, *frequencies)
     start = report_cpu("pump windows", start)
     trips = comparator(directory)
     start = report_cpu("comparator", start)
@@ -993,7 +986,7 @@ def statistics(directory, seed):
     print_drifts(ring_drifts)
 
     # Every drawn instance takes the same duty path, so its draws need not be the macro's.
-    pumps = duty_path(directory, rings.freq_mean_mhz, rings.freq_mean_mhz)
+    pumps = duty_path(directory, PUF_PAIR, rings.freq_mean_mhz, rings.freq_mean_mhz)
     start = report_cpu("pump windows", start)
     trips = comparator(directory)
     start = report_cpu("comparator", start)

@@ -112,50 +112,44 @@ def test_pump_fit_refuses_missing_garbled_or_unstepped_windows():
         model.fit_pumps(plan_readings(PUMPS, freqs=(52.0, 52.0)))
 
 
-def high_share(changes, start, stop):
-    high = 0.0
-    for (time, level), (following, _) in zip(changes, changes[1:] + [(math.inf, 0)]):
-        if level:
-            high += max(0.0, min(following, stop) - max(time, start))
-    return high / (stop - start)
+def test_window_drive_gives_each_path_its_duty_over_whole_periods():
+    plan = [((20.0, 0.5), (20.0, 0.5)), ((1e3 / 118.0, 0.51), (1e3 / 121.0, 0.495))]
+    points = model.window_drive(plan, 1.2)
+    origin = model.window_origins(2)[1]
+    assert origin == 180.0 + 1000.0 + model.RESET_AFTER_NS + model.RESET_NS
+    for path, (period, duty) in enumerate(plan[1], start=1):
+        assert points[path][0] == (0.0, 0)
+        pulses = np.array([time for time, _ in points[path][1:] if time >= origin]).reshape(-1, 4)
+        levels = [level for time, level in points[path][1:] if time >= origin]
+        assert levels[:4] == [0, 1.2, 1.2, 0]
+        assert pulses[0, 0] == pytest.approx(origin + 20.0 + (path - 1) * model.PHASE * plan[1][0][0])
+        assert np.diff(pulses[:, 0]) == pytest.approx(np.full(len(pulses) - 1, period))
+        assert pulses[:, 2] - pulses[:, 0] == pytest.approx(np.full(len(pulses), duty * period))
+        assert pulses[-1, 3] < origin + 180.0 + 1000.0 + model.RESET_AFTER_NS < pulses[-1, 0] + 2 * period
 
 
-def test_window_sequence_integrates_each_pumps_duty_over_its_own_whole_periods():
-    period1, period2 = 1e-6 / 118.0, 1e-6 / 121.0
-    sequence, spans = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5)), ((period1, 0.51), (period2, 0.495))])
-    (start1, stop1), (start2, stop2) = spans[1]
-    assert round((stop1 - start1) * 118.0e6) == 118 and round((stop2 - start2) * 121.0e6) == 121
-    origin = start1 - 0.2 * period1 - model.GATE_DELAY_S[0]
-    assert start2 == pytest.approx(origin + model.PHASE * period1 + 0.2 * period2 + model.GATE_DELAY_S[1])
-    assert high_share(sequence.changes["IN1"], start1, stop1) == pytest.approx(0.51, rel=1e-9)
-    assert high_share(sequence.changes["IN2"], start2, stop2) == pytest.approx(0.495, rel=1e-9)
-    assert sequence.changes["EN1"][-2:] == [(start1, 1), (stop1, 0)]
-    assert sequence.changes["EN2"][-2:] == [(start2, 1), (stop2, 0)]
-
-
-def test_each_gate_opens_and_closes_just_after_a_rising_input_edge():
-    sequence, spans = model.pump_sequence([((1e-6 / 118.0, 0.5), (1e-6 / 121.0, 0.5))])
-    for index, (start, stop) in enumerate(spans[0]):
-        rises = [time for time, level in sequence.changes[f"IN{index + 1}"] if level == 1]
-        for edge in (start, stop):
-            before = max(time for time in rises if time < edge)
-            assert edge - before == pytest.approx(model.GATE_DELAY_S[index], abs=1e-15)
-    assert sequence.releases == [spans[0][0][0] - 0.2e-6 / 118.0 - model.GATE_DELAY_S[0] - 20e-9]
-
-
-def test_no_input_edge_of_one_pump_meets_one_of_the_other():
-    sequence, spans = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5))])
-    edges1 = np.array([time for time, _ in sequence.changes["IN1"][1:]])
-    edges2 = np.array([time for time, _ in sequence.changes["IN2"][1:]])
-    assert np.min(np.abs(edges1[:, None] - edges2[None, :])) > 2e-9
+def test_window_drive_keeps_the_two_inputs_apart():
+    points = model.window_drive([((20.0, 0.5), (20.0, 0.5))], 1.2)
+    edges1 = np.array([time for time, _ in points[1][1:]])
+    edges2 = np.array([time for time, _ in points[2][1:]])
+    assert np.min(np.abs(edges1[:, None] - edges2[None, :])) > 2.0
 
 
 def test_pump_plan_steps_each_pump_alone_at_its_own_frequency():
     plan = model.pump_plan(118.0, 125.0)
-    assert plan[0] == ((20e-9, 0.5), (20e-9, 0.5))
-    assert plan[1] == ((1e-6 / 118.0, 0.5), (1e-6 / 125.0, 0.5))
-    assert plan[2] == ((1e-6 / 118.0, 0.5 + model.GAIN_STEP), (1e-6 / 125.0, 0.5))
-    assert plan[3] == ((1e-6 / 118.0, 0.5), (1e-6 / 125.0, 0.5 + model.GAIN_STEP))
+    assert plan[0] == ((20.0, 0.5), (20.0, 0.5))
+    assert plan[1] == ((1e3 / 118.0, 0.5), (1e3 / 125.0, 0.5))
+    assert plan[2] == ((1e3 / 118.0, 0.5 + model.GAIN_STEP), (1e3 / 125.0, 0.5))
+    assert plan[3] == ((1e3 / 118.0, 0.5), (1e3 / 125.0, 0.5 + model.GAIN_STEP))
+
+
+def test_wrapped_pwl_keeps_every_point_in_order():
+    points = [(0.0, 0)] + [(1.5 * k + 0.0000004, k % 2) for k in range(1, 20)]
+    lines = model.wrapped_pwl("vring3", "ring3_source", points)
+    assert lines[0].startswith("vring3 ring3_source VSS pwl(0.000000n 0 1.500000n 1") and lines[-1] == "+ )"
+    words = " ".join([lines[0].split("pwl(")[1]] + [line[2:] for line in lines[1:-1]]).split()
+    assert words[::2] == [f"{time:.6f}n" for time, _ in points]
+    assert words[1::2] == [str(level) for _, level in points]
 
 
 # TRANSISTOR SIDE
@@ -310,7 +304,7 @@ def test_spread_refuses_identical_rings():
 
 def test_duty_path_deck_puts_bias_and_duty_path_first():
     import trim
-    sequence, _ = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5))])
+    sequence = trim.Sequence()
     plain = trim.deck(sequence, "header.spice", "cells.spice", "cells_std.spice", 1.2, "run.raw")
     text = model.duty_first(plain)
     devices = [line.split()[0] for line in text.splitlines() if line[:1] == "x"]
@@ -320,7 +314,7 @@ def test_duty_path_deck_puts_bias_and_duty_path_first():
 
 def test_duty_path_deck_without_its_bias_is_refused():
     import trim
-    sequence, _ = model.pump_sequence([((20e-9, 0.5), (20e-9, 0.5))])
+    sequence = trim.Sequence()
     text = trim.deck(sequence, "header.spice", "cells.spice", "cells_std.spice", 1.2, "run.raw")
     with pytest.raises(ModelError):
         model.duty_first(text.replace("\nxbias ", "\n* xbias "))
@@ -346,12 +340,15 @@ def test_pair_netlist_refuses_a_pair_that_is_not_two_rings(pair):
 
 
 def test_pair_stand_in_gates_each_path_on_its_own_ring():
-    lines = model.pair_drivers((3, 9), {3: "pwl(0 0 1n 1)", 9: "pwl(0 0 2n 1)"}, window=(180.0, 1180.0))
+    lines = model.pair_drivers((3, 9), {3: "pwl(0 0 1n 1)", 9: "pwl(0 0 2n 1)"}, windows=[(180.0, 1180.0)])
     text = "\n".join(lines)
     assert "ameta1 d_window d_out1 null null d_meta1 null pair_flop" in text
     assert "agate2 d_meta2 d_out2 null null d_gate2 null pair_flop" in text
     assert "vsel1_3 drive_sel1_3 VSS {vdd}" in text and "vsel1_9 drive_sel1_9 VSS 0" in text
     assert "vsel2_9 drive_sel2_9 VSS {vdd}" in text and "ven9 drive_en9 VSS pwl(0 0 2n 1)" in text
     assert "PUMP_RST" in text and "pwl(0 {vdd} 160.0n {vdd} 160.1n 0)" in text
+    several = "\n".join(model.pair_drivers((3, 9), {3: "0", 9: "0"}, windows=[(180.0, 1180.0), (3480.0, 4480.0)]))
+    assert "pwl(0 {vdd} 160.0n {vdd} 160.1n 0 1300.0n 0 1300.1n {vdd} 3460.0n {vdd} 3460.1n 0)" in several
+    assert "pwl(0 0 180.0n 0 180.1n {vdd} 1180.0n {vdd} 1180.1n 0 3480.0n 0 3480.1n {vdd} 4480.0n {vdd} 4480.1n 0)" in several
     idle = "\n".join(model.pair_drivers((3, 9), {3: "0", 9: "0"}))
     assert "vgate1 drive_gate1 VSS 0" in idle and "d_dff" in idle and "ameta1" not in idle
