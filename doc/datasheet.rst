@@ -388,13 +388,13 @@ corner that the row does not name.
      - 0
      - model and RTL
    * - model_agreement
-     - Model against transistors on a pair's duty difference (% duty)
-     - missed
-     - missed
-     - missed
-     - missed
+     - Model against transistors on a pair's duty difference (% duty), worse of two samples
+     - 0.305 (missed)
+     - 0.410 (missed)
+     - 0.067
+     - refused
      - at most 0.2
-     - no figure
+     - model against extracted duty path
    * - flow_setup, flow_hold
      - Worst setup and hold slack, slow and fast Liberty corners (ns)
      - 2.21, 0.12
@@ -415,9 +415,13 @@ corner that the row does not name.
 The two logic rows come from ``signoff sim signoff/viora.toml logic --corner typ`` at commit
 6611436 (the RTL inside the real-number model, no process corner). The flow rows come from
 ``signoff sim signoff/viora.toml flow --corner typ`` at commit 7edc68c (the stock OpenROAD flow,
-timed at its slow and fast Liberty corners). The rows marked missed have no figure and stand in
-``signoff/pending``: the model bench that compares the model with the transistors
-(``benches/model.py``) has not yet finished a run within its budget. Every macro response in the CI run lasted 64 CLK cycles and passed the bench's gate and
+timed at its slow and fast Liberty corners). The rows marked missed stand in
+``signoff/pending``. The model_agreement figures come from the model bench outside CI
+(``signoff sim benches/model.toml model --corner C --samples 2 -j 2`` at commit c127c70), whose
+runs pass the CPU budget. At fast its validity check refused both samples, because the pumps
+gain under 8 mV/% at the rings' 200 to 209 MHz. The misses at typ and slow come from pairs of
+nearly equal frequencies, whose pumps disturb each other while their input edges lie within a few
+nanoseconds (``doc/design_notes.rst``). Every macro response in the CI run lasted 64 CLK cycles and passed the bench's gate and
 same-ring checks. The trim codes of the macro runs were 17 and 9 at typical (the tester's own
 search) and, from ``make codes``, 18 and 12 at slow, 18 and 10 at slow_cold and 13 and 10 at fast.
 The ring survey (``make survey``, seeds 1 and 2) gives a frequency sigma of 1.9 to 2.1% and a duty
@@ -470,10 +474,44 @@ mismatch samples at typical, and is judged by the stretch rows ``uniqueness`` an
 gate nothing. Their figures are filled from CI's values and are never copied here by hand.
 
 The ``puf`` bench (``benches/model.py``, statistics in ``benches/puf.py``) is configured in
-``benches/model.toml``, outside CI, and no run has given a figure yet, because its validity check
-refused the pump gains that the first runs measured (``signoff/pending``). Once a signoff run has them, ``make datasheet RUN=NAME``
-writes them from that run's ``spec/values.csv`` into ``doc/NAME_puf.rst``, which is then the
-reference for this section.
+``benches/model.toml``, outside CI, because its runs pass the CPU budget (``signoff/pending``).
+Each instance also runs whole responses at -40 C and 105 C with its 27 C code, with each ring
+moved by the drift that the sample's sixteen rings showed between the temperatures. The pumps
+and the comparator keep their 27 C figures there. One run at typical gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sample 1
+     - Sample 2
+     - Row
+   * - Uniqueness (%)
+     - 49.84
+     - 49.87
+     - 45 to 55
+   * - Phi coefficient, magnitude
+     - 0.083
+     - 0.164
+     - at most 0.3
+   * - Bits that flip between -40 C and 105 C (%)
+     - 4.66
+     - 5.22
+     - none
+   * - Frequency bits that flip (%)
+     - 5.40
+     - 6.77
+     - none
+   * - Duty bits that flip (%)
+     - 3.92
+     - 3.67
+     - none
+
+These come from ``signoff sim benches/model.toml puf --corner typ --samples 2 -j 2`` at commit
+c127c70 (model instances drawn from schematic rings, duty path extracted). About 5% of the bits
+flip between the temperature ends, more of them frequency bits than duty bits, so a chip team
+that needs stable bits must mask the pairs that flip at enrolment.
+``make datasheet RUN=NAME`` writes a signoff run's figures into ``doc/NAME_puf.rst``.
 
 Plots
 -----

@@ -881,3 +881,59 @@ Model bench
   gives most of the error and the margin left is small.
 - Fix, not yet made: step each pump alone in its own window (and repeat the equal-duty window
   last, to see a drift), and give the model a cross term if the step of one pump moves the other.
+
+The second attempt (``signoff sim benches/model.toml model --corner C --samples 2 -j 2`` at every
+corner, commits 7105b4d to the pump windows in the pair instance) changed the bench in steps, each
+run at one or more corners:
+
+- The instance is now the pair alone (``pair_netlist``): the bias and the duty path first, both
+  selectors, the pair's two rings, the macro's wire loads on the nets that it keeps, and the
+  logic's part from sources, kit buffers and an XSPICE two-flop synchroniser on each ring input.
+  The rings of a pair took 56 to 71 s of CPU at slow and slow_cold, 100 to 108 s at typ and 173
+  to 186 s at fast, against 528 s in the whole macro.
+- The first pump windows in the trim bench's deck reset the pumps for its 100 ns between windows.
+  A reset shares the held levels (20 to 30 mV) with VREF, which then settles with about 220 ns at
+  slow_cold, so the later windows started up to 15 mV from where the first had started, and the
+  step windows read a drift as a cross term (2.5 and 0.8 mV at typ). Resets now last 2 us, and
+  VREF at every release must lie within 0.1 mV of VREF at the first.
+- Both pumps' inputs had their rising edges at the same instants. The windows now drive each
+  pump at its own ring's frequency, pump 2 starting 0.37 of a period later.
+- A pump step also moves VREF, and both levels with it. Each pump's gain is now the step that its
+  own duty makes in V1 - V2, which the comparator sees, and the step windows show each pump's level
+  moving by -0.4 to +0.4 mV when the other one stepped by 1% (one window past 10 us aside, below).
+  The gains came out at 9.0 to 9.5 mV/% at typ, slow and slow_cold (the duty bench reads 8.99 at
+  50 MHz at typ).
+- Times in ``trim.Sequence.pwl`` are written with six significant digits, which is 10 ps below
+  10 us and 100 ps above, so the fourth window (past 10 us) widened pump 1's pulses by 20 ps on
+  average at slow_cold and moved its level by 1.2 mV. The trim bench's decks end by 1.23 us (the
+  window) and 0.17 us (the decisions), so its edges keep 1 ps. The model bench now writes its own
+  sources to the femtosecond.
+- At fast the pumps gain 7.47 to 7.62 mV/% at the rings' 200 to 209 MHz, under the 8 mV/% of the
+  model's validity check, which refused both samples. Each input edge loses charge at the
+  cascode drain (finding 31), and more so the faster the input. The pump redesign of issue 8 has
+  a gain of at least 8.5 mV/% as its target.
+- With the windows fed from sources through kit buffers and gated while the input was low, slow
+  sample 2 missed by 0.406% and slow_cold sample 2 by 0.162%, while both samples 1 met within
+  0.08%. The windows now run in the pair instance itself, with a kit buffer driven by a source in
+  place of each ring, so that the pumps take their inputs through the selectors and their gates
+  from the synchroniser, as in the response. That brought slow_cold sample 2 from 0.162 to 0.067%
+  but moved slow sample 2 by only 0.004%, so the input edges were not the cause there. The
+  windows cost 860 to 960 s of CPU a run at slow and slow_cold, 1,440 to 1,630 s at typ and 2,270
+  to 2,370 s at fast.
+- Cause of the slow sample 2 miss, from its response's waveforms: the two pumps disturb each
+  other when their input edges fall within a few nanoseconds. Both rings start with EN, so a
+  pair of nearly equal frequencies (60.75 and 61.13 MHz here) keeps its edges close through the
+  whole window. While OUT2's rising edges lay 4 to 2 ns after OUT1's falling edges (700 to
+  1,050 ns) V2 rose at 46 mV/us instead of 28.6, and V1 rose at 37.6 mV/us instead of 26 while
+  they lay within 1.3 ns, and both rings' duties at OUT stayed within 0.005% over each quarter of
+  the window. The pumps share the bias lines and VREF, which each input edge kicks. The response
+  read -3.79 mV where the blocks give -0.04 mV, 0.41% of duty. Typical sample 2 (121.38 and
+  121.51 MHz) kept OUT2's rising edges 0.26 to 1.30 ns ahead of OUT1's through the whole window
+  and read -2.03 mV against the model's -4.79 mV, 0.305%. The samples 1, whose rings differ by 2
+  to 4%, met within 0.06% at typ, slow and slow_cold, and slow_cold sample 2 (1.3% apart) by
+  0.067%. Pairs whose frequencies differ
+  by a few tenths of a percent, the pairs whose frequency bits are weakest, are the ones whose
+  duty bits this error reaches.
+- Fix, not yet made: separate or decouple the two pumps' bias lines and VREF so that one pump's
+  edges do not move the other's currents (the pump redesign of issue 8), and rerun the agreement.
+  A model term for the edge separation would only describe the fault.

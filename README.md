@@ -173,48 +173,70 @@ The figures come from `signoff sim signoff/viora.toml flow --corner typ` at comm
 
 The command bench `model` (`benches/model.py`) takes one model instance from block runs of its own
 sample and corner, writes its parameter file into the run folder and runs the model there, so
-nothing is shared between runs. Its block runs are:
+nothing is shared between runs. The instance is the pair of the plan's first challenge for the
+seed and corner (`tests/cases/macro_challenges.csv`) on its own: the bias and the drawn duty path,
+both selectors and the pair's two rings, with the macro's wire loads, the other selector inputs
+tied low, and sources and kit buffers in place of the logic. The bias and the duty path come
+first, because a sample's mismatch draws follow the order of the devices, so the pump and
+comparator decks, which hold them alone, draw alike. Its block runs are:
 
-- the two rings of the pair, each at OUT of the path that it takes, with the other selector parked
-  on its stopped partner, for one 135 ns slot each in the macro's top netlist at the macro
-  references' settings (trapezoidal rule, reltol 1e-5, which the design notes show to converge);
-- both pumps from three 1 us windows driven by sources (50 MHz at 50%, the pair's mean frequency
-  at 50%, and the same frequency with pump 1 at +0.5% and pump 2 at -0.5%), which give each pump's
-  offset, its gain at its input and its frequency term;
+- the two rings, each alone at OUT of the path that it takes with the other selector parked on
+  its stopped partner, for one 135 ns slot each at the macro references' settings (trapezoidal
+  rule, reltol 1e-5, which the design notes show to converge);
+- both pumps from four 1 us windows driven by sources, each pump at its own ring's frequency and
+  gated just after a rising input edge for whole periods, as the logic's synchroniser gates it:
+  50 MHz at 50%, the rings' frequencies at 50%, then pump 1 and pump 2 each 1% up alone. Each
+  pump's gain is the step that its own duty makes in V1 - V2, and its offset and frequency term
+  come from the two windows at 50%;
 - the comparator's trip at code 16 and its five weights, from the trim bench's characterisation of
   codes 15 to 24 on one held window.
 
-The duty path decks place the sixteen rings and two selectors (stopped) ahead of the bias and the
-duty path, as the macro does, because a sample's mismatch draws follow the order of the devices.
 Coupling is 0. A figure outside the model's range (a ring outside 50 to 250 MHz, a pump gain under
 8 mV/%, or an untrimmed V1 - V2 outside the trips of codes 0 and 31) fails the run.
 
-The transistor side runs the plan's first challenge for the seed and corner
-(`tests/cases/macro_challenges.csv`) through the tester, the logic, the selectors and the drawn duty
-path at the same settings, at the stored code (16 at typical). V1 - V2 is read 2 ns before the
-comparator clock and divided by the mean of the two pumps' gains, and the model's V1 - V2 for the
-same challenge and code is divided by the same gain. `duty_error_pct` is the magnitude of the
+The transistor side runs both rings of the pair into the drawn duty path at the rings' settings,
+each gate opened and closed by a two-flop synchroniser (XSPICE) on its own ring input for a
+50-cycle CLK window. V1 - V2 is read 50 ns after the later gate falls, as the pump windows read
+their levels, and divided by the mean of the two pumps' gains. The model runs the same challenge
+at code 16, and its V1 - V2 is divided by the same gain. `duty_error_pct` is the magnitude of the
 difference.
 
-The command bench `puf` runs the sixteen rings of its sample together for one slot, takes their
-means, sigmas and frequency-duty correlation, and the same duty path parameters from decks without
-the stopped rings (every instance shares them, so their draws need not be the macro's). It draws 40 model
-instances (seeds 1 to 40, no path offset). Each instance runs the tester's search on ring 0 and
-its whole 240-bit response, which give `uniqueness_pct` and `phi_abs`. The model has no
-temperature input, so the bits that flip between -40 C and 105 C are not run.
+The command bench `puf` runs the sixteen rings of its sample together for one slot at 27 C, -40 C
+and 105 C, takes their means, sigmas and frequency-duty correlation at 27 C and each ring's drift
+to each end, and fits the duty path alike. It draws 40 model instances (seeds 1 to 40, no path
+offset). Each instance runs the tester's search on ring 0 and its whole 240-bit response at
+27 C, which give `uniqueness_pct` and `phi_abs`, and whole responses at -40 C and 105 C with the
+27 C code, which give `flips_pct`. The pumps and the comparator keep their 27 C figures at both
+ends.
 
-Both benches are configured in `benches/model.toml`, outside CI, until a run fits its budget, so
-CI leaves `model_agreement`, `uniqueness` and `phi` pending. Neither bench has a figure yet. Both
-`model` runs at typ, made at gear and reltol 1e-4 before the references' settings changed
-(`signoff sim ... model --corner typ --samples 2`, the benches then in `signoff/viora.toml`) timed out at the bench's 30 minutes inside the comparator step, after
-about 9 CPU minutes for the rings and 12.5 for the pump windows, and their pump windows split the
-gain unevenly between the two pumps (12.87 and 2.69 mV/% in sample 2, against 7.9 mV/% on the
-difference). The `puf` runs (`signoff sim ... puf --corner typ --samples 2 -j 1`)
-split them as 10.08 and 5.46 mV/% in sample 2 and 8.83 and 6.83 mV/% in sample 1, and the validity
-check refused both runs, after 16.8 and 15.7 CPU minutes. The transistor side of sample 2, run once outside signoff with the block figures of the
-timed-out run, put the model's duty difference 0.666% from the transistors'.
-`doc/design_notes.rst` gives all three, with the fixes that are still to be made. The slow,
-slow_cold and fast runs were not made.
+Both benches are configured in `benches/model.toml`, outside CI, because a `model` run takes 23
+to 43 CPU minutes at typ, slow and slow_cold against the 10 of the budget (most of it the pump
+windows and the transistor response, at the settings above), and fast's pump windows alone took
+38 to 40, so CI leaves `model_agreement`, `uniqueness` and `phi` pending.
+The second attempt at `model_agreement` (`signoff sim benches/model.toml model --corner C
+--samples 2 -j 2`, commit c127c70, extracted duty path) gave these duty errors:
+
+| Corner | Sample 1 (%) | Sample 2 (%) |
+|---|---|---|
+| typ | 0.060 | 0.305 |
+| slow | 0.026 | 0.410 |
+| slow_cold | 0.0005 | 0.067 |
+| fast | refused | refused |
+
+At fast the validity check refused both samples, because the pumps gain 7.5 to 7.6 mV/% at the
+rings' 200 to 209 MHz, under its 8 mV/%. Typical and slow sample 2 miss the 0.2% of the row
+because the two pumps disturb each other when their input edges fall within a few nanoseconds,
+which a pair of nearly equal frequencies (121.38 and 121.51 MHz, 60.75 and 61.13 MHz) keeps up
+through the whole window (`doc/design_notes.rst`, Model bench). Both wait for the pump redesign.
+
+The `puf` bench at typ (`signoff sim benches/model.toml puf --corner typ --samples 2 -j 2`,
+commit c127c70, model instances from schematic rings and the extracted duty path) gave:
+
+| Figure | Sample 1 | Sample 2 | Row |
+|---|---|---|---|
+| `uniqueness_pct` | 49.84 | 49.87 | 45 to 55 |
+| `phi_abs` | 0.083 | 0.164 | at most 0.3 |
+| `flips_pct` (-40 C against 105 C at the 27 C code) | 4.66 | 5.22 | none |
 
 ## Using it
 
