@@ -214,7 +214,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below is taken from ``README.md``, which names its run: the CI run of
-2026-12-26 on a clean clone of commit 1c5f4cc (``.ci/run``), which ended SIGNOFF OPEN for
+2026-12-27 on a clean clone of commit c46a37c (``.ci/run``), which ended SIGNOFF OPEN for
 ``signoff/viora.toml`` and SIGNOFF PASS for the drawn duty path. The runs are ngspice with the
 kit's corner models, and with its mismatch models where a row has samples. The Netlist column says
 what was simulated. "Extracted duty path" means the extracted layout of the duty path (capacitance
@@ -293,34 +293,34 @@ corner that the row does not name.
      - extracted duty path
    * - duty_offset_trimmed
      - Offset after trim, worst of 10 samples (% duty)
-     - 0.124
-     - 0.123
-     - 0.092
-     - 0.142
+     - 0.147
+     - 0.154
+     - 0.126
+     - 0.162
      - at most 0.25
      - extracted duty path
    * - trim.max_step_pct
      - Largest single trim step, worst of 10 samples (% duty)
-     - 0.163
-     - 0.164
-     - 0.132
-     - 0.185
+     - 0.194
+     - 0.201
+     - 0.178
+     - 0.203
      - budget 0.20
      - extracted duty path
    * - duty_offset_untrimmed
      - Offset before trim, worst of 10 samples (% duty)
-     - 0.870
-     - 1.080
-     - 1.260
-     - 0.637
+     - 1.033
+     - 1.347
+     - 1.693
+     - 0.744
      - reported
      - extracted duty path
    * - duty_offset_drift
      - Offset under the 27 C code, worst of 10 samples (% duty)
-     - 0.124
-     - 0.458
-     - 0.256
-     - 0.212
+     - 0.147
+     - 0.572
+     - 0.351
+     - 0.247
      - reported
      - extracted duty path
    * - duty_trim_range
@@ -532,13 +532,16 @@ and fails on a missing or garbled file, an unknown row or unit, or a plot whose 
 at any corner. A corner without a value is marked "no value" in its plot. A file is committed only
 when it comes from a real run, under that run's name.
 
-No values.csv of a whole signoff run was at hand when this datasheet was written, so the gain and
-offset plots are not committed. The one plot below comes from ``signoff sim signoff/viora.toml
-osc --corner typ`` at commit 7edc68c (schematic, no mismatch, 301 s of CPU), which gave 118.97 MHz
-as the CI run did (119.0), drawn beside the survey table. The other three corners were not run
-there and show no value.
+The plots below come from the values of the CI run of commit c46a37c (extracted duty path for
+the gain and offsets, schematic rings for the frequency), written by
+``scripts/datasheet_plots.py`` with ``--run ci-c46a37c``. That run has no uniqueness or phi value,
+because the ``puf`` bench is not in CI.
 
-.. image:: sim-osc-typ-7edc68c_frequency.png
+.. image:: ci-c46a37c_gain.png
+
+.. image:: ci-c46a37c_offset.png
+
+.. image:: ci-c46a37c_frequency.png
 
 Layout of the duty path
 -----------------------

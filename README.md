@@ -19,16 +19,15 @@ cycles at 50 MHz.
 
 ## Results
 
-Every figure in the table below, except the four trim rows at typ and fast (see below the table),
-comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone with an empty HOME, commit 1c5f4cc, 64 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml` and SIGNOFF
-PASS for the drawn duty path), in ngspice with the kit's corner models, and with its mismatch
-models where a row has samples. Its trim, range and macro figures away from typical equal those of
-the design runs of the same benches and seeds. The Netlist column says what was simulated. Every bench that includes the
-duty path (duty, trim, range, macro, power) simulates its extracted layout (capacitance only,
-Magic's netlist less its shorted dummies), with the bias, rings, selectors and logic on their
-schematics. signoff labels these rows "on the schematic", because `viora_bias` has no layout. No
-figure of the table comes from the real-number model. The logic rows came later and are given
-under "Real-number model and logic bench". Rows marked pending are listed with their reasons in
+Every figure in the table below comes from the CI run of 2026-12-27 (`.ci/run` on a clean clone
+with an empty HOME, commit c46a37c, 44 minutes, which ended SIGNOFF OPEN for `signoff/viora.toml`
+and SIGNOFF PASS for the drawn duty path), in ngspice with the kit's corner models, and with its
+mismatch models where a row has samples. The Netlist column says what was simulated. Every bench
+that includes the duty path (duty, trim, range, macro, power) simulates its extracted layout
+(capacitance only, Magic's netlist less its shorted dummies), with the bias, rings, selectors and
+logic on their schematics. signoff labels these rows "on the schematic", because `viora_bias` has
+no layout. No figure of the table comes from the real-number model. The logic rows are given under
+"Real-number model and logic bench". Rows marked pending are listed with their reasons in
 `signoff/pending`.
 
 | Row | Figure | typ | slow | slow_cold | fast | Limit | Netlist |
@@ -40,10 +39,10 @@ under "Real-number model and logic bench". Rows marked pending are listed with t
 | duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | extracted duty path |
 | duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.210 | 0.258 | 0.258 | 0.202 | reported | extracted duty path |
 | duty_frequency | 50 against 250 MHz inputs (% duty) | -0.983 | -0.821 | -1.024 | -1.306 | reported | extracted duty path |
-| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.147 | 0.123 | 0.092 | 0.162 | at most 0.25 | extracted duty path |
-| trim.max_step_pct | largest single-code step (% duty) | 0.194 | 0.164 | 0.132 | 0.203 | budget 0.20 | extracted duty path |
-| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 1.033 | 1.080 | 1.260 | 0.744 | reported | extracted duty path |
-| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.147 | 0.458 | 0.256 | 0.247 | reported | extracted duty path |
+| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.147 | 0.154 | 0.126 | 0.162 | at most 0.25 | extracted duty path |
+| trim.max_step_pct | largest single-code step (% duty) | 0.194 | 0.201 | 0.178 | 0.203 | budget 0.20 | extracted duty path |
+| duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 1.033 | 1.347 | 1.693 | 0.744 | reported | extracted duty path |
+| duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.147 | 0.572 | 0.351 | 0.247 | reported | extracted duty path |
 | duty_trim_range | samples whose offset the codes cancel with 5% margin each side |  |  | 39 of 40 |  | 39 of 40 | extracted duty path |
 | macro_typ | wrong bits, three challenges, seeds 1 and 2 (tester's codes 17 and 9) | 0 and 0 |  |  |  | 0 | extracted duty path |
 | macro_typ_checked | judged bits, three challenges | 6 and 6 |  |  |  | at least 2 | extracted duty path |
@@ -51,15 +50,13 @@ under "Real-number model and logic bench". Rows marked pending are listed with t
 | macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
 | power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path |
 
-The four trim rows at typ and fast come from design runs of the trim bench after it took the duty
-gain at its own input (`signoff sim signoff/viora.toml trim --corner typ --samples 10`, and the
-same at fast, samples 1 to 10, commit f32bf9b, extracted duty path). That gain is 16% lower at
-typ and 14% at fast than the pulse gain that the bench used before (8.69 to 9.08 against 10.53 to
-10.73 mV/% at typ, 10.03 to 10.40 against 11.77 to 12.02 at fast), so these figures read higher. The
-slow and slow_cold columns are still those of the CI run, divided by the pulse gain. At fast the
-largest step, 0.203%, is over its 0.20% budget. The gain comes from a 1% step about equal duty,
-where the path's gain is lower than over a few percent (`doc/design_notes.rst`, 8.60 against 6.95
-mV/% in one slow_cold sample), so which gain the rows should take is still open.
+The trim rows divide each offset by the duty gain at the bench's own 50 MHz input, from a 1% step
+between the pumps about equal duty (8.69 to 9.08 mV/% at typ, 7.63 to 7.85 at slow, 6.85 to 7.31
+at slow_cold and 10.03 to 10.40 at fast in this run, against the pulse gain of 10.5 to 12 that
+the bench took before). About equal duty the path's gain is lower than over a few percent
+(`doc/design_notes.rst`, 6.95 against 8.60 mV/% in one slow_cold sample), so which gain the rows
+should take is still open (`duty_gain_step` in `signoff/pending`). At slow and fast the largest
+step, 0.201 and 0.203%, is over its 0.20% budget.
 
 Every response of every macro run lasted 64 CLK cycles, counted alike on both paths where one
 ring was selected on both, opened and closed each gate once, counted on its ring nodes under
@@ -283,34 +280,43 @@ KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the ihp-sg13
 
 ## Simulation time
 
-The CI run of 2026-12-27 (commit 72df802, `.ci/run` on a clean clone with an empty HOME) was
-stopped at 87 minutes, because no developer run may pass 90, so it gave no verdict for
-`signoff/viora.toml`. The drawn duty path's configuration ended SIGNOFF PASS beside it. By then
-all eight macro runs had ended with no wrong bit (6 judged bits at typ and 2 elsewhere a run, no
-time reversal), the duty bench had run at every corner, the flow and logic benches had printed
-the figures given above, and 26 of the 40 trim samples had started; the power run was
-still going after 87 minutes, and the range and osc runs and the fault phase had not started.
-The machine ran about twice as slowly as on 2026-12-26: the osc bench at typ took 260 s of CPU
-alone against 174 s with every core busy in the 64-minute run. Minutes of the finished runs, from
-the stopped run's folders (`scripts/run_times.py`):
+The CI run of 2026-12-27 on a clean clone of commit c46a37c (`.ci/run` with an empty HOME) took
+44 minutes on this machine's eight cores, for about 346 minutes of runs. Minutes of each run, from
+its run folders (`scripts/run_times.py`, which `make check` prints). Each run is one ngspice
+thread, and every core was busy for most of the run, so a run's minutes are close to, or a little
+above, its CPU minutes.
 
 | Bench | Corner | Runs | Minutes in all | Median | Longest |
 |---|---|---|---|---|---|
-| duty | typ | 1 | 34.5 | 34.5 | 34.5 |
-| duty | slow | 1 | 31.3 | 31.3 | 31.3 |
-| duty | slow_cold | 1 | 36.9 | 36.9 | 36.9 |
-| duty | fast | 1 | 37.7 | 37.7 | 37.7 |
-| flow | typ | 1 | 8.5 | 8.5 | 8.5 |
-| macro | typ | 2 | 141.9 | 71.0 | 72.2 |
-| macro | slow | 2 | 43.7 | 21.8 | 22.0 |
-| macro | slow_cold | 2 | 47.9 | 23.9 | 24.3 |
-| macro | fast | 2 | 94.1 | 47.0 | 47.3 |
-| trim | typ | 10 | 58.1 | 5.7 | 6.4 |
-| trim | slow | 10 | 63.1 | 7.8 | 8.3 |
+| duty | typ | 1 | 10.9 | 10.9 | 10.9 |
+| duty | slow | 1 | 10.0 | 10.0 | 10.0 |
+| duty | slow_cold | 1 | 11.0 | 11.0 | 11.0 |
+| duty | fast | 1 | 11.0 | 11.0 | 11.0 |
+| flow | typ | 1 | 3.2 | 3.2 | 3.2 |
+| logic | typ | 1 | 0.0 | 0.0 | 0.0 |
+| macro | typ | 2 | 55.8 | 27.9 | 27.9 |
+| macro | slow | 2 | 17.8 | 8.9 | 9.0 |
+| macro | slow_cold | 2 | 19.2 | 9.6 | 9.7 |
+| macro | fast | 2 | 36.8 | 18.4 | 18.6 |
+| osc | typ | 1 | 1.6 | 1.6 | 1.6 |
+| osc | slow | 1 | 1.4 | 1.4 | 1.4 |
+| osc | slow_cold | 1 | 1.4 | 1.4 | 1.4 |
+| osc | fast | 1 | 1.8 | 1.8 | 1.8 |
+| power | typ | 1 | 28.9 | 28.9 | 28.9 |
+| range | slow_cold | 40 | 31.1 | 0.8 | 1.0 |
+| trim | typ | 10 | 16.5 | 1.7 | 1.7 |
+| trim | slow | 10 | 22.3 | 2.2 | 2.4 |
+| trim | slow_cold | 10 | 23.7 | 2.4 | 2.5 |
+| trim | fast | 10 | 24.2 | 2.4 | 2.6 |
+| all | | 99 | 328.4 | | |
 
-The references at converged settings took 8 to 10 minutes of each macro run at slow and
-slow_cold, 20 at fast and 25 at typ. The drawn duty path's duty bench took 15.5 to 17.5 minutes a
-corner.
+The drawn duty path's own configuration took 17.6 minutes of runs beside it (5.7 to 6.0 a
+corner). The machine ran fast: the osc bench at typ took 98 s of CPU alone before this run,
+against 260 s on the machine of an earlier CI run that day (commit 72df802), which was stopped
+at 87 minutes because no developer run may pass 90, and against 174 s with every core busy in
+the 64-minute run of 2026-12-26. The same checks on the slower machine would pass 60 minutes, so
+`ci_time` stays in `signoff/pending`. A trim sample took 1.7 to 2.4 minutes (median) against the
+budget's 1.5, and a range sample 0.8 (`trim_speed`).
 
 Minutes of each run in the CI run of 2026-12-26 (commit 1c5f4cc), from its run folders (`scripts/run_times.py`, which
 `make check` prints). Each run is one ngspice thread, and every core was busy for most of the run,
@@ -347,7 +353,7 @@ The drawn duty path's own configuration, run beside it:
 | duty | fast | 1 | 10.9 | 10.9 | 10.9 |
 | all | | 3 | 32.1 | | |
 
-The whole CI took 64 minutes on this machine's eight cores against the 60 asked for and the 120
+The whole CI took 64 minutes on that machine's eight cores against the 60 asked for and the 120
 allowed (`ci_time` in `signoff/pending`), for about 496 minutes of runs, so even a perfect packing
 on eight cores would need 62. A second CI run on a clean clone of commit cb9e4f2 (same benches,
 every figure equal to the last digit, SIGNOFF OPEN and PASS) took 57 minutes for about 429
