@@ -931,9 +931,19 @@ run at one or more corners:
   121.51 MHz) kept OUT2's rising edges 0.26 to 1.30 ns ahead of OUT1's through the whole window
   and read -2.03 mV against the model's -4.79 mV, 0.305%. The samples 1, whose rings differ by 2
   to 4%, met within 0.06% at typ, slow and slow_cold, and slow_cold sample 2 (1.3% apart) by
-  0.067%. Pairs whose frequencies differ
-  by a few tenths of a percent, the pairs whose frequency bits are weakest, are the ones whose
-  duty bits this error reaches.
+  0.067%. Pairs whose frequencies differ by a few tenths of a percent, the pairs whose frequency
+  bits are weakest, are the ones whose duty bits this error reaches.
+- A phase sweep confirmed it. A script run by hand (not committed) called ``pump_windows`` of
+  ``benches/model.py`` on slow sample 2's header and netlist, with both inputs at 61.0 MHz and
+  50% through the selectors and pump 2's source edges a fixed 0 to 12.3 ns after pump 1's, four
+  windows a deck. V1 - V2 read -0.08, -0.22, -0.02 and -0.19 mV at 0, 1, 2 and 4 ns, and -1.96,
+  -3.71, -4.23 and -4.03 mV at 6.2, 8.2 (pump 2 rising on pump 1's falling edge), 10.2 and 12.3
+  ns, while the duties at OUT stayed within 0.02%. The pumps' difference thus moves by 4.2 mV
+  (0.45% of duty) with the phase between two inputs of equal duty and frequency, and one pump's
+  level alone by up to 7.6 mV. The mean over these phases, -1.8 mV, lies near the -1.96 mV at
+  0.37 of a period, where the model's windows place pump 2, which is why pairs whose phase walks
+  through the window agree.
 - Fix, not yet made: separate or decouple the two pumps' bias lines and VREF so that one pump's
-  edges do not move the other's currents (the pump redesign of issue 8), and rerun the agreement.
-  A model term for the edge separation would only describe the fault.
+  edges do not move the other's currents (the pump redesign of issue 8), and rerun the agreement
+  and this sweep. A model term for the phase would only describe the fault, and the phase of a
+  pair of nearly equal rings is set by their start, so such a duty bit is not repeatable.
