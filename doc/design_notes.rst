@@ -946,4 +946,5 @@ run at one or more corners:
 - Fix, not yet made: separate or decouple the two pumps' bias lines and VREF so that one pump's
   edges do not move the other's currents (the pump redesign of issue 8), and rerun the agreement
   and this sweep. A model term for the phase would only describe the fault, and the phase of a
-  pair of nearly equal rings is set by their start, so such a duty bit is not repeatable.
+  pair of nearly equal rings is set by their start-up, so such a duty bit rests on more than the
+  two rings' duties.
