@@ -908,8 +908,9 @@ run at one or more corners:
   average at slow_cold and moved its level by 1.2 mV. The trim bench's decks end by 1.23 us (the
   window) and 0.17 us (the decisions), so its edges keep 1 ps. The model bench now writes its own
   sources to the femtosecond.
-- At fast the pumps gain 7.47 to 7.62 mV/% at the rings' 200 to 209 MHz, under the 8 mV/% of the
-  model's validity check, which refused both samples. Each input edge loses charge at the
+- At fast the pumps gain 7.47 to 7.62 mV/% at the rings' 200 to 209 MHz (7.44 to 7.82 with the
+  windows in the pair instance, below), under the 8 mV/% of the model's validity check, which
+  refused both samples. Each input edge loses charge at the
   cascode drain (finding 31), and more so the faster the input. The pump redesign of issue 8 has
   a gain of at least 8.5 mV/% as its target.
 - With the windows fed from sources through kit buffers and gated while the input was low, slow

@@ -220,7 +220,7 @@ The second attempt at `model_agreement` (`signoff sim benches/model.toml model -
 | slow_cold | 0.0005 | 0.067 |
 | fast | refused | refused |
 
-At fast the validity check refused both samples, because the pumps gain 7.5 to 7.6 mV/% at the
+At fast the validity check refused both samples, because the pumps gain 7.4 to 7.8 mV/% at the
 rings' 200 to 209 MHz, under its 8 mV/%. Typical and slow sample 2 miss the 0.2% of the row
 because the two pumps disturb each other when their input edges fall within a few nanoseconds,
 which a pair of nearly equal frequencies (121.38 and 121.51 MHz, 60.75 and 61.13 MHz) keeps up
