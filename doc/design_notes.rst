@@ -944,8 +944,16 @@ run at one or more corners:
   level alone by up to 7.6 mV. The mean over these phases, -1.8 mV, lies near the -1.96 mV at
   0.37 of a period, where the model's windows place pump 2, which is why pairs whose phase walks
   through the window agree.
-- Fix, not yet made: separate or decouple the two pumps' bias lines and VREF so that one pump's
-  edges do not move the other's currents (the pump redesign of issue 8), and rerun the agreement
-  and this sweep. A model term for the phase would only describe the fault, and the phase of a
+- The same script, saving the bias lines in two windows of one deck, placed the coupling on VREF.
+  From 600 to 1,100 ns of the window VREF rippled by 14.96 mV peak to peak with both rising edges
+  together and by 0.99 mV with pump 2 rising on pump 1's falling edge, and its mean moved by
+  1.0 mV. VBPC and VBNC rippled by 4.1 and 3.4 mV against 1.2 and 1.4 mV, and VBP and VBN by under
+  1.1 mV in both. Each pump steers its off current into VREF, so every input edge steps VREF's
+  load by the pump current, and two pumps switching together double the step while opposite
+  edges cancel it. The charge that each edge shares between a cascode drain and its output
+  follows VREF at that instant, so each pump's level follows the other's phase.
+- Fix, not yet made: keep each pump's off current off the shared VREF, or make VREF stiff at the
+  input edges, so that one pump's edges do not move the other's level (the pump redesign of issue
+  8, next to finding 37's follower), and rerun the agreement and this sweep. A model term for the phase would only describe the fault, and the phase of a
   pair of nearly equal rings is set by their start-up, so such a duty bit rests on more than the
   two rings' duties.
