@@ -948,9 +948,9 @@ run at one or more corners:
   From 600 to 1,100 ns of the window VREF rippled by 14.96 mV peak to peak with both rising edges
   together and by 0.99 mV with pump 2 rising on pump 1's falling edge, and its mean moved by
   1.0 mV. VBPC and VBNC rippled by 4.1 and 3.4 mV against 1.2 and 1.4 mV, and VBP and VBN by under
-  1.1 mV in both. Each pump steers its off current into VREF, so every input edge steps VREF's
-  load by the pump current, and two pumps switching together double the step while opposite
-  edges cancel it. The charge that each edge shares between a cascode drain and its output
+  1.1 mV in both. Each pump steers its off current into VREF (the source's while the input is
+  low, the sink's while it is high), so every input edge swings VREF's load by twice the pump
+  current, and two pumps switching together double the swing while opposite edges cancel it. The charge that each edge shares between a cascode drain and its output
   follows VREF at that instant, so each pump's level follows the other's phase.
 - Fix, not yet made: keep each pump's off current off the shared VREF, or make VREF stiff at the
   input edges, so that one pump's edges do not move the other's level (the pump redesign of issue
