@@ -416,6 +416,19 @@ def wrapped_pwl(name, node, points):
     return [f"{name} {node} VSS pwl({rows[0]}", *[f"+ {row}" for row in rows[1:]], "+ )"]
 
 
+def run_deck(directory, name, lines):
+    """Writes NAME.sp, runs it without a tester and returns its waves; a stopped run fails."""
+    deck = directory / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    try:
+        log, _, _ = macro.simulate(directory, deck, tester=False)
+    except measure.JudgeError as error:
+        raise ModelError(str(error)) from error
+    if re.search(r"timestep too small|simulation\(s\) aborted", log, re.I):
+        raise ModelError(f"ngspice stopped in {deck.name}")
+    return measure.read_raw(directory / f"{name}.raw")
+
+
 def pair_deck(directory, name, pair, enables, saves, stop_ns, windows=(), drivers=(), options=None):
     """Runs one pair deck and returns its waves. Given drivers (deck lines that drive the ring
     outputs), the rings themselves are left out."""
@@ -425,17 +438,9 @@ def pair_deck(directory, name, pair, enables, saves, stop_ns, windows=(), driver
              "* PAIR INSTANCE", *pair_netlist(pair, rings=not drivers), *macro.BIAS_PIN, "", "* LOGIC STAND-IN",
              *pair_drivers(pair, enables, windows), *drivers, *macro.RSHUNT, f".option {options or RESPONSE_OPTIONS}", "",
              ".save " + " ".join(f"v({node})" for node in saves), f".tran 1n {stop_ns:.0f}n", ".end"]
-    deck = directory / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    try:
-        log, _, _ = macro.simulate(directory, deck, tester=False)
-    except measure.JudgeError as error:
-        raise ModelError(str(error)) from error
-    if re.search(r"timestep too small|simulation\(s\) aborted", log, re.I):
-        raise ModelError(f"ngspice stopped in {deck.name}")
-    waves = measure.read_raw(directory / f"{name}.raw")
+    waves = run_deck(directory, name, lines)
     if waves["time"][-1] < (stop_ns - 1.0) * 1e-9:
-        raise ModelError(f"{deck.name} stopped at {waves['time'][-1]:.4e} s")
+        raise ModelError(f"{name}.sp stopped at {waves['time'][-1]:.4e} s")
     return waves
 
 
@@ -477,15 +482,7 @@ def ring_deck(directory, name, sequencer, saves, stop_ns):
              f"xdut VDD VSS IBIAS {pins} viora", *macro.BIAS_PIN, *macro.RSHUNT,
              f".option {macro.REFERENCE_OPTIONS}", "", *sequencer, "",
              ".save " + " ".join(f"v({node})" for node in saves), f".tran 1n {stop_ns:.0f}n", ".end"]
-    deck = directory / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    try:
-        log, _, _ = macro.simulate(directory, deck, tester=False)
-    except measure.JudgeError as error:
-        raise ModelError(str(error)) from error
-    if re.search(r"timestep too small|simulation\(s\) aborted", log, re.I):
-        raise ModelError(f"ngspice stopped in {deck.name}")
-    return measure.read_raw(directory / f"{name}.raw")
+    return run_deck(directory, name, lines)
 
 
 def all_rings_sequencer():

@@ -4,22 +4,12 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
-from logic import MODEL
+from conftest import RING, ROOT
 
 CASES = ROOT / "tests" / "cases"
-RING = re.compile(r"^model: ring (\d+) freq_mhz=(\S+) duty1_pct=(\S+) duty2_pct=(\S+)$", re.M)
 RESPONSE = re.compile(r"^model: response kind=(\w+) ch=(\w+) trim=(\d+) cycles=(\d+) freq_bit=(\d) duty_bit=(\d) "
                       r"count1=(\d+) count2=(\d+) v1_mv=(\S+) v2_mv=(\S+) trip_mv=(\S+) duty1_pct=(\S+) duty2_pct=(\S+)$",
                       re.M)
-
-
-@pytest.fixture(scope="module")
-def runner(tmp_path_factory):
-    vvp = tmp_path_factory.mktemp("model") / "viora_model_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "viora_model_tb", "-o", str(vvp), *MODEL, "model/viora_model_tb.sv"],
-                   cwd=ROOT, check=True)
-    return vvp
 
 
 def run(runner, params, *plusargs):

@@ -1,30 +1,19 @@
 import csv
 import math
-import re
 import subprocess
 
 import pytest
 
 import model
 import puf
-from conftest import ROOT
-from logic import MODEL
+from conftest import RING, ROOT
 from model import Comparator, ModelError, Pump
 from puf import DUTY_BITS, FREQ_BITS, PufError, flip_percent
 
 CASES = ROOT / "tests" / "cases"
-RING = re.compile(r"^model: ring (\d+) freq_mhz=(\S+) duty1_pct=(\S+) duty2_pct=(\S+)$", re.M)
 DRIFT = (CASES / "model_drift.params").read_text()
 HEADER = (CASES / "header_typ.spice").read_text()
 SPREAD = math.sqrt(16 / 14)             # residual sigma over a pattern of +-1 on 16 rings, two terms fitted
-
-
-@pytest.fixture(scope="module")
-def runner(tmp_path_factory):
-    vvp = tmp_path_factory.mktemp("model") / "viora_model_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "viora_model_tb", "-o", str(vvp), *MODEL, "model/viora_model_tb.sv"],
-                   cwd=ROOT, check=True)
-    return vvp
 
 
 def run(runner, params, *plusargs):
