@@ -921,6 +921,11 @@ run at one or more corners:
   but moved slow sample 2 by only 0.004%, so the input edges were not the cause there. The
   windows cost 860 to 960 s of CPU a run at slow and slow_cold, 1,440 to 1,630 s at typ and 2,270
   to 2,370 s at fast.
+- The rings of a pair and the transistor response run at the references' converged settings
+  (trapezoidal rule, reltol 1e-5). The pump windows run at reltol 1e-4 (``WINDOW_OPTIONS``) and
+  were not rerun tenfold tighter. The transistor response of typical sample 2 rerun at reltol 1e-4
+  read V1 - V2 -1.80 mV against -2.03 mV, its gated duties within 0.011% and frequencies within
+  0.06%, so the windows' setting may carry about 0.02% of duty into the agreement figures.
 - Cause of the slow sample 2 miss, from its response's waveforms: the two pumps disturb each
   other when their input edges fall within a few nanoseconds. Both rings start with EN, so a
   pair of nearly equal frequencies (60.75 and 61.13 MHz here) keeps its edges close through the
