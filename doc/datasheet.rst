@@ -55,7 +55,7 @@ Pins
      - 50 MHz, so the window is exactly 50 cycles (1 us)
    * - RST_N
      - input
-     - Asynchronous assert, release synchronised to CLK
+     - Asynchronous assert, release synchronised to CLK. START is first accepted on the fourth rising CLK edge after RST_N rises, and only when it was sampled low on the third
    * - START
      - input
      - Starts one response when sampled high on a rising CLK edge after being sampled low, in idle or after DONE
@@ -206,9 +206,12 @@ pumps see the same duty, so DUTY_BIT is set by the offset alone. The tester runs
 
 Because the kept code is the largest that still gives 1, the residual offset lies within one
 trim step above zero, not within half a step. The largest single step is held to 0.20% duty so
-that the residual stays inside the 0.25% of the specification. The same search runs in the macro
-bench at typical, and ``make codes`` runs it at the other corners (``benches/measure.py``,
-``tester_code``).
+that the residual at the condition of the search, one ring on both paths, stays inside the 0.25%
+of the specification. With two different rings the path's offset also moves with their
+frequencies and with the phase between their edges, by up to 0.45% of duty in a phase sweep at
+slow (one pair instance with the extracted duty path, design notes, Model bench). The same search
+runs in the macro bench at typical, and ``make codes`` runs it at the other corners
+(``benches/measure.py``, ``tester_code``).
 
 Electrical characteristics
 --------------------------
@@ -252,7 +255,7 @@ corner that the row does not name.
      - at most 80
      - schematic
    * - duty_gain
-     - Duty-path gain (mV per % duty)
+     - Duty-path gain, slope of a line over 35 to 65% duty, 100 MHz inputs (mV per % duty)
      - 8.99
      - 8.71
      - 8.99
@@ -260,7 +263,7 @@ corner that the row does not name.
      - at least 8
      - extracted duty path
    * - duty_gain (drawn path)
-     - The same, from two crossed transients (mV per % duty)
+     - The same slope from two crossed transients, 35 to 65% duty, 100 MHz inputs (mV per % duty)
      - 9.23
      - \-
      - 9.01
@@ -292,7 +295,7 @@ corner that the row does not name.
      - reported
      - extracted duty path
    * - duty_offset_trimmed
-     - Offset after trim, worst of 10 samples (% duty)
+     - Offset after trim, one 50 MHz clock on both pumps, code computed from that offset, worst of 10 samples (% duty)
      - 0.147
      - 0.154
      - 0.126
@@ -411,6 +414,11 @@ corner that the row does not name.
      - \-
      - 0
      - routed sg13g2 cells
+
+At the rings' own 200 to 209 MHz at fast the gain is 7.4 to 7.8 mV/% (the model bench's pump
+windows at commit c127c70, extracted duty path), and near equal duty with both inputs' edges
+together the local slope is lower than the line (6.95 mV/% in one slow_cold sample, the trim
+bench's window deck on the extracted duty path at commit f32bf9b).
 
 The two logic rows come from ``signoff sim signoff/viora.toml logic --corner typ`` at commit
 6611436 (the RTL inside the real-number model, no process corner). The flow rows come from

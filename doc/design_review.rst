@@ -490,3 +490,9 @@ pump redesign that follows it. Rows whose fix is not built yet say so and stay i
        prefer cutting drain capacitance. Not built yet.
      - the crossing runs in the design notes (not rerun yet, ``pump_offset`` in
        ``signoff/pending``)
+   * - 39
+     - The datasheet omitted that START is first accepted on the fourth CLK edge after reset, the
+       gain rows' 100 MHz inputs and the two-ring offset beyond the trimmed residual.
+     - low
+     - Stated where each is read.
+     - documents only

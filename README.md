@@ -34,12 +34,12 @@ no layout. No figure of the table comes from the real-number model. The logic ro
 |---|---|---|---|---|---|---|---|
 | osc_frequency | ring frequency (MHz) | 119.0 | 59.6 | 63.9 | 203.8 | 50 to 250 | schematic |
 | osc_startup | EN edge to a steady period (ns) | 4.2 | 8.3 | 7.9 | 2.5 | at most 80 | schematic |
-| duty_gain | duty-path gain (mV per % duty) | 8.99 | 8.71 | 8.99 | 9.23 | at least 8 | extracted duty path |
-| duty_gain (drawn path) | the same, two crossed transients (mV per % duty) | 9.23 |  | 9.01 | 9.55 | at least 8 | extracted duty path alone |
+| duty_gain | duty-path gain, slope of a line over 35 to 65% duty, 100 MHz inputs (mV per % duty) | 8.99 | 8.71 | 8.99 | 9.23 | at least 8 | extracted duty path |
+| duty_gain (drawn path) | the same slope from two crossed transients, 35 to 65% duty, 100 MHz inputs (mV per % duty) | 9.23 |  | 9.01 | 9.55 | at least 8 | extracted duty path alone |
 | duty_range | wrong decisions on 0.5% at 35, 50 and 65% | 0 | 0 | 0 | 0 | 0 | extracted duty path |
 | duty_linearity | deviation from a line, 35 to 65% (% duty) | 0.210 | 0.258 | 0.258 | 0.202 | reported | extracted duty path |
 | duty_frequency | 50 against 250 MHz inputs (% duty) | -0.983 | -0.821 | -1.024 | -1.306 | reported | extracted duty path |
-| duty_offset_trimmed | offset after trim, worst of 10 samples (% duty) | 0.147 | 0.154 | 0.126 | 0.162 | at most 0.25 | extracted duty path |
+| duty_offset_trimmed | offset after trim, one 50 MHz clock on both pumps, code computed from that offset, worst of 10 samples (% duty) | 0.147 | 0.154 | 0.126 | 0.162 | at most 0.25 | extracted duty path |
 | trim.max_step_pct | largest single-code step (% duty) | 0.194 | 0.201 | 0.178 | 0.203 | budget 0.20 | extracted duty path |
 | duty_offset_untrimmed | offset before trim, worst of 10 (% duty) | 1.033 | 1.347 | 1.693 | 0.744 | reported | extracted duty path |
 | duty_offset_drift | offset at the 27 C code, worst of 10 (% duty) | 0.147 | 0.572 | 0.351 | 0.247 | reported | extracted duty path |
@@ -49,6 +49,9 @@ no layout. No figure of the table comes from the real-number model. The logic ro
 | macro_corners | wrong bits, one challenge, seeds 1 and 2 (codes of `make codes`: slow 18 and 12, slow_cold 18 and 10, fast 13 and 10) |  | 0 and 0 | 0 and 0 | 0 and 0 | 0 | extracted duty path |
 | macro_corners_checked | judged bits, one challenge |  | 2 and 2 | 2 and 2 | 2 and 2 | at least 1 | extracted duty path |
 | power | supply power during a response, synthesised logic on transistors (mW) | 0.267 |  |  |  | at most 0.4 | extracted duty path |
+
+The gain rows hold for 100 MHz inputs. At the rings' own 200 to 209 MHz at fast the pumps gain 7.4
+to 7.8 mV/% (the model bench's pump windows, under Model bench).
 
 The trim rows divide each offset by the duty gain at the bench's own 50 MHz input, from a 1% step
 between the pumps about equal duty (8.69 to 9.08 mV/% at typ, 7.63 to 7.85 at slow, 6.85 to 7.31
